@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -40 100 -40 {}
+L 4 -100 40 100 40 {}
+L 4 -100 -40 -100 40 {}
+L 4 100 -40 100 40 {}
+L 4 -120 -20 -100 -20 {}
+L 4 -120 0 -100 0 {}
+L 4 -120 20 -100 20 {}
+L 4 110 0 120 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 117.5 -2.5 122.5 2.5 {name=Y dir=out}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=A0 dir=in}
+B 5 -122.5 -2.5 -117.5 2.5 {name=A1 dir=in}
+B 5 -122.5 17.5 -117.5 22.5 {name=S dir=in}
+B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+A 4 105 0 5 180 360 {}
+T {@symname} 0 -6 0 0 0.2 0.2 {hcenter=true}
+T {@name} 105 -52 0 0 0.2 0.2 {}
+T {A0} -95 -24 0 0 0.2 0.2 {}
+T {A1} -95 -4 0 0 0.2 0.2 {}
+T {S} -95 16 0 0 0.2 0.2 {}
+T {Y} 95 -4 0 1 0.2 0.2 {}
+T {VDD} 0 -37 0 0 0.2 0.2 {hcenter=true}
+T {VSS} 0 25 0 0 0.2 0.2 {hcenter=true}
