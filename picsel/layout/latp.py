@@ -159,11 +159,13 @@ def draw(sites=SITES):
     contact_pad(x["c5"] + 0.085, y_high)
 
     # PINS
-    cell.pin("GATE", x["c1"] + 0.005, 1.00, x["c2"] - 0.005 - 0.06, 1.29, label_at=(x["c1"] + 0.25, 1.145))
+    cell.pin("GATE", x["c1"] + 0.005, 1.00, x["gbb"] - half_cnt - tech.M1_SPACE, 1.29, label_at=(x["c1"] + 0.25, 1.145))
     cell.pin("D", x["D"] - half_cnt, low["D"][0], x["D"] + half_cnt, high["D"][1])
-    cell.pin("D", x["D"] - half_cnt, 1.20, x["qint"] - half_cnt - 0.18, 1.90, label_at=(x["D"] + 0.08, 1.55))
+    cell.pin("D", gbb_contact[0] + half_cnt + tech.M1_SPACE, 1.20, x["qint"] - half_cnt - tech.M1_SPACE, 1.90,
+             label_at=(x["D"] + 0.08, 1.55))
     cell.pin("RESET_B", x["c6"] + 0.005, LEVEL_HIGH[0] - tech.M1_ENDCAP,
              x["supply3"] - half_cnt - tech.M1_SPACE, LEVEL_HIGH[1] + tech.M1_ENDCAP, label_at=(x["nb"], y_high))
     cell.pin("Q", x["Q"] - half_cnt, low["Q"][0], x["Q"] + half_cnt, high["Q"][1])
     cell.pin("Q", x["Q"] - half_cnt, 1.20, cell.width - 0.12, 2.00, label_at=(x["Q"], 1.60))
+    cell.pin("Q", x["supply3"] + half_cnt + tech.M1_SPACE, 2.15, x["Q"] + half_cnt, 2.75)
     return cell

@@ -88,14 +88,15 @@ def draw(sites=8):
 
     # SIGNAL WIRES
     cell.m1(X_SB - half_cnt, low[X_SB][0], X_SB + half_cnt, high[X_SB][1])
-    cell.m1(X_SB - half_cnt, SB_CONTACT[1] - half_cnt, SB_CONTACT[0] + half_cnt + tech.M1_ENDCAP,
-            SB_CONTACT[1] + half_cnt)
+    cell.m1(X_SB - half_cnt, SB_CONTACT[1] - half_cnt, SB_CONTACT[0] + half_cnt, SB_CONTACT[1] + half_cnt)
+    cell.m1(SB_CONTACT[0] - half_cnt, SB_CONTACT[1] - half_cnt - tech.M1_ENDCAP,
+            SB_CONTACT[0] + half_cnt, SB_CONTACT[1] + half_cnt + tech.M1_ENDCAP)
     cell.m1(X_MID - half_cnt, low[X_MID][0], X_MID + half_cnt, MID_CHANNEL[1])
     cell.m1(X_MID - half_cnt, MID_CHANNEL[0], C_CONTACT[0] + half_cnt + tech.M1_ENDCAP, MID_CHANNEL[1])
 
     # PINS
     cell.pin("S", 0.12, 1.36, S_CONTACT[0] + half_cnt, 1.74, label_at=(0.30, 1.55))
-    for net, x, wide in (("A1", X_A1, (X_A1 - half_cnt, 1.67)),
+    for net, x, wide in (("A1", X_A1, (SB_CONTACT[0] + half_cnt + tech.M1_SPACE, 1.67)),
                          ("A0", X_A0, (2.19, X_A0 + half_cnt)),
                          ("Y", X_Y, (2.70, 3.20))):
         cell.pin(net, x - half_cnt, low[x][0], x + half_cnt, high[x][1])

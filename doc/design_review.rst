@@ -1,0 +1,296 @@
+Design review table
+===================
+
+Every fault found so far in the PICSEL design is listed here with its fix and
+the test or run that covers it now. The first three tables take the findings of
+*Design review of the first plan* in its own groups, and the fixes are carried
+in *PICSEL architecture*. Where a part is not built yet, the row says so and
+names the work that will cover it.
+
+First review
+------------
+
+Ordinary operation
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The runt bound was 0.9 of the shorter of the two clocks' high phases. A
+       clipped pulse of the slower clock stays above that bound, so the loss
+       goes unseen.
+     - high
+     - A high pulse is judged against the high phase of the clock that made
+       it, and a low pulse against the low phase of the clock whose rise ends
+       it, both with a bound of 0.95.
+     - Not built yet. The bank_runt, bank_min_high and bank_min_low rows of
+       bank_phase when picsel_bank4 is built, and a clipped-pulse case in the
+       runt measurement's own tests.
+   * - O2
+     - The plan promised a switch-over low of one low phase of each clock
+       (5.15 ns). When the new clock falls 0.2 ns after the old path turns
+       off, the low lasts only 3.35 ns.
+     - medium
+     - The stated minimum is one low phase of the new clock.
+     - Not built yet. The bank_min_low row of bank_phase when picsel_bank4 is
+       built.
+   * - O3
+     - The characteriser took the load's C V\ :sup:`2` off every energy entry,
+       so a falling-output entry at 300 fF came out near -420 fJ and rise plus
+       fall fell short of the sign-off's energy figure.
+     - medium
+     - C V\ :sup:`2` is taken off only where the output rises.
+     - Not built yet. The issue "Characterisation and Liberty for the first
+       cells", in its own test of the characteriser with a falling-output
+       entry at 300 fF that must not come out negative, and then the
+       sign-off's energy comparison.
+   * - O4
+     - A short S pulse during a switch-over can leave both synchronisers of
+       the switch set for a cycle. The case was noted and not simulated.
+     - medium
+     - S must stay put for at least three cycles of the slower clock. The
+       datasheet states this and the bench keeps it.
+     - Not built yet. The change list of bank_phase when picsel_bank4 is
+       built.
+   * - O5
+     - The clock gate was counted at 16 devices, while its structure needs 18.
+     - low
+     - The device counts in the plan are corrected.
+     - Not built yet. The sign-off's lvs of picsel_icg_1 (18 devices) once the
+       cell is drawn.
+
+Limits, errors and mode changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With S = 0, CLK1 idle low and path 1's latches powered up at 1, Q1
+       holds E0 low after Q0 falls, so the switch output stays low until CLK1
+       runs.
+     - high
+     - Both latches take an active-low RESET_B, and the switch and the bank
+       clear all their latches with it at power-up.
+     - Partly built. picsel_latp_1 takes RESET_B in its forward NAND2, and the
+       sign-off's logic check of picsel_latp_1 (its transistors against its
+       Verilog model at both corners, reset while the latch is transparent
+       included) passes in ``signoff run signoff/picsel.toml``. The
+       bank_start row is not built yet and comes with picsel_bank4.
+   * - L2
+     - A latch's setup is against its closing edge, after which there is no
+       clock-to-output delay to push out. A clock-gate hold failure can clip
+       GCLK while its rise delay still looks normal.
+     - medium
+     - A latch step passes on the value still stored one phase after the
+       closing edge. A clock-gate step also needs a GCLK high pulse of at
+       least 90% of the CLK high phase, besides the 10% pushout.
+     - Not built yet. The issue "Characterisation and Liberty for the first
+       cells", in its own tests of the constraint search with a case just past
+       the limit on each side, and then the sign-off's constraint checks.
+   * - L3
+     - The CPL MUX2's restoring pair fights the pass path hardest at sf, where
+       the pull-up is about 30% stronger relative to the pull-down than at ss,
+       and no check ran at sf.
+     - medium
+     - The pair is sized at sf, and our own bench runs the cell at mos_sf,
+       1.08 V and 125 C in CI.
+     - Not built yet. The CPL bench at sf once picsel_cplmux2_1 and its bench
+       are built.
+   * - L4
+     - The clock gate latched EN on the switched clock, which is no pin. An EN
+       launched from a CLK0 flop lands within 50 ps of the switched clock's
+       rise within 63 cycles after a switch to CLK1.
+     - medium
+     - Each channel synchronises EN to its switched clock with two latches
+       before the clock gate, and bank_phase moves EN as well as S. R6 changes
+       the order of the two latches.
+     - Not built yet. The bank_runt row of bank_phase when picsel_bank4 is
+       built.
+   * - L5
+     - Metastability offsets measured from the clock pins miss the master's
+       real closing point, which the enable gate's delay moves.
+     - medium
+     - The flip point is found by bisection at each corner and the offsets
+       are taken from it. R5 moves this search onto the bank's own netlist.
+     - Not built yet. The change list of bank_phase when picsel_bank4 is
+       built.
+
+Budgets
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A transient of a 20-device kit cell took 0.43 s (tt) and 0.49 s (ss) at
+       a 10 ps step, not the assumed 0.15 s, and a 50 ps step moved a delay by
+       6 ps. At that rate 5,000 runs take 19 minutes on two cores against a
+       budget of 14.
+     - high
+     - One transient serves a whole table row with a cell copy for each load,
+       searches start from the neighbour point's result, and characterisation
+       has 15 minutes set from the measured rate.
+     - Not built yet. The issue "Characterisation and Liberty for the first
+       cells", through the characterisation stage time that ``.ci/run``
+       prints.
+   * - B2
+     - Searching the switch's S setup and hold on the whole switch takes 1,440
+       runs of about 7 s, or 168 core-minutes.
+     - high
+     - S is searched on a one-path bench (about 0.7 s a run) and its
+       constraints are single values. The whole switch only confirms them.
+     - Not built yet. The characterisation stage time once picsel_clksw_1 is
+       built and characterised.
+   * - B3
+     - bank_phase as 128 runs of 18 s at each corner took 38 minutes, past the
+       sign-off's 30-minute limit for one run.
+     - high
+     - One transient of about 400 ns at each corner with 16 change times on
+       each channel, clocks of 2.5 ns and 4.1 ns, and minutes = 12 on the
+       bench.
+     - Not built yet. The sign-off's bench time for bank_phase when
+       picsel_bank4 is built.
+   * - B4
+     - The stage budgets added up to exactly 60 minutes and left out the
+       sign-off's DRC (42 s a cell and 143 s for 340 abutted pairs).
+     - medium
+     - The plan is 50 minutes with the sign-off's parts listed, and 10 minutes
+       stay unallocated.
+     - Partly built. ``.ci/run`` prints the time of each stage. The stages
+       that exist now are install, views (netlists, layouts, LEF),
+       extraction, own tests and the sign-off. The others are timed as they
+       are added.
+   * - B5
+     - At 72 sites picsel_clksw_1 leaves 16 sites for 22 drawn devices, which
+       need about 17 at the kit's density.
+     - medium
+     - Budgets of 79 sites for picsel_clksw_1 and 81 for picsel_clksw_2. R3
+       raises both again.
+     - Not built yet. The LEF width of picsel_clksw_1 once it is drawn.
+
+Found while drawing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The plan's latch (a clocked input inverter into the storage node, a
+       forward NAND2 with RESET_B, a clocked feedback inverter, an output
+       inverter and one clock inverter, 16 devices) puts three inversions
+       between D and Q, so Q would follow !D.
+     - high
+     - picsel_latp_1 takes D through a transmission gate into the storage
+       node and keeps RESET_B in the forward NAND2, so that reset acts while
+       the latch is transparent. GATE is buffered by two clock inverters,
+       which keeps 16 devices and leaves the GATE pin a single gate load.
+       picsel_latn_1, not drawn yet, has the same three inversions in the
+       plan and is to take the same form.
+     - The sign-off's lvs of picsel_latp_1 against its schematic, and its
+       logic check at both corners (Q follows D while GATE = 1, holds while
+       GATE = 0 and is 0 while RESET_B = 0).
+
+Second review
+-------------
+
+The issue "Cases from a second review of the plan" gives six more cases, all
+in the clock switch and the bank. We judged them by reading the plan. No
+simulation was run for them, because neither the switch nor the bank is built.
+Each rule below is written into *Clock switch and bank*, and each case stands
+on the sign-off's pending list under the key in the status column until the
+part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - R1
+     - bank_phase judges each pulse only against the clock that made it and
+       never asks for a pulse to exist. A channel whose GCLK is dead, that
+       never turns on its CLK1 path, that ignores EN or whose S pins are
+       crossed still passes.
+     - high
+     - bank_phase derives the expected clock of each channel from S and EN.
+       After the stated handover and enable latency it counts every missing,
+       extra or wrong-clock pulse in runt_pulses.
+     - Not built yet (bank). Pending as ``unbuilt:case:bank_expected_pulses``.
+   * - R2
+     - If each S interval holds one EN change, every S rise can meet EN = 1 and
+       every S fall EN = 0 (or the reverse). A fault in the switching
+       direction taken while EN = 0 then never reaches GCLK.
+     - medium
+     - The pulse, ratio and runt rules apply to each channel's switched clock
+       (the CLK node of its clock gate) as well as to GCLK.
+     - Not built yet (bank). Pending as ``unbuilt:case:bank_switched_clock``.
+   * - R3
+     - S rises as CLK0 falls and catches path 0's master undecided. The
+       transparent slave lets Q0 dip, E1 pulses high and path 1's master takes
+       it, so Q1 rises at the next CLK1 fall while Q0 resolves back to 1. Both
+       gates are then open and the switch output is the OR of two unrelated
+       clocks.
+     - high
+     - Each path has a picsel_latp_1 on its own clock after Qk, and the other
+       path's enable NOR takes both Qk and that latch's output, so it sees
+       only a settled turn-off.
+     - Not built yet (clock switch). Pending as
+       ``unbuilt:case:clksw_settled_turnoff``.
+   * - R4
+     - One RESET_B clears every switch and synchroniser of the bank, so
+       recovering one channel from a stopped clock cuts pulses on the other
+       three.
+     - medium
+     - The bank has RESET_B[3:0], one for each channel's switch and enable
+       synchroniser, and all four are held low at power-up.
+     - Not built yet (bank). Pending as
+       ``unbuilt:case:bank_reset_per_channel``.
+   * - R5
+     - The metastability points are aimed with another circuit (the one-path
+       bench with another time step). A shift of more than 10 ps puts all six
+       points on one side of the flip, so no undecided master is simulated
+       and nothing reports it.
+     - high
+     - The flip time is found on the bank's own netlist with its drivers and
+       time step, and the bench fails unless the master's outcome differs
+       between the points before and after it.
+     - Not built yet (bank). Pending as ``unbuilt:case:bank_flip_in_bank``.
+   * - R6
+     - In the order picsel_latp_1, picsel_latn_1, clock gate latch on the
+       switched clock, the last two are both transparent while the switched
+       clock is low and both close at its next rise. The second latch adds no
+       time, and only one low phase is left to resolve.
+     - medium
+     - EN goes into picsel_latn_1, then picsel_latp_1, then picsel_icg_1,
+       which gives a whole period to resolve with the same devices and the
+       same start-up cycle count.
+     - Not built yet (bank). Pending as ``unbuilt:case:bank_en_sync_order``.
