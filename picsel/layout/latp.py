@@ -5,7 +5,7 @@ PORTS = {"Q": "OUTPUT", "D": "INPUT", "GATE": "INPUT", "RESET_B": "INPUT",
          "VDD": "INOUT", "VSS": "INOUT"}
 
 SITES = 12
-SHIFT = -0.07             # centres the drawing in the cell
+SHIFT = -0.07             # lands GATE, D and RESET_B on Metal2 tracks
 
 # ROWS
 N_CLOCK = (0.48, 0.90)
@@ -50,7 +50,7 @@ def draw(sites=SITES):
 
     # DIFFUSION
     left, right = islands["clock"]
-    cell.rect("Activ", left, *N_CLOCK[:1], right, N_CLOCK[1])
+    cell.rect("Activ", left, N_CLOCK[0], right, N_CLOCK[1])
     cell.rect("Activ", left, P_BOTTOM, right, P_CLOCK_TOP)
     left, right = islands["loop"]
     cell.rect("Activ", left, N_LOOP[0], x["supply2"], N_LOOP[1])
