@@ -41,8 +41,13 @@ def test_signal_pins_reach_a_metal2_track(tmp_path, name):
         assert access_points(rects, size.width() * tech.DBU), f"{name} pin {pin} has no Via1 on a 0.48 um Metal2 track"
 
 
-def test_off_track_pin_is_found():
-    narrow = [db.Box(round(0.30 / tech.DBU), 0, round(0.46 / tech.DBU), round(1.0 / tech.DBU))]
-    assert access_points(narrow, 1.44) == []
-    wide = [db.Box(round(0.37 / tech.DBU), 0, round(0.59 / tech.DBU), round(1.0 / tech.DBU))]
-    assert access_points(wide, 1.44)
+def strip(left, right):
+    return [db.Box(round(left / tech.DBU), 0, round(right / tech.DBU), round(1.0 / tech.DBU))]
+
+
+def test_access_needs_a_whole_via_landing():
+    # a landing is 0.21 um wide, centred on the 0.48 um track
+    assert access_points(strip(0.375, 0.585), 1.44) == [(0.48, 0.145)]
+    assert access_points(strip(0.38, 0.585), 1.44) == []
+    assert access_points(strip(0.375, 0.58), 1.44) == []
+    assert access_points(strip(0.30, 0.46), 1.44) == []
