@@ -1,4 +1,5 @@
 CELLS := picsel_mux2i_1 picsel_latp_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
@@ -10,11 +11,16 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
+TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
+MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := $(wildcard picsel/*.py picsel/layout/*.py)
+MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
+CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER),$(wildcard picsel/characterise/*.py))
 
-.PHONY: all views netlists gds lef extract signoff test venv clean
+.PHONY: all views netlists gds lef extract lib verilog signoff test venv clean
 
-all: views extract signoff
+all: views extract lib verilog signoff
 
 views: netlists gds lef
 
@@ -51,8 +57,20 @@ build/lef/%.lef: build/gds/%.gds picsel/layout/lef.py | $(VENV)/.installed
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
+# CHARACTERISATION
+lib: $(LIBS)
+
+verilog: $(MODELS)
+
+# One run writes every corner, so that all corners share the worker pool.
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise build/lib $(CELLS) --lef build/lef
+
+build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
+
 # SIGN-OFF
-signoff: views
+signoff: views lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
 test: views

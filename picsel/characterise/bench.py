@@ -1,0 +1,122 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+
+SHARE = 0.6  # slews are 20% to 80%, and the ramp is straight
+
+
+def ramp(slew):
+    """0% to 100% time of an input edge of the given 20% to 80% slew."""
+    return slew / SHARE
+
+
+def pwl(start, edges, vdd, end):
+    """PWL points of a wave that starts at level start and toggles at each (50% time, slew); overlapping edges add up and clip."""
+    times, shapes, level = [0.0, end], [], start
+    for middle, slew in sorted(edges):
+        half = ramp(slew) / 2
+        sign = -1 if level else 1
+        level = 1 - level
+        shapes.append((middle - half, middle + half, sign))
+        times += [middle - half, middle + half]
+    times = np.unique(np.clip(np.round(np.array(times), 15), 0, end))
+    share = np.full(len(times), float(start))
+    for low, high, sign in shapes:
+        share += sign * np.clip((times - low) / (high - low), 0, 1)
+    volts = np.clip(share, 0, 1) * vdd
+    return list(zip(times.tolist(), volts.tolist()))
+
+
+def ports(netlist, name):
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise spice.SimulationError(f"{netlist} has no .subckt {name}")
+    return match[1].split()
+
+
+def devices(netlist, name):
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text)
+    return len(re.findall(r"(?im)^[xm]\S*\s", body[1])) if body else 0
+
+
+@dataclass
+class Copy:
+    loads: dict  # output: farads
+    waves: list = field(default_factory=list)  # per run: {input: PWL points}
+
+
+class Bench:
+    """Copies of one cell with their own inputs, loads and supply, run once or more in one ngspice session."""
+
+    def __init__(self, cell, netlist, corner):
+        self.cell, self.netlist, self.corner = cell, Path(netlist), corner
+        if not self.netlist.exists():
+            raise spice.SimulationError(f"no extracted netlist {self.netlist}; run signoff extract first")
+        self.ports = ports(self.netlist, cell.name)
+        unknown = set(self.ports) - set(cell.inputs) - set(cell.outputs) - {"VDD", "VSS"}
+        if unknown or set(cell.inputs + cell.outputs) - set(self.ports):
+            raise spice.SimulationError(f"{self.netlist}: ports {' '.join(self.ports)} do not match {cell.name}'s pins")
+        self.copies, self.ends = [], []
+        self.devices = devices(self.netlist, cell.name)
+
+    def add(self, loads):
+        self.copies.append(Copy(dict(loads)))
+        return len(self.copies) - 1
+
+    def run(self, end, waves):
+        """waves: per copy, {input: PWL points}."""
+        if len(waves) != len(self.copies):
+            raise ValueError("a run needs waves for every copy")
+        for copy, given in zip(self.copies, waves):
+            copy.waves.append(given)
+        self.ends.append(end)
+
+    @staticmethod
+    def node(pin, at):
+        return f"{pin.lower()}_{at}"
+
+    def probes(self):
+        names = []
+        for at, copy in enumerate(self.copies):
+            names += [f"v({self.node(pin, at)})" for pin in self.cell.inputs + self.cell.outputs]
+            names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in self.cell.inputs]
+        return names
+
+    def deck(self, stem):
+        lines = [f'.include "{self.netlist.resolve()}"', "vvss vss 0 0"]
+        for at, copy in enumerate(self.copies):
+            nodes = {port: self.node(port, at) for port in self.cell.inputs + self.cell.outputs}
+            nodes |= {"VDD": f"vdd_{at}", "VSS": "vss"}
+            lines.append(f"x{at} {' '.join(nodes[port] for port in self.ports)} {self.cell.name}")
+            lines.append(f"vvdd_{at} vdd_{at} 0 {self.corner.vdd:g}")
+            for pin in self.cell.inputs:
+                lines.append(f"v{nodes[pin]} {nodes[pin]} 0 pwl({points(copy.waves[0][pin])})")
+            for pin in self.cell.outputs:
+                lines.append(f"c{nodes[pin]} {nodes[pin]} 0 {copy.loads.get(pin, 0):.6g}")
+        lines += [spice.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
+        for run, end in enumerate(self.ends):
+            for at, copy in enumerate(self.copies):
+                for pin in self.cell.inputs:
+                    if run and copy.waves[run][pin] != copy.waves[run - 1][pin]:
+                        lines.append(f"alter @v{self.node(pin, at)}[pwl] = [ {points(copy.waves[run][pin])} ]")
+            lines += [f"tran {spice.STEP:.3g} {end:.12g} 0 {spice.STEP:.3g}", f"wrdata {stem}.{run}.txt {' '.join(self.probes())}", "destroy all"]
+        lines += ["quit", ".endc"]
+        return "\n".join(lines)
+
+    def work(self):
+        return len(self.ends), len(self.copies) * self.devices * sum(self.ends) * 1e9
+
+    def simulate(self, folder, stem):
+        """[Waves of each run]; copy k's signals are named as in probes()."""
+        spice.run(folder, stem, self.corner, self.deck(stem), self.work())
+        return [spice.read(Path(folder) / f"{stem}.{run}.txt", self.probes(), end) for run, end in enumerate(self.ends)]
+
+
+def points(pairs):
+    return " ".join(f"{time:.10g} {volts:.6g}" for time, volts in pairs)

@@ -1,0 +1,238 @@
+import itertools
+import re
+from collections import deque
+from dataclasses import dataclass, field
+
+
+class CellError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Arc:
+    output: str
+    related: str
+    kind: str  # combinational, combinational_rise, rising_edge, falling_edge or clear
+    sense: str
+    when: str = ""
+
+
+@dataclass(frozen=True, eq=False)
+class Race:
+    """Two events whose order decides what the cell stores."""
+    kind: str  # setup, hold, recovery, removal or pulse
+    pin: str
+    edge: str  # of the constrained pin; for a pulse, its leading edge
+    related: str
+    closing: str  # the related pin's edge that ends transparency; for a pulse, unused
+    start: dict  # input levels and stored state at the start
+
+    @property
+    def timing_type(self):
+        if self.kind == "pulse":
+            return "min_pulse_width"
+        return f"{self.kind}_{'rising' if self.closing == 'rise' else 'falling'}"
+
+
+def predicate(expression):
+    """A Liberty expression as a function of a dict of levels."""
+    if not expression:
+        return lambda levels: True
+    text = expression.replace("*", "&").replace("+", "|")
+    if not re.fullmatch(r"[\w\s!&|()^]+", text):
+        raise CellError(f"cannot read the expression {expression!r}")
+    python = re.sub(r"!", " not ", text).replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    names = set(re.findall(r"[A-Za-z_]\w*", python)) - {"not", "and", "or"}
+    code = compile(python.strip(), expression, "eval")
+
+    def test(levels):
+        missing = names - set(levels)
+        if missing:
+            raise CellError(f"{expression!r} names {', '.join(sorted(missing))}, which the cell lacks")
+        return bool(eval(code, {}, {name: bool(levels[name]) for name in names}))
+    return test
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    functions: dict  # output: Liberty function
+    next_state: object = None  # (levels, state) -> state
+    state: tuple = ()
+    latch: dict = field(default_factory=dict)  # Liberty latch group, where there is one
+    clocks: tuple = ()
+    power_up: dict = field(default_factory=dict)
+    storage: dict = field(default_factory=dict)  # state name: [(inner net, same sense)]
+    arcs: tuple = ()
+    races: tuple = ()
+
+    # LOGIC
+    def settle(self, levels, state):
+        if not self.next_state:
+            return {}
+        for _ in range(4):
+            following = self.next_state(levels, state)
+            if following == state:
+                return state
+            state = following
+        raise CellError(f"{self.name} does not settle from {levels}")
+
+    def shown(self, levels, state):
+        values = dict(levels) | dict(state)
+        return {output: int(predicate(self.functions[output])(values)) for output in self.outputs}
+
+    def states(self):
+        """Every settled (levels, state) pair, as tuples."""
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(self.inputs)):
+            levels = dict(zip(self.inputs, bits))
+            for stored in itertools.product((0, 1), repeat=len(self.state)):
+                state = dict(zip(self.state, stored))
+                if self.settle(levels, state) == state:
+                    found.append((bits, stored))
+        return found
+
+    def start(self):
+        levels = {pin: self.power_up.get(pin, 0) for pin in self.inputs}
+        state = self.settle(levels, {name: 0 for name in self.state}) if self.state else {}
+        if self.state and self.settle(levels, {name: 1 for name in self.state}) != state:
+            raise CellError(f"{self.name}'s power-up levels leave its state open")
+        return self.key(levels, state)
+
+    def key(self, levels, state):
+        return tuple(levels[pin] for pin in self.inputs), tuple(state.get(name, 0) for name in self.state)
+
+    def race_start(self, race):
+        levels = {pin: race.start[pin] for pin in self.inputs}
+        choices = [{name: race.start.get(name, bit) for name in self.state} for bit in (0, 1)]
+        settled = [self.settle(levels, state) for state in choices]
+        if settled[0] != settled[1] or any(name in race.start and settled[0][name] != race.start[name] for name in self.state):
+            raise CellError(f"{self.name}: the {race.kind} race of {race.pin} starts in no settled state")
+        return self.key(levels, settled[0])
+
+    def unpack(self, key):
+        return dict(zip(self.inputs, key[0])), dict(zip(self.state, key[1]))
+
+    def toggle(self, key, pin):
+        levels, state = self.unpack(key)
+        levels[pin] = 1 - levels[pin]
+        return self.key(levels, self.settle(levels, state))
+
+    def path(self, source, target):
+        """The shortest list of single input toggles from one settled state to another."""
+        previous, queue = {source: None}, deque([source])
+        while queue:
+            key = queue.popleft()
+            if key == target:
+                steps = []
+                while previous[key]:
+                    key, pin = previous[key]
+                    steps.append(pin)
+                return steps[::-1]
+            for pin in self.inputs:
+                following = self.toggle(key, pin)
+                if following not in previous:
+                    previous[following] = (key, pin)
+                    queue.append(following)
+        raise CellError(f"{self.name} cannot reach {target} from {source}")
+
+    # EVENTS
+    def events(self, arc):
+        """(state, output edge) for every side state that the arc allows: the related pin's toggle moves the output."""
+        found, allowed = [], predicate(arc.when)
+        for key in self.states():
+            levels, state = self.unpack(key)
+            now = levels[arc.related]
+            if arc.kind == "rising_edge" and now != 0 or arc.kind == "falling_edge" and now != 1:
+                continue
+            if arc.kind == "clear" and now != self.clear_level(arc.related):
+                continue
+            if not allowed(levels | state | self.shown(levels, state)):
+                continue
+            before = self.shown(levels, state)[arc.output]
+            after = self.shown(*self.unpack(self.toggle(key, arc.related)))[arc.output]
+            edge = "rise" if after else "fall"
+            if before != after and not arc.kind.endswith("_rise" if edge == "fall" else "_fall"):
+                found.append((key, edge))
+        if not found:
+            raise CellError(f"{self.name}: no state lets {arc.related} move {arc.output}")
+        return found
+
+    def quiet(self, pin):
+        """States from which the pin toggles with no output moving."""
+        found = []
+        for key in self.states():
+            if self.shown(*self.unpack(key)) == self.shown(*self.unpack(self.toggle(key, pin))):
+                found.append(key)
+        return found
+
+    def clear_level(self, pin):
+        """The level of a pin that is not asserting its clear, from which its toggle clears."""
+        clear = self.latch.get("clear", "")
+        if clear.replace(" ", "") == f"!{pin}":
+            return 1
+        if clear.replace(" ", "") == pin:
+            return 0
+        raise CellError(f"{self.name}: {pin} is no clear of its latch")
+
+
+# CELLS
+def _latp_next(levels, state):
+    if not levels["RESET_B"]:
+        return {"IQ": 0}
+    return {"IQ": levels["D"]} if levels["GATE"] else dict(state)
+
+
+MUX2I = Cell(
+    name="picsel_mux2i_1",
+    inputs=("A0", "A1", "S"),
+    outputs=("Y",),
+    functions={"Y": "!((A0&!S)|(A1&S))"},
+    arcs=(
+        Arc("Y", "A0", "combinational", "negative_unate"),
+        Arc("Y", "A1", "combinational", "negative_unate"),
+        Arc("Y", "S", "combinational", "negative_unate", "!A0&A1"),
+        Arc("Y", "S", "combinational", "positive_unate", "A0&!A1"),
+    ),
+)
+
+LATP = Cell(
+    name="picsel_latp_1",
+    inputs=("D", "GATE", "RESET_B"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    next_state=_latp_next,
+    state=("IQ",),
+    latch={"enable": "GATE", "data_in": "D", "clear": "!RESET_B"},
+    clocks=("GATE",),
+    power_up={"RESET_B": 0},
+    storage={"IQ": [("qint", True), ("qint_b", False)]},
+    arcs=(
+        Arc("Q", "D", "combinational", "positive_unate"),
+        Arc("Q", "GATE", "rising_edge", "non_unate"),
+        Arc("Q", "RESET_B", "clear", "positive_unate"),
+        Arc("Q", "RESET_B", "combinational_rise", "positive_unate"),
+    ),
+    races=(
+        Race("setup", "D", "rise", "GATE", "fall", {"D": 0, "GATE": 1, "RESET_B": 1}),
+        Race("setup", "D", "fall", "GATE", "fall", {"D": 1, "GATE": 1, "RESET_B": 1}),
+        Race("hold", "D", "rise", "GATE", "fall", {"D": 0, "GATE": 1, "RESET_B": 1}),
+        Race("hold", "D", "fall", "GATE", "fall", {"D": 1, "GATE": 1, "RESET_B": 1}),
+        Race("recovery", "RESET_B", "rise", "GATE", "fall", {"D": 1, "GATE": 1, "RESET_B": 0}),
+        Race("removal", "RESET_B", "rise", "GATE", "fall", {"D": 1, "GATE": 1, "RESET_B": 0}),
+        Race("pulse", "GATE", "rise", "GATE", "", {"D": 1, "GATE": 0, "RESET_B": 1, "IQ": 0}),
+        Race("pulse", "GATE", "rise", "GATE", "", {"D": 0, "GATE": 0, "RESET_B": 1, "IQ": 1}),
+        Race("pulse", "RESET_B", "fall", "RESET_B", "", {"D": 0, "GATE": 0, "RESET_B": 1, "IQ": 1}),
+    ),
+)
+
+CELLS = {cell.name: cell for cell in (MUX2I, LATP)}
+
+
+def cell(name):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise CellError(f"no characterisation model for {name}") from None

@@ -1,0 +1,220 @@
+from collections import defaultdict
+from dataclasses import dataclass, field
+
+from . import spice
+from .bench import Bench, pwl, ramp
+from .tables import SLEWS
+
+CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[4], SLEWS[6])
+COPIES = 4  # offsets tried in each step of a search
+PUSHOUT = 0.10  # largest push-out of the delay that a constraint allows
+GLITCH = 0.10  # of the swing, on an output that must stand
+LEVEL = 0.10  # of the swing: how near its rail the stored value must be
+START = 0.3e-9  # settled start, from the .ic state
+SETTLE = 1.5e-9  # part of the phase after the closing edge, beyond the slower ramp
+WIDE = (-1.5e-9, 1.5e-9)  # window of a first search
+PULSE_WIDE = (5e-12, 1.5e-9)
+NEAR = 60e-12  # half window of a search seeded from its neighbour
+FIRST_STEPS = 5
+NEXT_STEPS = 3
+LEAST = -10e-9
+LEAST_PULSE = 5e-12
+
+
+class ConstraintError(Exception):
+    pass
+
+
+# JUDGE
+@dataclass
+class Observation:
+    stored: bool  # the output holds the due level one phase after the closing edge
+    delay: float = None  # from the counted edge, where the output moves
+    glitch: float = None  # share of the swing, where it must stand
+
+
+def phase(slew_pin, slew_related):
+    """Time from the closing edge to the reading of the stored value."""
+    return max(ramp(slew_pin), ramp(slew_related)) + SETTLE
+
+
+def observe(waves, output, start_level, final_level, counted, close, reading, vdd):
+    stored = abs(waves.at(output, reading) - final_level * vdd) <= LEVEL * vdd
+    if start_level == final_level:
+        low, high = waves.extremes(output, min(counted, close), reading)
+        return Observation(stored, glitch=(high if final_level == 0 else vdd - low) / vdd)
+    crossings = waves.crossings(output, vdd / 2, final_level == 1, counted, reading)
+    return Observation(stored, delay=crossings[-1] - counted if crossings else None)
+
+
+def passes(observation, reference=None):
+    """A latch step passes when the value is still stored one phase after the closing edge and either the delay is
+    pushed out by under PUSHOUT against the reference or a standing output strays by under GLITCH of the swing."""
+    if not observation.stored:
+        return False
+    if observation.glitch is not None:
+        return observation.glitch < GLITCH
+    if observation.delay is None:
+        return False
+    if reference is None or reference <= 0:
+        raise ConstraintError("a push-out needs a positive reference delay")
+    return observation.delay / reference - 1 < PUSHOUT
+
+
+# SEARCH
+@dataclass
+class Search:
+    """The least passing value of a constraint, searched in a fixed count of steps of COPIES offsets each."""
+    least: float  # no offset below this is tried
+    window: tuple
+    steps: int
+    passing: float = None
+    failing: float = None
+    tried: dict = field(default_factory=dict)
+
+    def offsets(self):
+        if self.passing is not None and self.failing is not None:
+            low, high = self.failing, self.passing
+            return [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
+        low, high = self.window
+        return [low + (high - low) * k / (COPIES - 1) for k in range(COPIES)]
+
+    def take(self, results):
+        """results: {offset: passes}. The passing end is the least offset above which everything tried passes."""
+        self.tried |= results
+        self.steps -= 1
+        ordered = sorted(self.tried)
+        passing = None
+        for offset in reversed(ordered):
+            if not self.tried[offset]:
+                break
+            passing = offset
+        self.passing = passing
+        self.failing = max((offset for offset in ordered if not self.tried[offset] and (passing is None or offset < passing)), default=None)
+        width = self.window[1] - self.window[0]
+        if passing is None:
+            self.window = (ordered[-1], ordered[-1] + 2 * width)
+        elif self.failing is None:
+            if ordered[0] <= self.least:
+                raise ConstraintError(f"the cell passes at {ordered[0] * 1e12:.4g} ps, the least offset a search tries")
+            self.window = (max(self.least, ordered[0] - 2 * width), ordered[0])
+
+    @property
+    def done(self):
+        return self.steps <= 0
+
+    def result(self):
+        """(the passing end, the width of the last bracket)."""
+        if self.passing is None or self.failing is None:
+            seen = ", ".join(f"{offset * 1e12:.4g} ps {'passes' if ok else 'fails'}" for offset, ok in sorted(self.tried.items()))
+            raise ConstraintError(f"the search found no bracket in its steps ({seen})")
+        return self.passing, self.passing - self.failing
+
+
+# BENCH
+def order(race):
+    if race.kind == "pulse":
+        return [race.pin, race.pin]
+    return [race.pin, race.related] if race.kind in ("setup", "recovery") else [race.related, race.pin]
+
+
+def expected(cell, race):
+    """(output levels at the start, output levels after the two events in their due order)."""
+    key = cell.race_start(race)
+    before = cell.shown(*cell.unpack(key))
+    for pin in order(race):
+        key = cell.toggle(key, pin)
+    return before, cell.shown(*cell.unpack(key))
+
+
+def ic_lines(cell, race, at, vdd):
+    _, state = cell.unpack(cell.race_start(race))
+    return [f".ic v(x{at}.{net})={vdd * (state[name] if same else 1 - state[name]):g}"
+            for name, nets in cell.storage.items() for net, same in nets]
+
+
+def trial_times(race, offset, slew_pin, slew_related, start=START):
+    """(constrained pin's edge times, related pin's edge times, the edge a delay counts from, the closing edge)."""
+    if race.kind == "pulse":
+        first = start + ramp(slew_pin) / 2
+        return [first, first + offset], [], first, first + offset
+    if race.kind in ("setup", "recovery"):
+        close = start + max(ramp(slew_related) / 2, offset + ramp(slew_pin) / 2)
+        return [close - offset], [close], close - offset, close
+    close = start + max(ramp(slew_related) / 2, -offset + ramp(slew_pin) / 2)
+    return [close + offset], [close], close + offset, close
+
+
+def run_trials(cell, corner, netlist, trials, load, folder, stem):
+    """trials: [(race, offset, constrained slew, related slew)], one copy each in one run; returns [Observation]."""
+    bench = Bench(cell, netlist, corner)
+    plans = []
+    for race, offset, slew_pin, slew_related in trials:
+        pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related)
+        plans.append((pin_times, related_times, counted, close, close + phase(slew_pin, slew_related)))
+    end = max(plan[-1] for plan in plans) + 0.1e-9
+    waves, ics = [], []
+    for at, ((race, offset, slew_pin, slew_related), (pin_times, related_times, *_)) in enumerate(zip(trials, plans)):
+        bench.add({output: load for output in cell.outputs})
+        given = {pin: pwl(race.start[pin], [], corner.vdd, end) for pin in cell.inputs}
+        given[race.pin] = pwl(race.start[race.pin], [(time, slew_pin) for time in pin_times], corner.vdd, end)
+        if race.kind != "pulse":
+            given[race.related] = pwl(race.start[race.related], [(time, slew_related) for time in related_times], corner.vdd, end)
+        waves.append(given)
+        ics += ic_lines(cell, race, at, corner.vdd)
+    bench.run(end, waves)
+    lines = bench.deck(stem).split("\n")
+    at = lines.index(".control")
+    spice.run(folder, stem, corner, "\n".join(lines[:at] + ics + lines[at:]), bench.work())
+    result = spice.read(f"{folder}/{stem}.0.txt", bench.probes(), end)
+    found = []
+    for copy, ((race, *_), (_, _, counted, close, reading)) in enumerate(zip(trials, plans)):
+        before, after = expected(cell, race)
+        output = cell.outputs[0]
+        found.append(observe(result, f"v({output.lower()}_{copy})", before[output], after[output], counted, close, reading, corner.vdd))
+    return found
+
+
+# TABLES
+def reference_offset(slew_pin, slew_related):
+    return ramp(slew_pin) + ramp(slew_related) + 2e-9
+
+
+def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
+    """{race: {(constrained slew, related slew): value}} for races of one kind, pin and related pin. Rows of the
+    related slew are searched in turn, each seeded from the one before; a pulse's rows are its slews."""
+    pulse = races[0].kind == "pulse"
+    rows = [[(slew, slew)] for slew in slews] if pulse else [[(pin_slew, related) for pin_slew in slews] for related in slews]
+    stem = f"{races[0].kind}_{races[0].pin.lower()}"
+    found, previous = {race: {} for race in races}, {}
+    for number, row in enumerate(rows):
+        searches = {}
+        for race in races:
+            for point in row:
+                seed = previous.get((race, point[0]))
+                window, steps = ((PULSE_WIDE if pulse else WIDE), FIRST_STEPS) if seed is None else ((seed - NEAR, seed + NEAR), NEXT_STEPS)
+                least = LEAST_PULSE if pulse else LEAST
+                searches[race, point] = Search(least, (max(least, window[0]), window[1]), steps)
+        moving = [(race, point) for race in races for point in row if expected(cell, race)[0] != expected(cell, race)[1]]
+        references = {}
+        for step in range(max(FIRST_STEPS, NEXT_STEPS)):
+            owners = [(key, offset) for key, search in searches.items() if not search.done for offset in search.offsets()]
+            if not owners:
+                break
+            # The first step also runs each race at an ample offset, which gives the delay that push-out counts from.
+            extra = [(key, reference_offset(*key[1])) for key in moving] if step == 0 else []
+            observed = run_trials(cell, corner, netlist, [(key[0], offset, *key[1]) for key, offset in owners + extra], load,
+                                  folder, f"{stem}_{number}_{step}")
+            for (key, offset), observation in zip(extra, observed[len(owners):]):
+                if not observation.stored or observation.delay is None:
+                    raise ConstraintError(f"{cell.name}: the {key[0].kind} race of {key[0].pin} fails even at {offset * 1e12:.4g} ps")
+                references[key] = observation.delay
+            results = defaultdict(dict)
+            for (key, offset), observation in zip(owners, observed):
+                results[key][offset] = passes(observation, references.get(key))
+            for key, taken in results.items():
+                searches[key].take(taken)
+        for (race, point), search in searches.items():
+            found[race][point] = search.result()[0]
+            previous[race, point[0]] = found[race][point]
+    return found

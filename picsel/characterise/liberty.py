@@ -1,0 +1,229 @@
+from collections import defaultdict
+
+import numpy as np
+
+from .constraints import CONSTRAINT_SLEWS
+from .tables import LOADS, SLEWS, quiet_when
+
+MAX_TRANSITION = SLEWS[-1]
+UNIT_TIME, UNIT_CAP, UNIT_LEAKAGE, UNIT_ENERGY = 1e-9, 1e-12, 1e-12, 1e-12
+
+
+def numbers(values, scale):
+    return ", ".join(f"{value / scale:.6g}" for value in values)
+
+
+class Writer:
+    def __init__(self):
+        self.lines, self.depth = [], 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def attribute(self, name, value, quoted=False):
+        self.line(f'{name} : "{value}";' if quoted else f"{name} : {value};")
+
+    def table(self, kind, template, rows, scale, index=None):
+        self.open(f"{kind} ({template})")
+        for name, values in (index or {}).items():
+            self.line(f'{name} ("{numbers(values, 1)}");')
+        rows = np.atleast_2d(rows)
+        body = ", \\\n".join("  " * (self.depth + 1) + f'"{numbers(row, scale)}"' for row in rows)
+        self.line("values ( \\")
+        self.lines.append(body + " \\")
+        self.line(");")
+        self.close()
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def header(writer, name, corner, generator):
+    writer.line(f"/* {generator} */")
+    writer.open(f"library ({name})")
+    for key, value in (("delay_model", "table_lookup"), ("in_place_swap_mode", "match_footprint")):
+        writer.attribute(key, value)
+    writer.line("capacitive_load_unit (1,pf);")
+    for key, value in (("current_unit", "1uA"), ("leakage_power_unit", "1pW"), ("pulling_resistance_unit", "1kohm"),
+                       ("time_unit", "1ns"), ("voltage_unit", "1V")):
+        writer.attribute(key, value, quoted=True)
+    for key, value in (("default_cell_leakage_power", 0), ("default_fanout_load", 1), ("default_inout_pin_cap", 0.006),
+                       ("default_input_pin_cap", 0.006), ("default_leakage_power_density", 0), ("default_max_capacitance", 0.3),
+                       ("default_max_fanout", 8), ("default_max_transition", f"{MAX_TRANSITION / UNIT_TIME:g}"),
+                       ("default_output_pin_cap", 0)):
+        writer.attribute(key, value)
+    for edge in ("rise", "fall"):
+        writer.attribute(f"input_threshold_pct_{edge}", 50)
+        writer.attribute(f"output_threshold_pct_{edge}", 50)
+        writer.attribute(f"slew_lower_threshold_pct_{edge}", 20)
+        writer.attribute(f"slew_upper_threshold_pct_{edge}", 80)
+    writer.attribute("slew_derate_from_library", 1)
+    writer.attribute("nom_process", 1)
+    writer.attribute("nom_temperature", f"{corner.temp:g}")
+    writer.attribute("nom_voltage", f"{corner.vdd:g}")
+    writer.open(f"operating_conditions ({name})")
+    writer.attribute("process", 1)
+    writer.attribute("temperature", f"{corner.temp:g}")
+    writer.attribute("voltage", f"{corner.vdd:g}")
+    writer.close()
+    writer.attribute("default_operating_conditions", name)
+    templates = (
+        ("lu_table_template", "delay_7x7", {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"},
+         {"index_1": [slew / UNIT_TIME for slew in SLEWS], "index_2": [load / UNIT_CAP for load in LOADS]}),
+        ("lu_table_template", "constraint_3x3", {"variable_1": "constrained_pin_transition", "variable_2": "related_pin_transition"},
+         {"index_1": [slew / UNIT_TIME for slew in CONSTRAINT_SLEWS], "index_2": [slew / UNIT_TIME for slew in CONSTRAINT_SLEWS]}),
+        ("lu_table_template", "width_3", {"variable_1": "constrained_pin_transition"},
+         {"index_1": [slew / UNIT_TIME for slew in CONSTRAINT_SLEWS]}),
+        ("power_lut_template", "energy_7x7", {"variable_1": "input_transition_time", "variable_2": "total_output_net_capacitance"},
+         {"index_1": [slew / UNIT_TIME for slew in SLEWS], "index_2": [load / UNIT_CAP for load in LOADS]}),
+        ("power_lut_template", "energy_7", {"variable_1": "input_transition_time"},
+         {"index_1": [slew / UNIT_TIME for slew in SLEWS]}),
+    )
+    for kind, template, variables, index in templates:
+        writer.open(f"{kind} ({template})")
+        for key, value in variables.items():
+            writer.attribute(key, value)
+        for key, values in index.items():
+            writer.line(f'{key} ("{numbers(values, 1)}");')
+        writer.close()
+
+
+def arc_tables(rows, arc, edge):
+    """{figure: 7x7 array} for one arc and output edge: the slowest delay and slew over side states, the mean energy."""
+    found = rows[arc.related][("arc", arc, edge)]
+    tables = {}
+    for figure, pick in (("delay", max), ("slew", max), ("energy", np.mean)):
+        tables[figure] = np.array([[pick(found[run][figure, at]) for at in range(len(LOADS))] for run in range(len(SLEWS))])
+    return tables
+
+
+def quiet_energy(rows, pin, edge):
+    found = rows[pin].get(("quiet", pin, edge))
+    if not found:
+        return None
+    return np.array([np.mean([value for (figure, _), values in found[run].items() if figure == "energy" for value in values])
+                     for run in range(len(SLEWS))])
+
+
+def state_when(cell, key):
+    levels, state = cell.unpack(key)
+    terms = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs]
+    determined = all(cell.settle(levels, {name: bit for name in cell.state}) == state for bit in (0, 1))
+    if cell.state and not determined:
+        terms += [output if level else f"!{output}" for output, level in cell.shown(levels, state).items()]
+    return "&".join(terms)
+
+
+GROUPS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
+
+
+def cell_group(writer, cell, figures, area):
+    rows, capacitance, leakage, constraints = figures["rows"], figures["capacitance"], figures["leakage"], figures["constraints"]
+    writer.open(f"cell ({cell.name})")
+    writer.attribute("area", f"{area:.4f}")
+    writer.attribute("cell_leakage_power", f"{np.mean([watts for _, watts in leakage]) / UNIT_LEAKAGE:.6g}")
+    for key, watts in leakage:
+        writer.open("leakage_power ()")
+        writer.attribute("value", f"{watts / UNIT_LEAKAGE:.6g}")
+        writer.attribute("when", state_when(cell, key), quoted=True)
+        writer.close()
+
+    # INPUTS
+    for pin in cell.inputs:
+        writer.open(f"pin ({pin})")
+        if pin in cell.clocks:
+            writer.attribute("clock", "true")
+        writer.attribute("direction", "input")
+        writer.attribute("max_transition", f"{MAX_TRANSITION / UNIT_TIME:g}")
+        rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
+        writer.attribute("capacitance", f"{max(rise, fall) / UNIT_CAP:.6g}")
+        writer.attribute("rise_capacitance", f"{rise / UNIT_CAP:.6g}")
+        writer.attribute("fall_capacitance", f"{fall / UNIT_CAP:.6g}")
+        for races, values in constraints.items():
+            if races[0].pin != pin:
+                continue
+            writer.open("timing ()")
+            writer.attribute("related_pin", races[0].related, quoted=True)
+            writer.attribute("timing_type", races[0].timing_type)
+            by_edge = defaultdict(list)
+            for race in races:
+                by_edge[race.edge].append(values[race])
+            for edge, tables in sorted(by_edge.items(), key=lambda item: item[0] != "rise"):
+                if races[0].kind == "pulse":
+                    rows_of = [max(table[slew, slew] for table in tables) for slew in CONSTRAINT_SLEWS]
+                    writer.table(f"{edge}_constraint", "width_3", rows_of, UNIT_TIME)
+                else:
+                    grid = [[max(table[pin_slew, related] for table in tables) for related in CONSTRAINT_SLEWS] for pin_slew in CONSTRAINT_SLEWS]
+                    writer.table(f"{edge}_constraint", "constraint_3x3", grid, UNIT_TIME)
+            writer.close()
+        when = quiet_when(cell, pin)
+        energies = {edge: quiet_energy(rows, pin, edge) for edge in ("rise", "fall")}
+        if when and all(energy is not None for energy in energies.values()):
+            writer.open("internal_power ()")
+            if when != "1":
+                writer.attribute("when", when, quoted=True)
+            for edge, energy in energies.items():
+                writer.table(f"{edge}_power", "energy_7", energy, UNIT_ENERGY)
+            writer.close()
+        writer.close()
+
+    # OUTPUTS
+    for output in cell.outputs:
+        writer.open(f"pin ({output})")
+        writer.attribute("direction", "output")
+        writer.attribute("function", cell.functions[output], quoted=True)
+        writer.attribute("max_capacitance", f"{LOADS[-1] / UNIT_CAP:g}")
+        writer.attribute("min_capacitance", f"{LOADS[0] / UNIT_CAP:g}")
+        arcs = [arc for arc in cell.arcs if arc.output == output]
+        for arc in arcs:
+            edges = sorted({edge for _, edge in cell.events(arc)}, key=lambda edge: edge != "rise")
+            writer.open("timing ()")
+            writer.attribute("related_pin", arc.related, quoted=True)
+            writer.attribute("timing_sense", arc.sense)
+            writer.attribute("timing_type", arc.kind)
+            if arc.when:
+                writer.attribute("when", arc.when, quoted=True)
+            for edge in edges:
+                tables = arc_tables(rows, arc, edge)
+                writer.table(f"cell_{edge}", "delay_7x7", tables["delay"], UNIT_TIME)
+                writer.table(f"{edge}_transition", "delay_7x7", tables["slew"], UNIT_TIME)
+            writer.close()
+        powers = defaultdict(dict)
+        for arc in arcs:
+            for edge in {edge for _, edge in cell.events(arc)}:
+                if edge in powers[arc.related, arc.when]:
+                    raise ValueError(f"{cell.name}: two arcs from {arc.related} give {output} its {edge} energy")
+                powers[arc.related, arc.when][edge] = arc_tables(rows, arc, edge)["energy"]
+        for (related, when), edges in powers.items():
+            writer.open("internal_power ()")
+            writer.attribute("related_pin", related, quoted=True)
+            if when:
+                writer.attribute("when", when, quoted=True)
+            for edge in sorted(edges, key=lambda edge: edge != "rise"):
+                writer.table(f"{edge}_power", "energy_7x7", edges[edge], UNIT_ENERGY)
+            writer.close()
+        writer.close()
+    if cell.latch:
+        writer.open("latch (IQ, IQN)")
+        for key in ("enable", "data_in", "clear"):
+            if key in cell.latch:
+                writer.attribute(key, cell.latch[key], quoted=True)
+        writer.close()
+    writer.close()
+
+
+def library(name, corner, cells, figures, areas, generator):
+    writer = Writer()
+    header(writer, name, corner, generator)
+    for cell in cells:
+        cell_group(writer, cell, figures[cell.name], areas[cell.name])
+    writer.close()
+    return writer.text()

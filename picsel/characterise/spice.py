@@ -1,0 +1,131 @@
+import os
+import re
+import subprocess
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .waves import Waves
+
+INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set wr_singlescale
+set wr_vecnames
+"""
+# The step is capped at 10 ps, which already holds crossings to 0.3 ps of trtol=0.15 in 60% of the time.
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
+STEP = 10e-12  # tables moved by 6 ps at a 50 ps step
+
+ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+                   r"no such command|unable to open|could not find a valid modelname|singular matrix|^undefined parameter|"
+                   r"too (few|many) parameters for subcircuit|unknown subckt", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Ledger:
+    """Work done by ngspice: processes, transients, device-nanoseconds and wall time (reported, never a limit)."""
+
+    def __init__(self):
+        self.lock, self.entries = threading.Lock(), []
+
+    def add(self, transients, device_ns, seconds):
+        with self.lock:
+            self.entries.append((transients, device_ns, seconds))
+
+    def totals(self):
+        with self.lock:
+            return len(self.entries), sum(entry[0] for entry in self.entries), sum(entry[1] for entry in self.entries), \
+                sum(entry[2] for entry in self.entries)
+
+
+LEDGER = Ledger()
+
+
+def osdi_lines():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    found = sorted(folder.glob("*.osdi"))
+    if not found:
+        raise SimulationError(f"no compiled device models in {folder}")
+    return [f"osdi {path}" for path in found]
+
+
+def run(folder, name, corner, body, work=(0, 0.0)):
+    """Run one deck in its own folder on one thread; returns the log text. Any ngspice error raises.
+    work: (transients, device-nanoseconds) for the ledger."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(INIT + "\n".join(osdi_lines()) + "\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name} at {corner.name}\n{corner.header()}{body}\n.end\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    started = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    LEDGER.add(*work, time.monotonic() - started)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    if found or done.returncode != 0:
+        reason = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {reason}")
+    return text
+
+
+def read(path, names, end=None):
+    """Waves from a wrdata file with vector names; the columns must be the ones asked for, all numbers, up to end."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    header = lines[0].split()
+    wanted = ["time", *names]
+    if [column.lower() for column in header] != [column.lower() for column in wanted]:
+        raise SimulationError(f"{path} has columns {' '.join(header[:8])}, not {' '.join(wanted[:8])}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: not a number in {line[:60]!r}") from None
+        if len(row) != len(wanted):
+            raise SimulationError(f"{path}:{number}: {len(row)} columns, not {len(wanted)}")
+        rows.append(row)
+    data = np.array(rows)
+    if len(data) < 2 or not np.isfinite(data).all():
+        raise SimulationError(f"{path} holds no usable wave")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    if end is not None and data[-1, 0] < end * (1 - 1e-6):
+        raise SimulationError(f"{path} stops at {data[-1, 0]:.4g} s, short of {end:.4g} s")
+    return Waves(data[:, 0], {name.lower(): data[:, at] for at, name in enumerate(names, 1)})
+
+
+def values(text, names):
+    """{name: number} from lines 'name = number' that print writes; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([\w.#()\[\]]+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing[:4])}")
+    return {name: found[name.lower()] for name in names}
