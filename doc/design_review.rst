@@ -47,10 +47,15 @@ Ordinary operation
        fall fell short of the sign-off's energy figure.
      - medium
      - C V\ :sup:`2` is taken off only where the output rises.
-     - Not built yet. The issue "Characterisation and Liberty for the first
-       cells", in its own test of the characteriser with a falling-output
-       entry at 300 fF that must not come out negative, and then the
-       sign-off's energy comparison.
+     - tests/test_characterise.py: test_falling_output_energy_keeps_no_cv2,
+       test_rising_output_energy_is_supply_energy_less_cv2 and
+       test_output_fall_power_at_300ff_has_no_cv2_taken_off, which reads both
+       committed Liberty files. test_output_fall_power_at_300ff_is_not_negative
+       is a listed miss on signoff/pending: picsel_mux2i_1's Y fall_power at
+       300 fF is about -3 fJ, which a second simulation confirms. The second
+       simulation tests/test_second_simulation.py compares the rise and fall
+       energy of one entry with C V\ :sup:`2`, and the sign-off's arcs check
+       compares each pin's rise plus fall energy.
    * - O4
      - A short S pulse during a switch-over can leave both synchronisers of
        the switch set for a cycle. The case was noted and not simulated.
@@ -98,9 +103,14 @@ Limits, errors and mode changes
      - A latch step passes on the value still stored one phase after the
        closing edge. A clock-gate step also needs a GCLK high pulse of at
        least 90% of the CLK high phase, besides the 10% pushout.
-     - Not built yet. The issue "Characterisation and Liberty for the first
-       cells", in its own tests of the constraint search with a case just past
-       the limit on each side, and then the sign-off's constraint checks.
+     - For the latches, tests/test_characterise.py (push-out at 9% and 11%, a
+       standing output at 9% and 11% of the swing, a value not stored, and the
+       search with limits a hair either side of a tried offset) and
+       tests/test_second_simulation.py (the setup and hold of
+       picsel_latp_1 at one entry, and against the wrong GATE edge). The
+       sign-off's arcs check runs every setup, hold, recovery, removal and
+       pulse width of picsel_latp_1 at both corners. The clock-gate part is
+       not built yet and comes with picsel_icg_1.
    * - L3
      - The CPL MUX2's restoring pair fights the pass path hardest at sf, where
        the pull-up is about 30% stronger relative to the pull-down than at ss,
@@ -150,9 +160,10 @@ Budgets
      - One transient serves a whole table row with a cell copy for each load,
        searches start from the neighbour point's result, and characterisation
        has 15 minutes set from the measured rate.
-     - Not built yet. The issue "Characterisation and Liberty for the first
-       cells", through the characterisation stage time that ``.ci/run``
-       prints.
+     - The characterisation stage time that ``.ci/run`` prints, with the
+       count of ngspice runs and transients and the device-nanoseconds that
+       the characteriser prints. doc/characterisation.rst gives the measured
+       figures for the first two cells.
    * - B2
      - Searching the switch's S setup and hold on the whole switch takes 1,440
        runs of about 7 s, or 168 core-minutes.

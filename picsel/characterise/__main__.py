@@ -1,5 +1,6 @@
 import argparse
 import os
+import shutil
 import sys
 import time
 from collections import defaultdict
@@ -54,7 +55,9 @@ def characterise(names, chosen, netlists, runs, workers):
             netlist = Path(netlists) / f"{name}.spice"
             if not netlist.exists():
                 raise spice.SimulationError(f"no extracted netlist {netlist}; run signoff extract first")
-            for key, function in jobs(cell, corner, netlist, Path(runs) / corner.name / name):
+            folder = Path(runs) / corner.name / name
+            shutil.rmtree(folder, ignore_errors=True)
+            for key, function in jobs(cell, corner, netlist, folder):
                 work.append((corner.name, name, key, function))
     figures = defaultdict(lambda: defaultdict(lambda: {"rows": {}, "constraints": {}}))
     def timed(function, label):

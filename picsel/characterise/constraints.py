@@ -73,11 +73,14 @@ class Search:
     tried: dict = field(default_factory=dict)
 
     def offsets(self):
+        """Offsets on a 1 fs grid, so that no rounding residue reaches the Liberty."""
         if self.passing is not None and self.failing is not None:
             low, high = self.failing, self.passing
-            return [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
-        low, high = self.window
-        return [low + (high - low) * k / (COPIES - 1) for k in range(COPIES)]
+            found = [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
+        else:
+            low, high = self.window
+            found = [low + (high - low) * k / (COPIES - 1) for k in range(COPIES)]
+        return [round(offset, 15) for offset in found]
 
     def take(self, results):
         """results: {offset: passes}. The passing end is the least offset above which everything tried passes."""
@@ -166,7 +169,7 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
     lines = bench.deck(stem).split("\n")
     at = lines.index(".control")
     spice.run(folder, stem, corner, "\n".join(lines[:at] + ics + lines[at:]), bench.work())
-    result = spice.read(f"{folder}/{stem}.0.txt", bench.probes(), end)
+    result = spice.read(f"{folder}/{stem}.0.txt", bench.probes(), end, keep=False)
     found = []
     for copy, ((race, *_), (_, _, counted, close, reading)) in enumerate(zip(trials, plans)):
         before, after = expected(cell, race)

@@ -83,8 +83,9 @@ def run(folder, name, corner, body, work=(0, 0.0)):
     return text
 
 
-def read(path, names, end=None):
-    """Waves from a wrdata file with vector names; the columns must be the ones asked for, all numbers, up to end."""
+def read(path, names, end=None, keep=True):
+    """Waves from a wrdata file with vector names; the columns must be the ones asked for, all numbers, up to end.
+    A file that is not kept is removed once it has been read whole; a broken one stays for its reader."""
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"ngspice wrote no {path}")
@@ -112,6 +113,8 @@ def read(path, names, end=None):
         raise SimulationError(f"{path}: time runs backwards")
     if end is not None and data[-1, 0] < end * (1 - 1e-6):
         raise SimulationError(f"{path} stops at {data[-1, 0]:.4g} s, short of {end:.4g} s")
+    if not keep:
+        path.unlink()
     return Waves(data[:, 0], {name.lower(): data[:, at] for at, name in enumerate(names, 1)})
 
 

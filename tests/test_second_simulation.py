@@ -1,0 +1,282 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from picsel.characterise import corners, libread, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+EXTRACTED = ROOT / "build" / "extracted"
+LIBRARIES = [ROOT / "lib" / "picsel_typ_1p20V_25C.lib", ROOT / "lib" / "picsel_slow_1p08V_125C.lib"]
+VDD = 1.2
+SHARE = 0.6  # 20% to 80% of a straight ramp
+FASTEST, SLOWEST = 0.0186e-9, 2.5074e-9
+LIGHT, HEAVY = 0.001e-12, 0.3e-12
+
+# Latch step judging, as the characteriser judges
+LEVEL = 0.10
+PUSHOUT = 0.10
+GLITCH = 0.10
+SETTLE = 1.5e-9
+
+
+@pytest.fixture(scope="module")
+def corner():
+    return corners.load(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return libread.read(LIBRARIES[0])
+
+
+# DECKS
+def netlist(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist {path}; run make extract first")
+    return path
+
+
+def instance(name, cell, nodes):
+    """An instance line that gives each port its node, in the order of the extracted .subckt."""
+    for line in netlist(cell).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            if set(words[2:]) != set(nodes):
+                pytest.fail(f"{cell} has ports {' '.join(words[2:])}, not {' '.join(nodes)}")
+            return f"{name} {' '.join(nodes[port] for port in words[2:])} {cell}"
+    pytest.fail(f"{netlist(cell)} has no .subckt {cell}")
+
+
+def ramp(slew):
+    return slew / SHARE
+
+
+def source(name, start, edges, end):
+    """A PWL source from level start that toggles at each (50% time, 20% to 80% slew) along a straight ramp."""
+    points, level = [(0.0, start)], start
+    for middle, slew in sorted(edges):
+        half = ramp(slew) / 2
+        points += [(middle - half, level), (middle + half, 1 - level)]
+        level = 1 - level
+    points.append((end, level))
+    text = " ".join(f"{time:.9e} {level * VDD:g}" for time, level in points)
+    return f"v{name} {name} 0 pwl({text})"
+
+
+def simulate(folder, name, corner, lines, probes, end, step):
+    """{"time" or probe: values} of one transient with a step of at most step."""
+    control = [".option method=gear reltol=1e-4", ".control", f"tran {step:g} {end:g} 0 {step:g}",
+               f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
+    spice.run(folder, name, corner, "\n".join(lines + control))
+    path = Path(folder) / f"{name}.txt"
+    header = path.read_text().split("\n", 1)[0].split()
+    assert [column.lower() for column in header] == ["time", *probes], f"{path} has columns {header}"
+    data = np.loadtxt(path, skiprows=1)
+    return {column: data[:, at] for at, column in enumerate(["time", *probes])}
+
+
+def crossings(time, values, level, rising, start=-np.inf, end=np.inf):
+    above = values >= level if rising else values <= level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    times = time[found] + (time[found + 1] - time[found]) * (level - values[found]) / (values[found + 1] - values[found])
+    return [float(time) for time in times if start <= time <= end]
+
+
+def entry(library, cell, pin, related, kind, group, first_index, second_index=None, timing_type=None):
+    """One Liberty table entry at index points in the library's units (ns, pF), which must be in the table."""
+    for found in library.find("cell", cell).find("pin", pin).all(kind):
+        if found.get("related_pin") != related or timing_type and found.get("timing_type") != timing_type:
+            continue
+        first, second, rows = libread.table(found.first(group))
+        row = rows[first.index(first_index)]
+        return row[second.index(second_index)] if second else row[0]
+    raise AssertionError(f"{cell} pin {pin} has no {kind} group from {related} with {group}")
+
+
+# LATCH CONSTRAINTS
+def reading(close):
+    return close + ramp(FASTEST) + SETTLE
+
+
+def margin(value):
+    return max(0.3 * abs(value), 20e-12)
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory, corner, typical):
+    """Limits and Q waves of picsel_latp_1 copies, each with one D rise and one GATE edge at the close time."""
+    limits = {kind: entry(typical, "picsel_latp_1", "D", "GATE", "timing", "rise_constraint", 0.0186, 0.0186,
+                          f"{kind}_falling") * 1e-9 for kind in ("setup", "hold")}
+    setup, hold = limits["setup"], limits["hold"]
+    ample = 2 * ramp(FASTEST) + 2e-9
+    close = ample + 0.5e-9
+    end = reading(close) + 0.2e-9
+    copies = {
+        "ample": (close - ample, 1),
+        "setup": (close - setup, 1),
+        "short setup": (close - setup + margin(setup), 1),
+        "hold": (close + hold, 1),
+        "short hold": (close + hold - margin(hold), 1),
+        "rising ample": (close - ample, 0),
+        "rising setup": (close - setup, 0),
+        "rising short setup": (close - setup + margin(setup), 0),
+    }
+    lines = [f'.include "{netlist("picsel_latp_1")}"', f"vvdd vdd 0 {VDD:g}", f"vreset_b reset_b 0 {VDD:g}"]
+    for at, (data, gate) in enumerate(copies.values()):
+        lines += [
+            instance(f"x{at}", "picsel_latp_1", {"Q": f"q{at}", "D": f"d{at}", "GATE": f"g{at}", "RESET_B": "reset_b",
+                                                 "VDD": "vdd", "VSS": "0"}),
+            source(f"d{at}", 0, [(data, FASTEST)], end),
+            source(f"g{at}", gate, [(close, FASTEST)], end),
+            f"cq{at} q{at} 0 {LIGHT:g}",
+        ]
+        # A copy whose GATE starts low holds Q from its initial condition.
+        if not gate:
+            lines.append(f".ic v(x{at}.qint)=0 v(x{at}.qint_b)={VDD:g}")
+    probes = [f"v(q{at})" for at in range(len(copies))]
+    waves = simulate(tmp_path_factory.mktemp("latch"), "latch", corner, lines, probes, end, 1e-12)
+    results = {label: (data, waves["time"], waves[probe]) for (label, (data, _)), probe in zip(copies.items(), probes)}
+    return limits, close, results
+
+
+def captured(result, close, reference=None):
+    """(passes, delay) of a copy whose Q must rise and stay: stored at the reading, pushed out by under PUSHOUT."""
+    data, time, q = result
+    stored = abs(np.interp(reading(close), time, q) - VDD) <= LEVEL * VDD
+    found = crossings(time, q, VDD / 2, True, data, reading(close))
+    delay = found[-1] - data if found else None
+    if not stored or delay is None:
+        return False, delay
+    return reference is None or delay / reference - 1 < PUSHOUT, delay
+
+
+def stands(result, close):
+    """(passes, glitch) of a copy whose Q must stay low."""
+    data, time, q = result
+    inside = (time >= min(data, close)) & (time <= reading(close))
+    glitch = float(q[inside].max()) / VDD
+    stored = abs(np.interp(reading(close), time, q)) <= LEVEL * VDD
+    return stored and glitch < GLITCH, glitch
+
+
+def test_latp_setup_entry_passes_and_a_shorter_setup_fails(latch):
+    limits, close, results = latch
+    setup = limits["setup"]
+    stored, reference = captured(results["ample"], close)
+    assert stored, "Q does not take D even at an ample setup"
+    ok, delay = captured(results["setup"], close, reference)
+    assert ok, f"setup {setup * 1e12:.1f} ps: D to Q {delay} s against {reference * 1e12:.1f} ps at an ample setup"
+    ok, delay = captured(results["short setup"], close, reference)
+    assert not ok, f"setup {(setup - margin(setup)) * 1e12:.1f} ps passes as well, D to Q {delay * 1e12:.1f} ps"
+
+
+def test_latp_hold_entry_passes_and_a_shorter_hold_fails(latch):
+    limits, close, results = latch
+    hold = limits["hold"]
+    ok, glitch = stands(results["hold"], close)
+    assert ok, f"hold {hold * 1e12:.1f} ps: Q strays to {glitch:.1%} of VDD or loses its value"
+    ok, glitch = stands(results["short hold"], close)
+    assert not ok, f"hold {(hold - margin(hold)) * 1e12:.1f} ps passes as well, Q strays to {glitch:.1%} of VDD"
+
+
+def test_latp_setup_entry_does_not_bracket_the_limit_at_a_rising_gate(latch):
+    _, close, results = latch
+    stored, reference = captured(results["rising ample"], close)
+    assert stored, "Q does not take D at an ample setup before a rising GATE"
+    outcome = [captured(results[label], close, reference)[0] for label in ("rising setup", "rising short setup")]
+    assert outcome != [True, False], "the setup entry brackets the limit against a rising GATE edge as well"
+
+
+# ENERGY
+@pytest.fixture(scope="module")
+def mux2i_energy(tmp_path_factory, corner):
+    """{edge of Y: supply energy less leakage} for A0 toggles of picsel_mux2i_1 (S = 0, A1 = 0) into 300 fF."""
+    first, second, settle = 1e-9, 12e-9, 10e-9
+    end = second + settle
+    lines = [
+        f'.include "{netlist("picsel_mux2i_1")}"',
+        f"vvdd vdd 0 {VDD:g}",
+        instance("x0", "picsel_mux2i_1", {"Y": "y", "A0": "a0", "A1": "a1", "S": "s", "VDD": "vdd", "VSS": "0"}),
+        source("a0", 1, [(first, FASTEST), (second, FASTEST)], end),
+        source("a1", 0, [], end),
+        source("s", 0, [], end),
+        f"cy y 0 {HEAVY:g}",
+    ]
+    waves = simulate(tmp_path_factory.mktemp("energy"), "energy", corner, lines, ["v(y)", "i(vvdd)"], end, 2e-12)
+    time, current, y = waves["time"], -waves["i(vvdd)"], waves["v(y)"]
+    high, low = np.interp(second - 0.1e-9, time, y), np.interp(end, time, y)
+    assert abs(high - VDD) < 0.02 * VDD and abs(low) < 0.02 * VDD, f"Y settles at {high:.3f} V and {low:.3f} V"
+
+    def supply(start, stop):
+        inside = (time > start) & (time < stop)
+        times = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(times, time, current)
+        return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2) * VDD
+
+    energies = {}
+    for edge, middle in (("rise", first), ("fall", second)):
+        start, stop = middle - ramp(FASTEST), middle + settle - 0.1e-9
+        leakage = (supply(start - 0.5e-9, start) + supply(stop - 0.5e-9, stop)) / 2 / 0.5e-9
+        energies[edge] = supply(start, stop) - leakage * (stop - start)
+    return energies
+
+
+def test_mux2i_rising_y_energy_is_rise_power_plus_cv2(mux2i_energy, typical):
+    rise = entry(typical, "picsel_mux2i_1", "Y", "A0", "internal_power", "rise_power", 0.0186, 0.3) * 1e-12
+    expected = rise + HEAVY * VDD ** 2
+    assert abs(mux2i_energy["rise"] - expected) <= 0.05 * expected, \
+        f"rising Y: supply energy {mux2i_energy['rise'] * 1e15:.2f} fJ, Liberty rise_power plus C V^2 {expected * 1e15:.2f} fJ"
+
+
+def test_mux2i_falling_y_energy_is_fall_power(mux2i_energy, typical):
+    fall = entry(typical, "picsel_mux2i_1", "Y", "A0", "internal_power", "fall_power", 0.0186, 0.3) * 1e-12
+    assert abs(mux2i_energy["fall"] - fall) <= max(0.10 * abs(fall), 2e-15), \
+        f"falling Y: supply energy {mux2i_energy['fall'] * 1e15:.2f} fJ, Liberty fall_power {fall * 1e15:.2f} fJ"
+
+
+# MAXIMUM LOAD
+@pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
+def test_max_capacitance_keeps_transitions_under_the_limit(path):
+    library = libread.read(path)
+    limit = float(library.get("default_max_transition"))
+    outputs = [(cell, pin) for cell in library.all("cell") for pin in cell.all("pin") if pin.get("direction") == "output"]
+    assert outputs
+    for cell, pin in outputs:
+        value = pin.get("max_capacitance")
+        assert value is not None and float(value) == 0.3, f"{cell.name} {pin.name} has max_capacitance {value}"
+        for timing in pin.all("timing"):
+            for group in ("rise_transition", "fall_transition"):
+                if timing.first(group) is None:
+                    continue
+                first, second, rows = libread.table(timing.first(group))
+                value = rows[first.index(2.5074)][second.index(0.3)]
+                assert value < limit, f"{cell.name} {pin.name} from {timing.get('related_pin')}: {group} {value} ns"
+
+
+def test_latp_d_to_q_at_max_capacitance_and_slowest_slew(tmp_path, corner, typical):
+    first, second, slot = 1e-9, 16e-9, 15e-9
+    end = second + slot
+    lines = [
+        f'.include "{netlist("picsel_latp_1")}"',
+        f"vvdd vdd 0 {VDD:g}",
+        instance("x0", "picsel_latp_1", {"Q": "q", "D": "d", "GATE": "gate", "RESET_B": "reset_b", "VDD": "vdd", "VSS": "0"}),
+        source("d", 0, [(first, SLOWEST), (second, SLOWEST)], end),
+        source("gate", 1, [], end),
+        source("reset_b", 1, [], end),
+        f"cq q 0 {HEAVY:g}",
+    ]
+    waves = simulate(tmp_path, "heavy", corner, lines, ["v(q)"], end, 5e-12)
+    time, q = waves["time"], waves["v(q)"]
+
+    high, low = np.interp(second - ramp(SLOWEST), time, q), np.interp(end, time, q)
+    assert abs(high - VDD) <= 0.02 * VDD, f"Q rises only to {high:.3f} V"
+    assert abs(low) <= 0.02 * VDD, f"Q falls only to {low:.3f} V"
+    for edge, start, stop in (("rise", first, second), ("fall", second, end)):
+        times = [crossings(time, q, share * VDD, edge == "rise", start, stop) for share in (0.2, 0.8)]
+        assert all(times), f"Q does not {edge} through 20% and 80% of VDD"
+        slew = abs(times[1][-1] - times[0][-1])
+        expected = entry(typical, "picsel_latp_1", "Q", "D", "timing", f"{edge}_transition", 2.5074, 0.3) * 1e-9
+        assert abs(slew - expected) <= 0.05 * expected, \
+            f"{edge} of Q: 20% to 80% in {slew * 1e12:.1f} ps here, {expected * 1e12:.1f} ps in the Liberty"

@@ -2,7 +2,7 @@
 
 PICSEL is a clock cell library for IHP SG13G2. It gives a receiver test chip a clock-select-and-gate macro built from its own leaf cells, drawn to keep the supply current per clock edge low beside an LNA. The cells sit in the kit's 3.78 um CoreSite rows, abut sg13g2_stdcell cells on either side and in either flip, and tie their wells under the rails as the kit's cells do.
 
-Schematics are xschem files, layouts are drawn by Python over klayout.db, and LEF abstracts are written from the drawn shapes.
+Schematics are xschem files, layouts are drawn by Python over klayout.db, and LEF abstracts are written from the drawn shapes. Liberty comes from our own ngspice characterisation of the extracted netlists, and the Verilog models carry specify delays written from the typical Liberty.
 
 ## Cells
 
@@ -26,7 +26,9 @@ Widths are read from lef/. The other cells of the library (the negative latch, t
     make         # builds every view and runs the sign-off
     make test    # runs the project's own tests
 
-The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make, patch, xschem 3.4, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF and the extracted netlists. The committed lef/ must equal build/lef/, and the sign-off compares them.
+The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make 4.3 or later, patch, xschem 3.4, ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF, the extracted netlists, Liberty (`make lib`) and Verilog models (`make verilog`). The committed lef/, lib/ and verilog/ must equal their rebuilt copies in build/, and the sign-off compares them.
+
+Characterisation runs a pool of ngspice workers, one for each core, and prints the count of runs and their time. doc/characterisation.rst describes the method.
 
 ## Sign-off
 
@@ -38,8 +40,10 @@ The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` 
 |---|---|
 | schematics/ | xschem schematics and symbols, and the netlisting script |
 | picsel/layout/ | row frame, cell generators and LEF writer |
+| picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
 | lef/ | LEF abstracts, generated |
-| verilog/ | behavioural Verilog models |
+| lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
+| verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
 | signoff/ | sign-off configuration, specification and pending list |
 | tests/ | own tests, their cases and the planted faults |
 | doc/ | design notes and the design review table |
