@@ -73,7 +73,7 @@ build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.i
 signoff: views lib verilog
 	$(SIGNOFF) run $(CONFIG)
 
-test: views
+test: views extract
 	$(PYTHON) -m pytest -q tests
 
 clean:

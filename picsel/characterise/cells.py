@@ -160,14 +160,6 @@ class Cell:
             raise CellError(f"{self.name}: no state lets {arc.related} move {arc.output}")
         return found
 
-    def quiet(self, pin):
-        """States from which the pin toggles with no output moving."""
-        found = []
-        for key in self.states():
-            if self.shown(*self.unpack(key)) == self.shown(*self.unpack(self.toggle(key, pin))):
-                found.append(key)
-        return found
-
     def clear_level(self, pin):
         """The level of a pin that is not asserting its clear, from which its toggle clears."""
         clear = self.latch.get("clear", "")

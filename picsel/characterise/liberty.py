@@ -122,9 +122,6 @@ def state_when(cell, key):
     return "&".join(terms)
 
 
-GROUPS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal": "removal"}
-
-
 def cell_group(writer, cell, figures, area):
     rows, capacitance, leakage, constraints = figures["rows"], figures["capacitance"], figures["leakage"], figures["constraints"]
     writer.open(f"cell ({cell.name})")
