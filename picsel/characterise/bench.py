@@ -62,7 +62,7 @@ class Bench:
         unknown = set(self.ports) - set(cell.inputs) - set(cell.outputs) - {"VDD", "VSS"}
         if unknown or set(cell.inputs + cell.outputs) - set(self.ports):
             raise spice.SimulationError(f"{self.netlist}: ports {' '.join(self.ports)} do not match {cell.name}'s pins")
-        self.copies, self.ends = [], []
+        self.copies, self.ends, self.extra = [], [], []
         self.devices = devices(self.netlist, cell.name)
 
     def add(self, loads):
@@ -88,7 +88,12 @@ class Bench:
             names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in self.cell.inputs]
         return names
 
-    def deck(self, stem):
+    def preset(self, at, state, card):
+        """.ic or .nodeset lines that put copy at's storage nodes in the given state."""
+        for net, level in self.cell.storage_levels(state):
+            self.extra.append(f"{card} v(x{at}.{net})={level * self.corner.vdd:g}")
+
+    def circuit(self):
         lines = [f'.include "{self.netlist.resolve()}"', "vvss vss 0 0"]
         for at, copy in enumerate(self.copies):
             nodes = {port: self.node(port, at) for port in self.cell.inputs + self.cell.outputs}
@@ -99,7 +104,10 @@ class Bench:
                 lines.append(f"v{nodes[pin]} {nodes[pin]} 0 pwl({points(copy.waves[0][pin])})")
             for pin in self.cell.outputs:
                 lines.append(f"c{nodes[pin]} {nodes[pin]} 0 {copy.loads.get(pin, 0):.6g}")
-        lines += [spice.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
+        return lines + self.extra
+
+    def deck(self, stem):
+        lines = self.circuit() + [spice.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
         for run, end in enumerate(self.ends):
             for at, copy in enumerate(self.copies):
                 for pin in self.cell.inputs:

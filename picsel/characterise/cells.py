@@ -112,6 +112,10 @@ class Cell:
             raise CellError(f"{self.name}: the {race.kind} race of {race.pin} starts in no settled state")
         return self.key(levels, settled[0])
 
+    def storage_levels(self, state):
+        """(inner net, level) of every storage node in the given state."""
+        return [(net, state[name] if same else 1 - state[name]) for name, nets in self.storage.items() for net, same in nets]
+
     def unpack(self, key):
         return dict(zip(self.inputs, key[0])), dict(zip(self.state, key[1]))
 

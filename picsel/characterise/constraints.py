@@ -1,7 +1,6 @@
 from collections import defaultdict
 from dataclasses import dataclass, field
 
-from . import spice
 from .bench import Bench, pwl, ramp
 from .tables import SLEWS
 
@@ -130,12 +129,6 @@ def expected(cell, race):
     return before, cell.shown(*cell.unpack(key))
 
 
-def ic_lines(cell, race, at, vdd):
-    _, state = cell.unpack(cell.race_start(race))
-    return [f".ic v(x{at}.{net})={vdd * (state[name] if same else 1 - state[name]):g}"
-            for name, nets in cell.storage.items() for net, same in nets]
-
-
 def trial_times(race, offset, slew_pin, slew_related, start=START):
     """(constrained pin's edge times, related pin's edge times, the edge a delay counts from, the closing edge)."""
     if race.kind == "pulse":
@@ -156,7 +149,7 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
         pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related)
         plans.append((pin_times, related_times, counted, close, close + phase(slew_pin, slew_related)))
     end = max(plan[-1] for plan in plans) + 0.1e-9
-    waves, ics = [], []
+    waves = []
     for at, ((race, offset, slew_pin, slew_related), (pin_times, related_times, *_)) in enumerate(zip(trials, plans)):
         bench.add({output: load for output in cell.outputs})
         given = {pin: pwl(race.start[pin], [], corner.vdd, end) for pin in cell.inputs}
@@ -164,12 +157,9 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
         if race.kind != "pulse":
             given[race.related] = pwl(race.start[race.related], [(time, slew_related) for time in related_times], corner.vdd, end)
         waves.append(given)
-        ics += ic_lines(cell, race, at, corner.vdd)
+        bench.preset(at, cell.unpack(cell.race_start(race))[1], ".ic")
     bench.run(end, waves)
-    lines = bench.deck(stem).split("\n")
-    at = lines.index(".control")
-    spice.run(folder, stem, corner, "\n".join(lines[:at] + ics + lines[at:]), bench.work())
-    result = spice.read(f"{folder}/{stem}.0.txt", bench.probes(), end, keep=False)
+    result, = bench.simulate(folder, stem)
     found = []
     for copy, ((race, *_), (_, _, counted, close, reading)) in enumerate(zip(trials, plans)):
         before, after = expected(cell, race)

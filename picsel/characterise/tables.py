@@ -173,17 +173,12 @@ def leakage(cell, corner, netlist, folder):
         levels, _ = cell.unpack(key)
         waves.append({pin: [(0.0, levels[pin] * corner.vdd)] for pin in cell.inputs})
     bench.run(1e-9, waves)
-    lines = bench.deck("leakage").split("\n")
-    body = lines[:lines.index(".control")]
     for at, key in enumerate(keys):
         levels, state = cell.unpack(key)
-        for name, nets in cell.storage.items():
-            for net, same in nets:
-                volts = corner.vdd * (state[name] if same else 1 - state[name])
-                body.append(f".nodeset v(x{at}.{net})={volts:g}")
-        shown = cell.shown(levels, state)
-        for output, level in shown.items():
-            body.append(f".nodeset v({bench.node(output, at)})={level * corner.vdd:g}")
+        bench.preset(at, state, ".nodeset")
+        for output, level in cell.shown(levels, state).items():
+            bench.extra.append(f".nodeset v({bench.node(output, at)})={level * corner.vdd:g}")
+    body = bench.circuit() + [spice.OPTIONS]
     names = [f"i(vvdd_{at})" for at in range(len(keys))]
     outputs = [f"v({bench.node(output, at)})" for at in range(len(keys)) for output in cell.outputs]
     body += [".control", "op", *(f"print {name}" for name in names + outputs), "quit", ".endc"]
