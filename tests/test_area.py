@@ -6,7 +6,8 @@ from picsel.layout.draw import LayoutError
 from tests.conftest import ROOT
 
 LIMITS = ROOT / "signoff" / "picsel.limits.toml"
-ROWS = {"mux2i_area": ("picsel_mux2i_1", "sg13g2_mux2_1"), "latp_area": ("picsel_latp_1", "sg13g2_dlhrq_1")}
+ROWS = {"mux2i_area": ("picsel_mux2i_1", "sg13g2_mux2_1"), "latp_area": ("picsel_latp_1", "sg13g2_dlhrq_1"),
+        "latn_area": ("picsel_latn_1", "sg13g2_dllrq_1"), "icg_area": ("picsel_icg_1", "sg13g2_lgcp_1")}
 
 
 def lef_text(name, width, height=3.78):

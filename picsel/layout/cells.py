@@ -1,9 +1,11 @@
-from . import latp, mux2i
+from . import icg, latn, latp, mux2i
 from .draw import LayoutError
 
 GENERATORS = {
     "picsel_mux2i_1": mux2i,
     "picsel_latp_1": latp,
+    "picsel_latn_1": latn,
+    "picsel_icg_1": icg,
 }
 
 

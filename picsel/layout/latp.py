@@ -6,6 +6,7 @@ PORTS = {"Q": "OUTPUT", "D": "INPUT", "GATE": "INPUT", "RESET_B": "INPUT",
 
 SITES = 12
 SHIFT = -0.07             # lands GATE, D and RESET_B on Metal2 tracks
+CLOCK_COLUMNS = ("gb", "c1", "supply1", "c2", "gbb")
 
 # ROWS
 N_CLOCK = (0.48, 0.90)
@@ -36,11 +37,26 @@ NB_VDD_CONTACT = (2.40, 2.70)   # one contact, so RESET_B can pass under it
 Y_C8_CONTACT = 1.55
 LEVEL_HIGH = (1.74, 1.90)
 
+# NEGATIVE LATCH
+# The transmission gate and the feedback take the clock phases the other way
+# round, so the second clock inverter's output can no longer be the poly that
+# joins the top band and the bottom channel. That poly moves to its own column
+# between the clock inverters and the loop, contacted twice from gbb, and the
+# loop moves one site to the right to make room.
+NEGATIVE_SITES = 13
+LOOP_OFFSET = 0.48
+X_JOIN = 1.85
+Y_JOIN_LOW = 1.20
+Y_JOIN_HIGH = 2.01
 
-def draw(sites=SITES):
-    cell = row_cell("picsel_latp_1", sites)
-    x = {name: round(value + SHIFT, 3) for name, value in X.items()}
-    islands = {name: (round(a + SHIFT, 3), round(b + SHIFT, 3)) for name, (a, b) in ISLANDS.items()}
+
+def draw(sites=SITES, name="picsel_latp_1", negative=False):
+    cell = row_cell(name, sites)
+    offset = LOOP_OFFSET if negative else 0.0
+    x = {key: round(value + SHIFT + (0 if key in CLOCK_COLUMNS else offset), 3) for key, value in X.items()}
+    islands = {key: (round(a + SHIFT + (0 if key == "clock" else offset), 3),
+                     round(b + SHIFT + (0 if key == "clock" else offset), 3)) for key, (a, b) in ISLANDS.items()}
+    join = round(X_JOIN + SHIFT, 3)
     half_cnt = tech.CNT / 2
     half_poly = tech.POLY_W / 2
     endcap = tech.POLY_ENDCAP
@@ -91,7 +107,7 @@ def draw(sites=SITES):
 
     clock_top = P_CLOCK_TOP + endcap
     gate("c1", N_CLOCK[0] - endcap, clock_top)
-    gate("c2", BOTTOM_CHANNEL[0], clock_top)
+    gate("c2", N_CLOCK[0] - endcap if negative else BOTTOM_CHANNEL[0], clock_top)
     gate("c3", N_LOOP[0] - endcap, BAND_GBB[1])
     gate("c3", BAND_GB[0], P_PASS_TOP + endcap)
     gate("c4", BOTTOM_CHANNEL[0], N_LOOP[1] + endcap)
@@ -102,12 +118,22 @@ def draw(sites=SITES):
     gate("c8", N_NAND[0] - endcap, P_PASS_TOP + endcap)
 
     # CLOCK ROUTING IN POLY
-    cell.poly(x["c2"] - half_poly, BOTTOM_CHANNEL[0], x["c4"] + half_poly, BOTTOM_CHANNEL[1])
-    cell.poly(x["c2"] - half_poly, BAND_GB[0], x["c3"] + half_poly, BAND_GB[1])
-    gbb_contact = (x["c2"] + 0.395, 1.48)
-    gbb_pad = (gbb_contact[0] - 0.15, 1.33, gbb_contact[0] + 0.15, BAND_GBB[1])
-    cell.poly_contact(*gbb_contact, pad=gbb_pad)
-    cell.poly(gbb_pad[2], BAND_GBB[0], x["c4"] + half_poly, BAND_GBB[1])
+    if negative:
+        outer = join
+        half_pad = half_cnt + enc
+        cell.gate(join, BOTTOM_CHANNEL[0], Y_JOIN_LOW)
+        cell.poly_contact(join, Y_JOIN_LOW)
+        cell.poly_contact(join, Y_JOIN_HIGH)
+        cell.poly(join + half_pad, BAND_GB[0], x["c3"] + half_poly, BAND_GB[1])
+        cell.poly(x["c2"], BAND_GBB[0], x["c4"] + half_poly, BAND_GBB[1])
+    else:
+        outer = x["c2"]
+        cell.poly(x["c2"] - half_poly, BAND_GB[0], x["c3"] + half_poly, BAND_GB[1])
+        gbb_contact = (x["c2"] + 0.395, 1.48)
+        gbb_pad = (gbb_contact[0] - 0.15, 1.33, gbb_contact[0] + 0.15, BAND_GBB[1])
+        cell.poly_contact(*gbb_contact, pad=gbb_pad)
+        cell.poly(gbb_pad[2], BAND_GBB[0], x["c4"] + half_poly, BAND_GBB[1])
+    cell.poly(outer - half_poly, BOTTOM_CHANNEL[0], x["c4"] + half_poly, BOTTOM_CHANNEL[1])
 
     # POLY CONTACTS
     def pad_contact(name, centre_x, centre_y):
@@ -144,8 +170,14 @@ def draw(sites=SITES):
     contact_pad(x["c2"] - 0.085, 1.61)
 
     strap("gbb", low["gbb"][0], high["gbb"][1])
-    cell.m1(x["gbb"] - half_cnt, gbb_contact[1] - half_cnt, gbb_contact[0] + half_cnt, gbb_contact[1] + half_cnt)
-    contact_pad(*gbb_contact)
+    if negative:
+        for level in (Y_JOIN_LOW, Y_JOIN_HIGH):
+            cell.m1(x["gbb"] - half_cnt, level - half_cnt, join + half_cnt + tech.M1_ENDCAP, level + half_cnt)
+        d_left = join + half_cnt + tech.M1_ENDCAP + tech.M1_SPACE
+    else:
+        cell.m1(x["gbb"] - half_cnt, gbb_contact[1] - half_cnt, gbb_contact[0] + half_cnt, gbb_contact[1] + half_cnt)
+        contact_pad(*gbb_contact)
+        d_left = gbb_contact[0] + half_cnt + tech.M1_SPACE
 
     strap("qint", low["qint"][0], high["qint"][1])
     cell.m1(x["qint"] - half_cnt, LEVEL_LOW[0], x["c7"] - 0.005, LEVEL_LOW[1])
@@ -159,9 +191,9 @@ def draw(sites=SITES):
     contact_pad(x["c5"] + 0.085, y_high)
 
     # PINS
-    cell.pin("GATE", x["c1"] + 0.005, 1.00, x["gbb"] - half_cnt - tech.M1_SPACE, 1.29, label_at=(x["c1"] + 0.25, 1.145))
+    cell.pin("GATE_N" if negative else "GATE", x["c1"] + 0.005, 1.00, x["gbb"] - half_cnt - tech.M1_SPACE, 1.29, label_at=(x["c1"] + 0.25, 1.145))
     cell.pin("D", x["D"] - half_cnt, low["D"][0], x["D"] + half_cnt, high["D"][1])
-    cell.pin("D", gbb_contact[0] + half_cnt + tech.M1_SPACE, 1.20, x["qint"] - half_cnt - tech.M1_SPACE, 1.90,
+    cell.pin("D", d_left, 1.20, x["qint"] - half_cnt - tech.M1_SPACE, 1.90,
              label_at=(x["D"] + 0.08, 1.55))
     cell.pin("RESET_B", x["c6"] + 0.005, LEVEL_HIGH[0] - tech.M1_ENDCAP,
              x["supply3"] - half_cnt - tech.M1_SPACE, LEVEL_HIGH[1] + tech.M1_ENDCAP, label_at=(x["nb"], y_high))
