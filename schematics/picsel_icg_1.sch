@@ -36,7 +36,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP1
 l=0.13u
-w=1.0u
+w=0.64u
 ng=1
 m=1
 model=sg13_lv_pmos

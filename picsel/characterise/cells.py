@@ -67,6 +67,7 @@ class Cell:
     storage: dict = field(default_factory=dict)  # state name: [(inner net, same sense)]
     arcs: tuple = ()
     races: tuple = ()
+    gating: dict = field(default_factory=dict)  # clock, enable and out pins of an integrated clock gate
 
     # LOGIC
     def settle(self, levels, state):
@@ -181,6 +182,16 @@ def _latp_next(levels, state):
     return {"IQ": levels["D"]} if levels["GATE"] else dict(state)
 
 
+def _latn_next(levels, state):
+    if not levels["RESET_B"]:
+        return {"IQ": 0}
+    return dict(state) if levels["GATE_N"] else {"IQ": levels["D"]}
+
+
+def _icg_next(levels, state):
+    return dict(state) if levels["CLK"] else {"IQ": levels["GATE"]}
+
+
 MUX2I = Cell(
     name="picsel_mux2i_1",
     inputs=("A0", "A1", "S"),
@@ -224,7 +235,63 @@ LATP = Cell(
     ),
 )
 
-CELLS = {cell.name: cell for cell in (MUX2I, LATP)}
+LATN = Cell(
+    name="picsel_latn_1",
+    inputs=("D", "GATE_N", "RESET_B"),
+    outputs=("Q",),
+    functions={"Q": "IQ"},
+    next_state=_latn_next,
+    state=("IQ",),
+    latch={"enable": "!GATE_N", "data_in": "D", "clear": "!RESET_B"},
+    clocks=("GATE_N",),
+    power_up={"RESET_B": 0, "GATE_N": 1},
+    storage={"IQ": [("qint", True), ("qint_b", False)]},
+    arcs=(
+        Arc("Q", "D", "combinational", "positive_unate"),
+        Arc("Q", "GATE_N", "falling_edge", "non_unate"),
+        Arc("Q", "RESET_B", "clear", "positive_unate"),
+        Arc("Q", "RESET_B", "combinational_rise", "positive_unate"),
+    ),
+    races=(
+        Race("setup", "D", "rise", "GATE_N", "rise", {"D": 0, "GATE_N": 0, "RESET_B": 1}),
+        Race("setup", "D", "fall", "GATE_N", "rise", {"D": 1, "GATE_N": 0, "RESET_B": 1}),
+        Race("hold", "D", "rise", "GATE_N", "rise", {"D": 0, "GATE_N": 0, "RESET_B": 1}),
+        Race("hold", "D", "fall", "GATE_N", "rise", {"D": 1, "GATE_N": 0, "RESET_B": 1}),
+        Race("recovery", "RESET_B", "rise", "GATE_N", "rise", {"D": 1, "GATE_N": 0, "RESET_B": 0}),
+        Race("removal", "RESET_B", "rise", "GATE_N", "rise", {"D": 1, "GATE_N": 0, "RESET_B": 0}),
+        Race("pulse", "GATE_N", "fall", "GATE_N", "", {"D": 1, "GATE_N": 1, "RESET_B": 1, "IQ": 0}),
+        Race("pulse", "GATE_N", "fall", "GATE_N", "", {"D": 0, "GATE_N": 1, "RESET_B": 1, "IQ": 1}),
+        Race("pulse", "RESET_B", "fall", "RESET_B", "", {"D": 0, "GATE_N": 1, "RESET_B": 1, "IQ": 1}),
+    ),
+)
+
+# The latch of the clock gate is seen only through GCLK, so its races are judged
+# on GCLK's high pulse (constraints.observe_gated) rather than on a stored level.
+ICG = Cell(
+    name="picsel_icg_1",
+    inputs=("CLK", "GATE"),
+    outputs=("GCLK",),
+    functions={"GCLK": "CLK&IQ"},
+    next_state=_icg_next,
+    state=("IQ",),
+    latch={"enable": "!CLK", "data_in": "GATE"},
+    clocks=("CLK",),
+    storage={"IQ": [("qint", True), ("qb", False)]},
+    arcs=(
+        Arc("GCLK", "CLK", "combinational", "positive_unate"),
+    ),
+    races=(
+        Race("setup", "GATE", "rise", "CLK", "rise", {"CLK": 0, "GATE": 0}),
+        Race("setup", "GATE", "fall", "CLK", "rise", {"CLK": 0, "GATE": 1}),
+        Race("hold", "GATE", "rise", "CLK", "rise", {"CLK": 0, "GATE": 0}),
+        Race("hold", "GATE", "fall", "CLK", "rise", {"CLK": 0, "GATE": 1}),
+        Race("pulse", "CLK", "rise", "CLK", "", {"CLK": 0, "GATE": 1, "IQ": 1}),
+        Race("pulse", "CLK", "fall", "CLK", "", {"CLK": 1, "GATE": 1, "IQ": 0}),
+    ),
+    gating={"clock": "CLK", "enable": "GATE", "out": "GCLK", "kind": "latch_posedge"},
+)
+
+CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG)}
 
 
 def cell(name):

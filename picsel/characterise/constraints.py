@@ -9,6 +9,7 @@ COPIES = 4  # offsets tried in each step of a search
 PUSHOUT = 0.10  # largest push-out of the delay that a constraint allows
 GLITCH = 0.10  # of the swing, on an output that must stand
 LEVEL = 0.10  # of the swing: how near its rail the stored value must be
+HIGH_SHARE = 0.90  # least gated-clock high pulse, as a share of the clock's high phase
 START = 0.3e-9  # settled start, from the .ic state
 SETTLE = 1.5e-9  # part of the phase after the closing edge, beyond the slower ramp
 WIDE = (-1.5e-9, 1.5e-9)  # window of a first search
@@ -30,6 +31,7 @@ class Observation:
     stored: bool  # the output holds the due level one phase after the closing edge
     delay: float = None  # from the counted edge, where the output moves
     glitch: float = None  # share of the swing, where it must stand
+    ratio: float = None  # gated clock: longest high pulse over the clock's high phase
 
 
 def phase(slew_pin, slew_related):
@@ -46,13 +48,39 @@ def observe(waves, output, start_level, final_level, counted, close, reading, vd
     return Observation(stored, delay=crossings[-1] - counted if crossings else None)
 
 
+def observe_gated(waves, output, due, rise, fall, begin, reading, vdd):
+    """GCLK against one high phase of CLK (rise to fall, 50% times): a due pulse by its longest high interval and
+    its delay from the rise, a due low by its highest excursion from begin to reading."""
+    if due == 0:
+        _, high = waves.extremes(output, begin, reading)
+        return Observation(True, glitch=high / vdd)
+    ups = waves.crossings(output, vdd / 2, True, begin, reading)
+    downs = waves.crossings(output, vdd / 2, False, begin, reading)
+    if waves.at(output, begin) >= vdd / 2:
+        raise ConstraintError(f"{output} is already high at {begin * 1e12:.4g} ps, before the clock's rise")
+    pulses = []
+    for up in ups:
+        down = next((time for time in downs if time > up), None)
+        if down is None:
+            raise ConstraintError(f"{output} does not fall again by {reading * 1e12:.4g} ps")
+        pulses.append((down - up, up, down))
+    if not pulses:
+        return Observation(False)
+    width, up, down = max(pulses)
+    _, top = waves.extremes(output, up, down)
+    return Observation(top >= (1 - LEVEL) * vdd, delay=up - rise, ratio=width / (fall - rise))
+
+
 def passes(observation, reference=None):
     """A latch step passes when the value is still stored one phase after the closing edge and either the delay is
-    pushed out by under PUSHOUT against the reference or a standing output strays by under GLITCH of the swing."""
+    pushed out by under PUSHOUT against the reference or a standing output strays by under GLITCH of the swing.
+    A clock-gate step with a due pulse also needs the pulse to last HIGH_SHARE of the clock's high phase."""
     if not observation.stored:
         return False
     if observation.glitch is not None:
         return observation.glitch < GLITCH
+    if observation.ratio is not None and observation.ratio < HIGH_SHARE:
+        return False
     if observation.delay is None:
         return False
     if reference is None or reference <= 0:
@@ -129,6 +157,47 @@ def expected(cell, race):
     return before, cell.shown(*cell.unpack(key))
 
 
+def due_level(cell, race):
+    """The output of a clock gate while its clock is high in the race: after the clock's last rise."""
+    key, level = cell.race_start(race), None
+    output = cell.gating["out"]
+    for pin in order(race):
+        key = cell.toggle(key, pin)
+        levels, state = cell.unpack(key)
+        if pin == cell.gating["clock"] and levels[pin]:
+            level = cell.shown(levels, state)[output]
+    if level is None:
+        raise ConstraintError(f"{cell.name}: the {race.kind} race of {race.pin} has no clock rise")
+    return level
+
+
+def moves(cell, race):
+    """Whether the race's due outcome is an output edge, whose delay push-out is judged."""
+    if cell.gating:
+        return due_level(cell, race) == 1
+    before, after = expected(cell, race)
+    return before != after
+
+
+def gated_times(cell, race, offset, slew_pin, slew_related, start=START):
+    """(constrained pin's edge times, related pin's edge times, clock rise, clock fall, first edge, reading) of a
+    clock-gate trial, whose clock gets a high phase as long as a latch's reading phase."""
+    pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related, start)
+    high = phase(slew_pin, slew_related)
+    clock_slew = slew_pin if race.pin == cell.gating["clock"] else slew_related
+    if race.kind != "pulse":
+        rise, fall = close, close + high
+        related_times = related_times + [fall]
+    elif race.edge == "rise":
+        rise, fall = pin_times
+    else:
+        rise = pin_times[1]
+        fall = rise + high
+        pin_times = pin_times + [fall]
+    first = min(pin_times + related_times)
+    return pin_times, related_times, rise, fall, first - ramp(max(slew_pin, slew_related)) / 2, fall + ramp(clock_slew) + 0.5e-9
+
+
 def trial_times(race, offset, slew_pin, slew_related, start=START):
     """(constrained pin's edge times, related pin's edge times, the edge a delay counts from, the closing edge)."""
     if race.kind == "pulse":
@@ -146,6 +215,9 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
     bench = Bench(cell, netlist, corner)
     plans = []
     for race, offset, slew_pin, slew_related in trials:
+        if cell.gating:
+            plans.append(gated_times(cell, race, offset, slew_pin, slew_related))
+            continue
         pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related)
         plans.append((pin_times, related_times, counted, close, close + phase(slew_pin, slew_related)))
     end = max(plan[-1] for plan in plans) + 0.1e-9
@@ -161,10 +233,16 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
     bench.run(end, waves)
     result, = bench.simulate(folder, stem)
     found = []
-    for copy, ((race, *_), (_, _, counted, close, reading)) in enumerate(zip(trials, plans)):
+    output = cell.outputs[0]
+    for copy, ((race, *_), plan) in enumerate(zip(trials, plans)):
+        wave = f"v({output.lower()}_{copy})"
+        if cell.gating:
+            _, _, rise, fall, begin, reading = plan
+            found.append(observe_gated(result, wave, due_level(cell, race), rise, fall, begin, reading, corner.vdd))
+            continue
+        _, _, counted, close, reading = plan
         before, after = expected(cell, race)
-        output = cell.outputs[0]
-        found.append(observe(result, f"v({output.lower()}_{copy})", before[output], after[output], counted, close, reading, corner.vdd))
+        found.append(observe(result, wave, before[output], after[output], counted, close, reading, corner.vdd))
     return found
 
 
@@ -188,7 +266,7 @@ def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
                 window, steps = ((PULSE_WIDE if pulse else WIDE), FIRST_STEPS) if seed is None else ((seed - NEAR, seed + NEAR), NEXT_STEPS)
                 least = LEAST_PULSE if pulse else LEAST
                 searches[race, point] = Search(least, (max(least, window[0]), window[1]), steps)
-        moving = [(race, point) for race in races for point in row if expected(cell, race)[0] != expected(cell, race)[1]]
+        moving = [(race, point) for race in races for point in row if moves(cell, race)]
         references = {}
         for step in range(max(FIRST_STEPS, NEXT_STEPS)):
             owners = [(key, offset) for key, search in searches.items() if not search.done for offset in search.offsets()]

@@ -126,6 +126,8 @@ def cell_group(writer, cell, figures, area):
     rows, capacitance, leakage, constraints = figures["rows"], figures["capacitance"], figures["leakage"], figures["constraints"]
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", f"{area:.4f}")
+    if cell.gating:
+        writer.attribute("clock_gating_integrated_cell", cell.gating["kind"], quoted=True)
     writer.attribute("cell_leakage_power", f"{np.mean([watts for _, watts in leakage]) / UNIT_LEAKAGE:.6g}")
     for key, watts in leakage:
         writer.open("leakage_power ()")
@@ -138,6 +140,9 @@ def cell_group(writer, cell, figures, area):
         writer.open(f"pin ({pin})")
         if pin in cell.clocks:
             writer.attribute("clock", "true")
+        for role in ("clock", "enable"):
+            if cell.gating.get(role) == pin:
+                writer.attribute(f"clock_gate_{role}_pin", "true")
         writer.attribute("direction", "input")
         writer.attribute("max_transition", f"{MAX_TRANSITION / UNIT_TIME:g}")
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
@@ -175,6 +180,8 @@ def cell_group(writer, cell, figures, area):
     # OUTPUTS
     for output in cell.outputs:
         writer.open(f"pin ({output})")
+        if cell.gating.get("out") == output:
+            writer.attribute("clock_gate_out_pin", "true")
         writer.attribute("direction", "output")
         writer.attribute("function", cell.functions[output], quoted=True)
         writer.attribute("max_capacitance", f"{LOADS[-1] / UNIT_CAP:g}")

@@ -42,7 +42,7 @@ def draw(sites=SITES):
     left, right = islands["loop"]
     cell.rect("Activ", left, N_LOOP[0], right, N_LOOP[1])
     pass_edge = x["c3"] + tech.POLY_W / 2 + ACT_EXTENSION
-    cell.rect("Activ", left, P_BOTTOM, pass_edge, P_PASS_TOP)
+    cell.rect("Activ", left, P_BOTTOM, pass_edge, P_NAND_TOP)
     cell.rect("Activ", pass_edge, P_BOTTOM, x["supply2"], P_FEEDBACK_TOP)
     cell.rect("Activ", x["supply2"], P_BOTTOM, right, P_NAND_TOP)
     left, right = islands["nand"]
@@ -57,7 +57,7 @@ def draw(sites=SITES):
     ranges = {
         "supply1": (N_CLOCK, (P_BOTTOM, P_CLOCK_TOP)),
         "clkb": (N_CLOCK, (P_BOTTOM, P_CLOCK_TOP)),
-        "D": (N_LOOP, (P_BOTTOM, P_PASS_TOP)),
+        "D": (N_LOOP, (P_BOTTOM, P_NAND_TOP)),
         "qint": (N_LOOP, (P_BOTTOM, P_FEEDBACK_TOP)),
         "supply2": (N_LOOP, (P_BOTTOM, P_FEEDBACK_TOP)),
         "qb": (N_LOOP, (P_BOTTOM, P_NAND_TOP)),
@@ -81,7 +81,7 @@ def draw(sites=SITES):
 
     gate("c2", BOTTOM_CHANNEL[0], P_CLOCK_TOP + endcap)
     gate("c3", N_LOOP[0] - endcap, BAND_GBB[1])
-    gate("c3", BAND_GB[0], P_PASS_TOP + endcap)
+    gate("c3", BAND_GB[0], P_NAND_TOP + endcap)
     gate("c4", BOTTOM_CHANNEL[0], N_LOOP[1] + endcap)
     gate("c4", BAND_GBB[0], P_FEEDBACK_TOP + endcap)
     gate("c5", N_LOOP[0] - endcap, P_FEEDBACK_TOP + endcap)
