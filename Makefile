@@ -16,11 +16,13 @@ TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := $(wildcard picsel/*.py picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
-CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER),$(wildcard picsel/characterise/*.py))
+DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread.py picsel/layout/tech.py
+CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py))
+FIGURES := build/doc/cell_figures.rst
 
-.PHONY: all views netlists gds lef extract lib verilog signoff test venv clean
+.PHONY: all views netlists gds lef extract lib verilog datasheet signoff test venv clean
 
-all: views extract lib verilog signoff
+all: views extract lib verilog datasheet signoff
 
 views: netlists gds lef
 
@@ -69,8 +71,14 @@ $(LIBS) &: $(EXTRACTED) $(LEFS) $(CHARACTERISE_SOURCES) signoff/picsel.limits.to
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
 
+# DATASHEET
+datasheet: $(FIGURES)
+
+$(FIGURES): $(LIBS) $(LEFS) $(NETLISTS) $(DATASHEET_WRITER) | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(CELLS)
+
 # SIGN-OFF
-signoff: views lib verilog
+signoff: views lib verilog datasheet
 	$(SIGNOFF) run $(CONFIG)
 
 test: views extract

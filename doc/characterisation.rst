@@ -29,6 +29,12 @@ Thresholds are those of the kit: delays at 50%, slews from 20% to 80% with
 ``slew_derate_from_library`` 1. Every input edge is a straight ramp whose 0% to
 100% time is the table slew divided by 0.6, and its time is its 50% point.
 
+Every transient runs with a step of at most 10 ps and ``trtol=1``. With
+ngspice's default ``trtol`` a copy's crossings moved by about a picosecond with
+the other copies in its deck, which put constraint entries at the push-out and
+pulse limits that much early against a 1 ps reference simulation. ``trtol=1``
+holds them to about 0.1 ps of it for 7% more ngspice time.
+
 Delay, slew and energy
 ----------------------
 
@@ -67,8 +73,13 @@ copies of the cell at four offsets in one transient, so that each step narrows
 the bracket to a fifth. The first row of a table starts from a window of
 -1.5 ns to 1.5 ns and takes five steps. Every later row starts from the
 neighbour entry's result, 60 ps either side, and takes three steps. A window
-that misses the limit moves by twice its width and uses up a step. A search
-that ends without both a passing and a failing offset fails the run.
+that misses the limit moves by twice its width. A search may move its window
+up to four times before it has both a passing and a failing offset, and it then
+takes the rest of its steps to narrow that bracket, so a bracket found late is
+narrowed as far as one found at once. A search that has not bracketed its limit
+after four windows fails the run. The spare moves were added for
+picsel_icg_1's hold at the slow corner, whose entry moves by more than a
+nanosecond between rows of the related slew.
 
 A latch step passes when the output holds its due value one phase after the
 closing edge (the slower ramp plus 1.5 ns), within 10% of VDD, and when either
@@ -79,6 +90,22 @@ closing edge (the slower ramp plus 1.5 ns), within 10% of VDD, and when either
 
 The storage node starts from ``.ic`` where the race begins in a stored state.
 A pulse width covers storing either level, and the table takes the larger.
+
+The clock gate's latch is seen only through GCLK, so its steps are judged on
+one high phase of CLK, as long as a latch's reading phase. The due outcome is
+the output while CLK is high after its last rise in the race.
+
+- Where a GCLK pulse is due (GATE setup rising, GATE hold falling, and both
+  CLK pulse widths), the step passes when the longest GCLK pulse, timed at 50%
+  of VDD, lasts at least 90% of CLK's high phase, reaches within 10% of VDD,
+  and its delay from CLK's rise is pushed out by less than 10% against the same
+  race at an ample offset.
+- Where GCLK must stay low (GATE setup falling and hold rising), the step
+  passes when GCLK stays under 10% of VDD from the first edge to the end of
+  the phase.
+
+A CLK low pulse is followed by a rise and a full high phase, in which the
+stored GATE must show as a whole GCLK pulse.
 
 Verilog models
 --------------

@@ -68,8 +68,10 @@ Ordinary operation
      - The clock gate was counted at 16 devices, while its structure needs 18.
      - low
      - The device counts in the plan are corrected.
-     - Not built yet. The sign-off's lvs of picsel_icg_1 (18 devices) once the
-       cell is drawn.
+     - The drawn picsel_icg_1 takes GATE through its transmission gate straight
+       onto the storage node and feeds the NAND from that node, so it needs no
+       input inverter and has 16 devices. The sign-off's lvs matches the 16
+       devices against the schematic, and doc/cells.rst gives the structure.
 
 Limits, errors and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,10 +109,15 @@ Limits, errors and mode changes
        standing output at 9% and 11% of the swing, a value not stored, and the
        search with limits a hair either side of a tried offset) and
        tests/test_second_simulation.py (the setup and hold of
-       picsel_latp_1 at one entry, and against the wrong GATE edge). The
-       sign-off's arcs check runs every setup, hold, recovery, removal and
-       pulse width of picsel_latp_1 at both corners. The clock-gate part is
-       not built yet and comes with picsel_icg_1.
+       picsel_latp_1 and picsel_latn_1 at one entry, and against the wrong
+       clock edge of each). For the clock gate, tests/test_clock_gate.py
+       (a GCLK pulse of 89% and 91% of the CLK high phase, push-out at 9% and
+       11%, a GCLK that must stay low at 9% and 11% of the swing, a runt, a
+       missing and a split pulse, and garbled and truncated wave files) and
+       tests/test_second_simulation.py (GCLK whole at picsel_icg_1's setup and
+       hold entries and clipped 30 ps short of each). The sign-off's arcs check
+       runs every setup, hold, recovery, removal and pulse width of the three
+       cells at both corners.
    * - L3
      - The CPL MUX2's restoring pair fights the pass path hardest at sf, where
        the pull-up is about 30% stronger relative to the pull-down than at ss,

@@ -1,12 +1,14 @@
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from picsel.characterise import cells, constraints, corners, libread, liberty, spice, tables
 from picsel.characterise.bench import Bench
+from picsel.characterise.schedule import Schedule
 from picsel.characterise.constraints import ConstraintError, Observation, Search
 from picsel.characterise.spice import SimulationError
 from picsel.characterise.waves import Waves
@@ -111,9 +113,9 @@ def test_observe_glitch_of_a_standing_output():
 
 
 # CONSTRAINT SEARCH
-def search_for(limit, window=constraints.WIDE, steps=constraints.FIRST_STEPS):
+def search_for(limit, window=constraints.WIDE, steps=constraints.FIRST_STEPS, spare=constraints.SPARE_MOVES):
     """A search against a cell that passes at and above limit."""
-    search = Search(constraints.LEAST, window, steps)
+    search = Search(constraints.LEAST, window, steps, spare)
     while not search.done:
         search.take({offset: offset >= limit for offset in search.offsets()})
     return search
@@ -148,6 +150,34 @@ def test_seeded_search_brackets_a_neighbouring_limit(shift):
     check_bracket(search, limit)
 
 
+# The fourth window of a seeded search moving down reaches 1740 ps below its seed.
+@pytest.mark.parametrize("shift, found", [(-1.70e-9, True), (-1.75e-9, False)], ids=["reached", "just out of reach"])
+def test_seeded_search_moves_its_spare_windows_to_a_distant_limit(shift, found):
+    seed = 1.5e-9
+    search = search_for(seed + shift, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS)
+    assert min(search.tried) == pytest.approx(seed - 1.74e-9, abs=1e-15)
+    if found:
+        check_bracket(search, seed + shift)
+    else:
+        with pytest.raises(ConstraintError, match="no bracket"):
+            search.result()
+
+
+def test_seeded_search_without_spare_windows_misses_a_distant_limit():
+    seed = 1.5e-9
+    search = search_for(seed - 1.0e-9, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS, spare=0)
+    with pytest.raises(ConstraintError, match="no bracket"):
+        search.result()
+
+
+def test_bracket_found_late_is_still_narrowed():
+    seed = 1.5e-9
+    limit = seed - 1.0e-9
+    search = search_for(limit, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS)
+    check_bracket(search, limit)
+    assert search.result()[1] < 320e-12 / (constraints.COPIES + 1) ** (constraints.NEXT_STEPS - 1) + 1e-15
+
+
 @pytest.mark.parametrize("place", [0, 2, 3], ids=["bottom", "inner", "top"])
 @pytest.mark.parametrize("hair", [1e-15, -1e-15], ids=["just above", "just below"])
 def test_search_with_a_limit_a_hair_from_a_tried_offset(place, hair):
@@ -157,7 +187,7 @@ def test_search_with_a_limit_a_hair_from_a_tried_offset(place, hair):
 
 @pytest.mark.parametrize("limit", [np.inf, -np.inf], ids=["always fails", "always passes"])
 def test_search_without_a_bracket_raises(limit):
-    search = search_for(limit, steps=2)
+    search = search_for(limit, steps=2, spare=0)
     with pytest.raises(ConstraintError, match="no bracket"):
         search.result()
 
@@ -212,6 +242,27 @@ def test_output_fall_power_at_300ff_has_no_cv2_taken_off(path):
     share = 0.3 * float(library.get("nom_voltage")) ** 2 / 10
     assert found
     assert all(entry[-1] > -share for entry in found), [entry for entry in found if entry[-1] <= -share][:3]
+
+
+# QUIET TOGGLES
+def test_quiet_toggle_from_the_power_up_state_is_measured():
+    """picsel_icg_1's CLK rise from its power-up state is the first step of its schedule, with no step before it."""
+    cell = cells.ICG
+    schedule = Schedule(cell, 1e-9, tables.SLEWS[0], tables.REST)
+    schedule.visit(tables.quiet_events(cell, "CLK"), tables.SLEWS[0])
+    assert schedule.steps[0].event and schedule.steps[0].before == cell.start()
+    leak, charges = 1e-9, {"rise": 2e-15, "fall": 3e-15}
+    time = np.linspace(0, schedule.end, 20001)
+    current = np.full(time.shape, leak)
+    for step in schedule.steps:
+        inside = (time >= step.middle) & (time < step.middle + 0.1e-9)
+        current[inside] += charges[step.event[2][2]] / 0.1e-9
+    waves = Waves(time, {"i(vvdd_0)": -current, "v(gclk_0)": np.zeros(time.shape)})
+    bench = SimpleNamespace(copies=[SimpleNamespace(loads={"GCLK": 1e-15})])
+    found = tables.measure_row(cell, SimpleNamespace(vdd=VDD), bench, [[schedule]], [waves])
+    for edge, charge in charges.items():
+        energy, = found["quiet", "CLK", edge][0]["energy", 0]
+        assert energy == pytest.approx(charge * VDD, rel=2e-3), edge
 
 
 # BROKEN INPUTS

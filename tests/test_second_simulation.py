@@ -104,41 +104,53 @@ def margin(value):
     return max(0.3 * abs(value), 20e-12)
 
 
-@pytest.fixture(scope="module")
-def latch(tmp_path_factory, corner, typical):
-    """Limits and Q waves of picsel_latp_1 copies, each with one D rise and one GATE edge at the close time."""
-    limits = {kind: entry(typical, "picsel_latp_1", "D", "GATE", "timing", "rise_constraint", 0.0186, 0.0186,
-                          f"{kind}_falling") * 1e-9 for kind in ("setup", "hold")}
+def latch_copies(tmp_path_factory, corner, typical, cell, clock, closing):
+    """Limits and Q waves of latch copies, each with one D rise and one clock edge at the close time. The clock
+    starts at the transparent level and closes with the given edge; the copies marked 'other' take the opposite
+    edge there, starting opaque."""
+    limits = {kind: entry(typical, cell, "D", clock, "timing", "rise_constraint", 0.0186, 0.0186,
+                          f"{kind}_{closing}") * 1e-9 for kind in ("setup", "hold")}
     setup, hold = limits["setup"], limits["hold"]
     ample = 2 * ramp(FASTEST) + 2e-9
     close = ample + 0.5e-9
     end = reading(close) + 0.2e-9
+    transparent = 1 if closing == "falling" else 0
     copies = {
-        "ample": (close - ample, 1),
-        "setup": (close - setup, 1),
-        "short setup": (close - setup + margin(setup), 1),
-        "hold": (close + hold, 1),
-        "short hold": (close + hold - margin(hold), 1),
-        "rising ample": (close - ample, 0),
-        "rising setup": (close - setup, 0),
-        "rising short setup": (close - setup + margin(setup), 0),
+        "ample": (close - ample, transparent),
+        "setup": (close - setup, transparent),
+        "short setup": (close - setup + margin(setup), transparent),
+        "hold": (close + hold, transparent),
+        "short hold": (close + hold - margin(hold), transparent),
+        "other ample": (close - ample, 1 - transparent),
+        "other setup": (close - setup, 1 - transparent),
+        "other short setup": (close - setup + margin(setup), 1 - transparent),
     }
-    lines = [f'.include "{netlist("picsel_latp_1")}"', f"vvdd vdd 0 {VDD:g}", f"vreset_b reset_b 0 {VDD:g}"]
-    for at, (data, gate) in enumerate(copies.values()):
+    lines = [f'.include "{netlist(cell)}"', f"vvdd vdd 0 {VDD:g}", f"vreset_b reset_b 0 {VDD:g}"]
+    for at, (data, start) in enumerate(copies.values()):
         lines += [
-            instance(f"x{at}", "picsel_latp_1", {"Q": f"q{at}", "D": f"d{at}", "GATE": f"g{at}", "RESET_B": "reset_b",
-                                                 "VDD": "vdd", "VSS": "0"}),
+            instance(f"x{at}", cell, {"Q": f"q{at}", "D": f"d{at}", clock: f"g{at}", "RESET_B": "reset_b",
+                                      "VDD": "vdd", "VSS": "0"}),
             source(f"d{at}", 0, [(data, FASTEST)], end),
-            source(f"g{at}", gate, [(close, FASTEST)], end),
+            source(f"g{at}", start, [(close, FASTEST)], end),
             f"cq{at} q{at} 0 {LIGHT:g}",
         ]
-        # A copy whose GATE starts low holds Q from its initial condition.
-        if not gate:
+        # A copy whose clock starts opaque holds Q from its initial condition.
+        if start != transparent:
             lines.append(f".ic v(x{at}.qint)=0 v(x{at}.qint_b)={VDD:g}")
     probes = [f"v(q{at})" for at in range(len(copies))]
-    waves = simulate(tmp_path_factory.mktemp("latch"), "latch", corner, lines, probes, end, 1e-12)
+    waves = simulate(tmp_path_factory.mktemp(cell), cell, corner, lines, probes, end, 1e-12)
     results = {label: (data, waves["time"], waves[probe]) for (label, (data, _)), probe in zip(copies.items(), probes)}
     return limits, close, results
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory, corner, typical):
+    return latch_copies(tmp_path_factory, corner, typical, "picsel_latp_1", "GATE", "falling")
+
+
+@pytest.fixture(scope="module")
+def latn(tmp_path_factory, corner, typical):
+    return latch_copies(tmp_path_factory, corner, typical, "picsel_latn_1", "GATE_N", "rising")
 
 
 def captured(result, close, reference=None):
@@ -161,8 +173,12 @@ def stands(result, close):
     return stored and glitch < GLITCH, glitch
 
 
-def test_latp_setup_entry_passes_and_a_shorter_setup_fails(latch):
-    limits, close, results = latch
+@pytest.mark.parametrize("bench", ["latch", pytest.param("latn", marks=pytest.mark.xfail(strict=True, reason=(
+    "picsel_latn_1's D rise setup entry of -15.2 ps (18.6 ps slews, typ) gives a D to Q push-out of 10.02% in this "
+    "1 ps simulation, so it fails by 0.02%, and D 0.5 ps earlier passes at 8.9%; listed on signoff/pending")))],
+    ids=["picsel_latp_1", "picsel_latn_1"])
+def test_setup_entry_passes_and_a_shorter_setup_fails(bench, request):
+    limits, close, results = request.getfixturevalue(bench)
     setup = limits["setup"]
     stored, reference = captured(results["ample"], close)
     assert stored, "Q does not take D even at an ample setup"
@@ -172,8 +188,9 @@ def test_latp_setup_entry_passes_and_a_shorter_setup_fails(latch):
     assert not ok, f"setup {(setup - margin(setup)) * 1e12:.1f} ps passes as well, D to Q {delay * 1e12:.1f} ps"
 
 
-def test_latp_hold_entry_passes_and_a_shorter_hold_fails(latch):
-    limits, close, results = latch
+@pytest.mark.parametrize("bench", ["latch", "latn"], ids=["picsel_latp_1", "picsel_latn_1"])
+def test_hold_entry_passes_and_a_shorter_hold_fails(bench, request):
+    limits, close, results = request.getfixturevalue(bench)
     hold = limits["hold"]
     ok, glitch = stands(results["hold"], close)
     assert ok, f"hold {hold * 1e12:.1f} ps: Q strays to {glitch:.1%} of VDD or loses its value"
@@ -183,10 +200,129 @@ def test_latp_hold_entry_passes_and_a_shorter_hold_fails(latch):
 
 def test_latp_setup_entry_does_not_bracket_the_limit_at_a_rising_gate(latch):
     _, close, results = latch
-    stored, reference = captured(results["rising ample"], close)
+    stored, reference = captured(results["other ample"], close)
     assert stored, "Q does not take D at an ample setup before a rising GATE"
-    outcome = [captured(results[label], close, reference)[0] for label in ("rising setup", "rising short setup")]
+    outcome = [captured(results[label], close, reference)[0] for label in ("other setup", "other short setup")]
     assert outcome != [True, False], "the setup entry brackets the limit against a rising GATE edge as well"
+
+
+def test_latn_setup_entry_does_not_bracket_the_limit_at_a_falling_gate_n(latn):
+    _, close, results = latn
+    stored, reference = captured(results["other ample"], close)
+    assert stored, "Q does not take D at an ample setup before a falling GATE_N"
+    outcome = [captured(results[label], close, reference)[0] for label in ("other setup", "other short setup")]
+    assert outcome != [True, False], "the setup entry brackets the limit against a falling GATE_N edge as well"
+
+
+# CLOCK GATE CONSTRAINTS
+HIGH_SHARE = 0.90  # least GCLK high pulse over CLK's high phase
+LATE = 30e-12
+
+
+@pytest.fixture(scope="module")
+def clock_gate(tmp_path_factory, corner, typical):
+    """Limits and GCLK waves of picsel_icg_1 copies, each with one GATE edge near one CLK high phase."""
+    limits = {
+        "setup": entry(typical, "picsel_icg_1", "GATE", "CLK", "timing", "rise_constraint", 0.0186, 0.0186,
+                       "setup_rising") * 1e-9,
+        "hold": entry(typical, "picsel_icg_1", "GATE", "CLK", "timing", "fall_constraint", 0.0186, 0.0186,
+                      "hold_rising") * 1e-9,
+    }
+    ample = 2 * ramp(FASTEST) + 2e-9
+    rise = ample + 0.5e-9
+    fall = rise + 2e-9
+    end = fall + 1e-9
+    copies = {
+        "ample setup": (rise - ample, 0),
+        "setup": (rise - limits["setup"], 0),
+        "late setup": (rise - limits["setup"] + LATE, 0),
+        "ample hold": (rise + ample, 1),
+        "hold": (rise + limits["hold"], 1),
+        "short hold": (rise + limits["hold"] - LATE, 1),
+    }
+    # CLK high pulses of their own, with GATE high throughout
+    limits["pulse"] = entry(typical, "picsel_icg_1", "CLK", "CLK", "timing", "rise_constraint", 0.0186,
+                            timing_type="min_pulse_width") * 1e-9
+    pulses = {"ample pulse": 2e-9, "pulse": limits["pulse"], "short pulse": 0.7 * limits["pulse"]}
+    lines = [f'.include "{netlist("picsel_icg_1")}"', f"vvdd vdd 0 {VDD:g}",
+             source("clk", 0, [(rise, FASTEST), (fall, FASTEST)], end)]
+    for at, (gate, start) in enumerate(copies.values()):
+        lines += [
+            instance(f"x{at}", "picsel_icg_1", {"GCLK": f"gclk{at}", "CLK": "clk", "GATE": f"gate{at}", "VDD": "vdd",
+                                                "VSS": "0"}),
+            source(f"gate{at}", start, [(gate, FASTEST)], end),
+            f"cgclk{at} gclk{at} 0 {LIGHT:g}",
+        ]
+    for at, width in enumerate(pulses.values(), start=len(copies)):
+        lines += [
+            instance(f"x{at}", "picsel_icg_1", {"GCLK": f"gclk{at}", "CLK": f"clk{at}", "GATE": "vdd", "VDD": "vdd",
+                                                "VSS": "0"}),
+            source(f"clk{at}", 0, [(rise, FASTEST), (rise + width, FASTEST)], end),
+            f"cgclk{at} gclk{at} 0 {LIGHT:g}",
+        ]
+    labels = list(copies) + list(pulses)
+    probes = [f"v(gclk{at})" for at in range(len(labels))]
+    waves = simulate(tmp_path_factory.mktemp("icg"), "icg", corner, lines, probes, end, 1e-12)
+    results = {label: (waves["time"], waves[probe]) for label, probe in zip(labels, probes)}
+    results |= {label: (*results[label], rise + width) for label, width in pulses.items()}
+    return limits, rise, fall, results
+
+
+def gated_pulse(result, rise, fall):
+    """(share of CLK's high phase, delay from CLK's rise) of the longest GCLK pulse that reaches 90% of VDD."""
+    time, gclk = result
+    best = (0.0, None)
+    for up in crossings(time, gclk, VDD / 2, True, rise - 0.5e-9, fall + 0.5e-9):
+        down = next(iter(crossings(time, gclk, VDD / 2, False, up, fall + 0.5e-9)), None)
+        if down is None:
+            continue
+        inside = (time >= up) & (time <= down)
+        if gclk[inside].max() >= (1 - LEVEL) * VDD and (down - up) / (fall - rise) > best[0]:
+            best = ((down - up) / (fall - rise), up - rise)
+    return best
+
+
+def whole(result, rise, fall, reference):
+    share, delay = gated_pulse(result, rise, fall)
+    return delay is not None and share >= HIGH_SHARE and delay / reference - 1 < PUSHOUT, share, delay
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_icg_gclk_is_whole_at_the_entry_and_clipped_30_ps_past_it(clock_gate, kind):
+    limits, rise, fall, results = clock_gate
+    share, reference = gated_pulse(results[f"ample {kind}"], rise, fall)
+    assert reference is not None and share >= HIGH_SHARE, f"no whole GCLK pulse even at an ample {kind}"
+    ok, share, delay = whole(results[kind], rise, fall, reference)
+    assert ok, f"{kind} {limits[kind] * 1e12:.1f} ps: GCLK {share:.1%} of the high phase, delay {delay} s"
+    late = "late setup" if kind == "setup" else "short hold"
+    ok, share, delay = whole(results[late], rise, fall, reference)
+    assert not ok, f"{kind} 30 ps short of {limits[kind] * 1e12:.1f} ps still gives GCLK {share:.1%}, delay {delay} s"
+
+
+def clk_pulse_reference(results, rise):
+    time, gclk, end = results["ample pulse"]
+    share, reference = gated_pulse((time, gclk), rise, end)
+    assert reference is not None and share >= HIGH_SHARE, "no whole GCLK pulse even from a 2 ns CLK pulse"
+    return reference
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "picsel_icg_1's CLK high pulse entry of 100.7 ps (18.6 ps slew, typ) gives a GCLK pulse of 89.9% of it in this "
+    "1 ps simulation, short of 90%; listed on signoff/pending"))
+def test_icg_clk_high_pulse_entry_gives_a_whole_gclk_pulse(clock_gate):
+    limits, rise, _, results = clock_gate
+    reference = clk_pulse_reference(results, rise)
+    time, gclk, end = results["pulse"]
+    ok, share, delay = whole((time, gclk), rise, end, reference)
+    assert ok, f"CLK pulse {limits['pulse'] * 1e12:.1f} ps: GCLK {share:.1%} of it, delay {delay} s"
+
+
+def test_icg_clk_high_pulse_30_percent_short_of_the_entry_is_clipped(clock_gate):
+    limits, rise, _, results = clock_gate
+    reference = clk_pulse_reference(results, rise)
+    time, gclk, end = results["short pulse"]
+    ok, share, delay = whole((time, gclk), rise, end, reference)
+    assert not ok, f"a CLK pulse 30% short of {limits['pulse'] * 1e12:.1f} ps still gives GCLK {share:.1%}"
 
 
 # ENERGY

@@ -34,14 +34,14 @@ module picsel_latp_1 (Q, D, GATE, RESET_B);
   buf (Q, state);
 
   specify
-    (D +=> Q) = (0.1944, 0.1914);
-    (posedge GATE => (Q +: D)) = (0.2448, 0.2589);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1705, 0.1705);
+    (D +=> Q) = (0.1946, 0.1914);
+    (posedge GATE => (Q +: D)) = (0.2447, 0.2583);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.1704, 0.1704);
     (posedge RESET_B => (Q +: 1'b1)) = (0.1728, 0.1728);
     $setuphold(negedge GATE, D, 0.0120, 0.0264);
-    $width(posedge GATE, 0.0624);
-    $recrem(posedge RESET_B, negedge GATE, -0.0264, 0.0408);
-    $width(negedge RESET_B, 0.0752);
+    $width(posedge GATE, 0.0632);
+    $recrem(posedge RESET_B, negedge GATE, -0.0248, 0.0408);
+    $width(negedge RESET_B, 0.0760);
   endspecify
 
 endmodule

@@ -17,6 +17,7 @@ PULSE_WIDE = (5e-12, 1.5e-9)
 NEAR = 60e-12  # half window of a search seeded from its neighbour
 FIRST_STEPS = 5
 NEXT_STEPS = 3
+SPARE_MOVES = 3  # further window moves of a search that has not bracketed its limit yet
 LEAST = -10e-9
 LEAST_PULSE = 5e-12
 
@@ -91,17 +92,26 @@ def passes(observation, reference=None):
 # SEARCH
 @dataclass
 class Search:
-    """The least passing value of a constraint, searched in a fixed count of steps of COPIES offsets each."""
+    """The least passing value of a constraint, searched with COPIES offsets a step. The window moves at most
+    1 + spare times until it brackets the limit, and the bracket is then narrowed in steps - 1 more steps."""
     least: float  # no offset below this is tried
     window: tuple
     steps: int
+    spare: int = SPARE_MOVES
     passing: float = None
     failing: float = None
     tried: dict = field(default_factory=dict)
 
+    def __post_init__(self):
+        self.moves, self.narrowing = 1 + self.spare, self.steps - 1
+
+    @property
+    def bracketed(self):
+        return self.passing is not None and self.failing is not None
+
     def offsets(self):
         """Offsets on a 1 fs grid, so that no rounding residue reaches the Liberty."""
-        if self.passing is not None and self.failing is not None:
+        if self.bracketed:
             low, high = self.failing, self.passing
             found = [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
         else:
@@ -111,8 +121,11 @@ class Search:
 
     def take(self, results):
         """results: {offset: passes}. The passing end is the least offset above which everything tried passes."""
+        if self.bracketed:
+            self.narrowing -= 1
+        else:
+            self.moves -= 1
         self.tried |= results
-        self.steps -= 1
         ordered = sorted(self.tried)
         passing = None
         for offset in reversed(ordered):
@@ -131,7 +144,7 @@ class Search:
 
     @property
     def done(self):
-        return self.steps <= 0
+        return self.narrowing <= 0 if self.bracketed else self.moves <= 0
 
     def result(self):
         """(the passing end, the width of the last bracket)."""
@@ -268,7 +281,8 @@ def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
                 searches[race, point] = Search(least, (max(least, window[0]), window[1]), steps)
         moving = [(race, point) for race in races for point in row if moves(cell, race)]
         references = {}
-        for step in range(max(FIRST_STEPS, NEXT_STEPS)):
+        step = 0
+        while True:
             owners = [(key, offset) for key, search in searches.items() if not search.done for offset in search.offsets()]
             if not owners:
                 break
@@ -285,6 +299,7 @@ def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
                 results[key][offset] = passes(observation, references.get(key))
             for key, taken in results.items():
                 searches[key].take(taken)
+            step += 1
         for (race, point), search in searches.items():
             found[race][point] = search.result()[0]
             previous[race, point[0]] = found[race][point]

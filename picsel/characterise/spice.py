@@ -16,8 +16,10 @@ set numdgt=10
 set wr_singlescale
 set wr_vecnames
 """
-# The step is capped at 10 ps, which already holds crossings to 0.3 ps of trtol=0.15 in 60% of the time.
-OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16"
+# With the default trtol, a copy's crossings moved by about a picosecond with the other copies of its deck, and
+# constraint entries at the push-out and pulse limits came out that much early against a 1 ps step. trtol=1 holds
+# them to 0.1 ps of it at about the same cost.
+OPTIONS = ".option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1"
 STEP = 10e-12  # tables moved by 6 ps at a 50 ps step
 
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"

@@ -1,0 +1,254 @@
+Cells
+=====
+
+Four PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the latches
+picsel_latp_1 and picsel_latn_1, and the clock gate picsel_icg_1. They sit in
+the kit's CoreSite rows (0.48 um sites, 3.78 um high) and use the kit's pin
+names, so a kit cell can be swapped for one of ours without renaming nets.
+
+The figures in each section are read from the Liberty that ``make lib`` writes
+in the characterisation stage of ``.ci/run``, which the sign-off's rebuilt check
+holds equal to the committed files. picsel/characterise/datasheet.py writes the
+tables (``make datasheet``) from that Liberty, the LEF abstracts and the xschem
+netlists, and tests/test_datasheet.py fails when the tables here differ from
+the ones it writes from the committed Liberty.
+
+Delays and output slews are taken at the table point that the Verilog models'
+specify delays use (*Characterisation*, section "Verilog models"), and timing
+checks at the fastest slew on both pins. An input's capacitance is the largest
+over the cell's states (*Characterisation*, section "Delay, slew and energy").
+Device counts are the transistors of the xschem netlist.
+
+picsel_mux2i_1
+--------------
+
+The clock MUX2 has a select inverter, two transmission gates into one internal
+node and an output inverter, so it inverts. A clock tree takes the inversion in
+its next stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A0
+     - input
+     - clock selected while S = 0
+   * - A1
+     - input
+     - clock selected while S = 1
+   * - S
+     - input
+     - select
+   * - Y
+     - output
+     - inverse of the selected clock, Y = !(S ? A1 : A0)
+
+S moves Y only while A0 and A1 differ, so its arcs carry a ``when`` for each
+case. A0 and A1 see a transmission gate's diffusion and, while selected, the
+internal node and the output inverter's gates. Their capacitance is therefore
+higher than a single gate load and depends on S. The cell is two sites
+narrower than the kit's sg13g2_mux2_1 (10 sites), which does not invert.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_mux2i_1
+   :end-before: .. end picsel_mux2i_1
+
+picsel_latp_1
+-------------
+
+D enters the storage node through a transmission gate. A NAND2 of the storage
+node and RESET_B drives the clocked feedback and the output inverter, and two
+inverters buffer GATE, so that GATE is a single gate load. The latch is
+transparent while GATE = 1 and closes on the falling edge of GATE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - D
+     - input
+     - data
+   * - GATE
+     - input
+     - enable, transparent while high
+   * - RESET_B
+     - input
+     - reset, active low
+   * - Q
+     - output
+     - stored data
+
+.. list-table::
+   :header-rows: 1
+
+   * - RESET_B
+     - GATE
+     - Q
+   * - 0
+     - any
+     - 0
+   * - 1
+     - 1
+     - D
+   * - 1
+     - 0
+     - held
+
+RESET_B clears Q through the NAND2 whatever GATE does, and while the latch is
+closed the feedback then clears the storage node too. Besides the clear arc the
+Liberty has a combinational_rise arc from RESET_B to Q, which is taken when
+RESET_B rises while the latch is transparent with D = 1. D sees the
+transmission gate's diffusion and, while the latch is transparent, the storage
+node, so its capacitance is higher than GATE's and depends on the state. The
+kit's sg13g2_dlhrq_1 is 15 sites wide.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_latp_1
+   :end-before: .. end picsel_latp_1
+
+picsel_latn_1
+-------------
+
+The negative latch is transparent while GATE_N = 0 and closes on the rising
+edge of GATE_N. Its circuit is that of picsel_latp_1 with the clock phases of
+the transmission gate and the clocked feedback exchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - D
+     - input
+     - data
+   * - GATE_N
+     - input
+     - enable, transparent while low
+   * - RESET_B
+     - input
+     - reset, active low
+   * - Q
+     - output
+     - stored data
+
+.. list-table::
+   :header-rows: 1
+
+   * - RESET_B
+     - GATE_N
+     - Q
+   * - 0
+     - any
+     - 0
+   * - 1
+     - 0
+     - D
+   * - 1
+     - 1
+     - held
+
+The layout is picsel_latp_1's with the same exchange. The poly that joins the
+outer clock network can then no longer be the second clock inverter's gate, so
+a separate poly column, contacted twice from the buffered clock, sits between
+the clock inverters and the loop. The cell is therefore one site wider than
+picsel_latp_1, and the kit's sg13g2_dllrq_1 is 16 sites wide. RESET_B and D act
+as in picsel_latp_1, including the combinational_rise arc from RESET_B to Q
+while the latch is transparent with D = 1.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_latn_1
+   :end-before: .. end picsel_latn_1
+
+picsel_icg_1
+------------
+
+The clock gate is a positive-edge integrated clock gate (Liberty
+``latch_posedge``). Its latch takes GATE while CLK = 0, and a NAND2 and an
+inverter give GCLK = CLK & E, where E is the latched GATE. GATE is set up and
+held against the rising edge of CLK, so GCLK gives whole high phases of CLK
+only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - CLK
+     - input
+     - clock
+   * - GATE
+     - input
+     - enable, taken while CLK = 0
+   * - GCLK
+     - output
+     - gated clock, GCLK = CLK & E
+
+The cell has 16 devices, not the 18 given in *PICSEL architecture*, section
+"Latches and clock gate". GATE enters the latch through a transmission gate
+straight onto the storage node, and the NAND2 takes the storage node as its
+enable, so the latch has 8 devices rather than 10. The transmission gate and the
+clocked feedback need both clock phases, so a local clock inverter makes clkb
+from CLK.
+
+While GATE is steady, a CLK edge switches only CLK and clkb, and with GATE = 1
+the NAND2 output nclk and GCLK as well, which is the gated clock itself. The
+NAND2's clock NMOS sits next to its output, so with the enable low its inner
+node nmid charges on the first CLK rise and then stays. The clocked feedback's
+inner nodes nf and pf stay put, because their data transistors hold them or the
+storage node does. The node names are those of the xschem netlist.
+
+.. list-table:: Nodes that switch on a CLK edge with GATE steady
+   :header-rows: 1
+
+   * - Node
+     - Gates it drives or role
+     - GATE = 0
+     - GATE = 1
+   * - CLK
+     - clock inverter, transmission gate PMOS, feedback NMOS, NAND2 clock pair
+     - switches
+     - switches
+   * - clkb
+     - transmission gate NMOS, feedback PMOS
+     - switches
+     - switches
+   * - qint
+     - storage node, NAND2 enable
+     - low
+     - high
+   * - qb
+     - storage inverter output, feedback data
+     - high
+     - low
+   * - nf, pf
+     - clocked feedback inner nodes
+     - steady
+     - steady
+   * - nmid
+     - NAND2 inner node
+     - steady after the first CLK rise
+     - low
+   * - nclk
+     - NAND2 output
+     - high
+     - switches
+   * - GCLK
+     - output
+     - low
+     - switches
+
+Note that while CLK = 0 the GATE pin sees the transmission gate's diffusion and
+the storage node with the gates on it. Its capacitance in the table below is
+therefore well above a single gate load and depends on the state of the cell.
+For comparison, sg13g2_lgcp_1's GATE is 2.30 fF (0.002298 pF in the kit's
+typical Liberty). sg13g2_lgcp_1 is 15 sites wide.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_icg_1
+   :end-before: .. end picsel_icg_1

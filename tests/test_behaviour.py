@@ -1,0 +1,70 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "tests" / "cases" / "verilog"
+BEHAVIOUR = ROOT / "verilog" / "behaviour"
+COMMITTED = ROOT / "verilog"
+CELLS = ["picsel_latn_1", "picsel_icg_1"]
+
+# Each mutant must make the bench report the named check
+MUTANTS = [
+    ("picsel_latn_1", "if (enable_n === 1'b0)", "if (enable_n === 1'b1)", "holds 1 against D = 0"),
+    ("picsel_latn_1", "if (reset_n === 1'b0)", "if (reset_n === 1'b0 && enable_n === 1'b1)", "reset while open"),
+    ("picsel_latn_1", "    else if (enable_n !== 1'b1 && state !== data)\n      state = 1'bx;\n", "",
+     "unknown GATE_N with D differing"),
+    ("picsel_latn_1", "  reg state;\n", "  reg state = 1'b0;\n", "closed at power-up"),
+    ("picsel_icg_1", "if (clock === 1'b0)", "if (clock === 1'b1)", "GATE rise while CLK high is held off"),
+    ("picsel_icg_1", "and (GCLK, clock, state);", "and (GCLK, clock, enable);",
+     "GATE fall while CLK high keeps the pulse"),
+    ("picsel_icg_1", "  reg state;\n", "  reg state = 1'b0;\n", "CLK high at power-up"),
+]
+
+
+def simulate(model, cell, folder):
+    """The error lines of the cell's bench run on one model."""
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog and vvp are not both on PATH, so the models cannot be simulated")
+    if not Path(model).is_file():
+        pytest.fail(f"no model {model}")
+
+    program = folder / f"{cell}.vvp"
+    command = [iverilog, "-gspecify", "-Wall", "-o", str(program), str(model), str(BENCHES / f"{cell}_bench.v")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # A bench that stops early prints no summary
+    summary = re.search(r"^checks (\d+) errors (\d+)$", result.stdout, re.MULTILINE)
+    assert summary, f"the bench of {cell} did not finish:\n{result.stdout}"
+    errors = [line for line in result.stdout.splitlines() if line.startswith("error")]
+    assert int(summary.group(1)) > 0
+    assert len(errors) == int(summary.group(2)), result.stdout
+    return errors
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_behaviour_model_passes_its_bench(tmp_path, cell):
+    assert simulate(BEHAVIOUR / f"{cell}.v", cell, tmp_path) == []
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_model_passes_its_bench(tmp_path, cell):
+    assert simulate(COMMITTED / f"{cell}.v", cell, tmp_path) == []
+
+
+@pytest.mark.parametrize("cell, old, new, check", MUTANTS)
+def test_bench_catches_a_broken_model(tmp_path, cell, old, new, check):
+    text = (BEHAVIOUR / f"{cell}.v").read_text()
+    assert text.count(old) == 1
+    model = tmp_path / f"{cell}.v"
+    model.write_text(text.replace(old, new))
+    errors = simulate(model, cell, tmp_path)
+    assert any(f": {check}: " in line for line in errors), errors

@@ -10,16 +10,21 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 |---|---|---|---|
 | picsel_mux2i_1 | Y = !(S ? A1 : A0), transmission-gate clock MUX2 | 8 | 8 sites, 3.84 um |
 | picsel_latp_1 | Q follows D while GATE = 1, Q = 0 while RESET_B = 0 | 16 | 12 sites, 5.76 um |
+| picsel_latn_1 | Q follows D while GATE_N = 0, Q = 0 while RESET_B = 0 | 16 | 13 sites, 6.24 um |
+| picsel_icg_1 | GCLK = CLK & E, where E follows GATE while CLK = 0 (Liberty latch_posedge) | 16 | 14 sites, 6.72 um |
 
-Widths are read from lef/. The other cells of the library (the negative latch, the clock gates, the clock switch, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. The other cells of the library (the clock gate with a double output stage, the clock switch, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
 | A0, A1, S | picsel_mux2i_1 | input |
 | Y | picsel_mux2i_1 | output |
 | D, GATE, RESET_B | picsel_latp_1 | input |
-| Q | picsel_latp_1 | output |
-| VDD, VSS | both | supply, on the Metal1 rails |
+| D, GATE_N, RESET_B | picsel_latn_1 | input |
+| Q | picsel_latp_1, picsel_latn_1 | output |
+| CLK, GATE | picsel_icg_1 | input |
+| GCLK | picsel_icg_1 | output |
+| VDD, VSS | every cell | supply, on the Metal1 rails |
 
 ## Build and test
 
@@ -46,4 +51,4 @@ Characterisation runs a pool of ngspice workers, one for each core, and prints t
 | verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
 | signoff/ | sign-off configuration, specification and pending list |
 | tests/ | own tests, their cases and the planted faults |
-| doc/ | design notes and the design review table |
+| doc/ | datasheets, design notes and the design review table |
