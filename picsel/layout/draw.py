@@ -77,6 +77,40 @@ class Drawing:
         self.poly(*(pad or (x - half, y - half, x + half, y + half)))
         return self.cont(x, y)
 
+    def diffusion_contacts(self, columns, ranges):
+        """Contact columns at columns[name] over the N and P diffusion ranges given for each name (None: no N
+        contact); returns the Metal1 spans (bottom, top) over the N and over the P contacts."""
+        inside = tech.CNT_ACT_ENC
+        low, high = {}, {}
+        for name, (n_range, p_range) in ranges.items():
+            if n_range:
+                low[name] = self.strap_span(self.contact_column(columns[name], n_range[0] + inside, n_range[1] - inside))
+            high[name] = self.strap_span(self.contact_column(columns[name], p_range[0] + inside, p_range[1] - inside))
+        return low, high
+
+    def gate_contact(self, column, centre_x, centre_y):
+        """A poly contact beside or on the gate at column x, on a pad that joins the gate."""
+        half_cnt, half_poly, enc = tech.CNT / 2, tech.POLY_W / 2, tech.CNT_POLY_ENC
+        pad = (min(centre_x - half_cnt - enc, column - half_poly), centre_y - half_cnt - enc,
+               max(centre_x + half_cnt + enc, column + half_poly), centre_y + half_cnt + enc)
+        return self.poly_contact(centre_x, centre_y, pad=pad)
+
+    # METAL1
+    def strap(self, x, y1, y2):
+        half = tech.CNT / 2
+        return self.m1(x - half, y1, x + half, y2)
+
+    def contact_pad(self, x, y):
+        """Metal1 over a contact, with the end cap above and below."""
+        half = tech.CNT / 2
+        return self.m1(x - half, y - half - tech.M1_ENDCAP, x + half, y + half + tech.M1_ENDCAP)
+
+    def supply_strap(self, x, low, high):
+        """Metal1 from the rails to the N contacts' span low and the P contacts' span high at x."""
+        if low:
+            self.strap(x, -tech.RAIL_HALF, low[1])
+        self.strap(x, high[0], tech.ROW_HEIGHT + tech.RAIL_HALF)
+
     # PINS
     def pin(self, net, x1, y1, x2, y2, label_at=None):
         self.m1(x1, y1, x2, y2)

@@ -61,8 +61,6 @@ def draw(sites=SITES, name="picsel_latp_1", negative=False):
     half_poly = tech.POLY_W / 2
     endcap = tech.POLY_ENDCAP
     enc = tech.CNT_POLY_ENC
-    top = tech.ROW_HEIGHT
-    rail = tech.RAIL_HALF
 
     # DIFFUSION
     left, right = islands["clock"]
@@ -80,7 +78,6 @@ def draw(sites=SITES, name="picsel_latp_1", negative=False):
     cell.rect("Activ", left, P_BOTTOM, right, P_PASS_TOP)
 
     # CONTACTS
-    inside = tech.CNT_ACT_ENC
     ranges = {
         "gb": (N_CLOCK, (P_BOTTOM, P_CLOCK_TOP)),
         "supply1": (N_CLOCK, (P_BOTTOM, P_CLOCK_TOP)),
@@ -93,13 +90,7 @@ def draw(sites=SITES, name="picsel_latp_1", negative=False):
         "supply3": (N_NAND, (P_BOTTOM, P_PASS_TOP)),
         "Q": (N_NAND, (P_BOTTOM, P_PASS_TOP)),
     }
-    low, high = {}, {}
-    for name, (n_range, p_range) in ranges.items():
-        if n_range:
-            boxes = cell.contact_column(x[name], n_range[0] + inside, n_range[1] - inside)
-            low[name] = cell.strap_span(boxes)
-        boxes = cell.contact_column(x[name], p_range[0] + inside, p_range[1] - inside)
-        high[name] = cell.strap_span(boxes)
+    low, high = cell.diffusion_contacts(x, ranges)
 
     # GATES
     def gate(name, y1, y2):
@@ -137,10 +128,7 @@ def draw(sites=SITES, name="picsel_latp_1", negative=False):
 
     # POLY CONTACTS
     def pad_contact(name, centre_x, centre_y):
-        column = x[name]
-        pad = (min(centre_x - half_cnt - enc, column - half_poly), centre_y - half_cnt - enc,
-               max(centre_x + half_cnt + enc, column + half_poly), centre_y + half_cnt + enc)
-        return cell.poly_contact(centre_x, centre_y, pad=pad)
+        return cell.gate_contact(x[name], centre_x, centre_y)
 
     y_low = sum(LEVEL_LOW) / 2
     y_high = sum(LEVEL_HIGH) / 2
@@ -153,17 +141,14 @@ def draw(sites=SITES, name="picsel_latp_1", negative=False):
 
     # SUPPLY STRAPS
     for name in ("supply1", "supply2", "supply3"):
-        cell.m1(x[name] - half_cnt, -rail, x[name] + half_cnt, low[name][1])
-        cell.m1(x[name] - half_cnt, high[name][0], x[name] + half_cnt, top + rail)
-    cell.m1(x["nb"] - half_cnt, high["nb"][0], x["nb"] + half_cnt, top + rail)
+        cell.supply_strap(x[name], low[name], high[name])
+    cell.supply_strap(x["nb"], None, high["nb"])
 
     # SIGNAL WIRES
     def strap(name, y1, y2):
-        cell.m1(x[name] - half_cnt, y1, x[name] + half_cnt, y2)
+        cell.strap(x[name], y1, y2)
 
-    def contact_pad(centre_x, centre_y):
-        cell.m1(centre_x - half_cnt, centre_y - half_cnt - tech.M1_ENDCAP,
-                centre_x + half_cnt, centre_y + half_cnt + tech.M1_ENDCAP)
+    contact_pad = cell.contact_pad
 
     strap("gb", low["gb"][0], high["gb"][1])
     cell.m1(x["gb"] - half_cnt, 1.53, x["c2"] - 0.005, 1.69)
