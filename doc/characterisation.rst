@@ -126,11 +126,12 @@ machine has cores. The characteriser prints the count of ngspice runs and
 transients, the device-nanoseconds simulated and the time, and ``.ci/run``
 prints the stage time.
 
-For picsel_mux2i_1 and picsel_latp_1 at both corners, ``make lib`` makes 168
-ngspice runs with 236 transients. On an 8-core machine it took 180 s with
-eight workers and 1,005 s of ngspice time in all. The same command with
-``--workers 2`` took 568 s, and its Liberty files were the same byte for byte.
-Of the 1,026 s of ngspice time in that run, picsel_mux2i_1 took 171 s and
-picsel_latp_1 882 s, 580 s of them in its constraint searches. At that rate the
-plan's 15 minutes on two cores do not hold for ten cells (see
-signoff/pending).
+For picsel_mux2i_1, picsel_latp_1, picsel_latn_1 and picsel_icg_1 at both
+corners, ``make lib`` makes 468 ngspice runs with 592 transients. On an 8-core
+machine it took 426 s with eight workers and 2,784 s of ngspice time in all.
+The same command with ``--workers 2`` took 1,353 s, and its Liberty files were
+the same byte for byte. Of the 2,670 s of ngspice time in that run,
+picsel_mux2i_1 took 161 s, picsel_latp_1 906 s, picsel_latn_1 898 s and
+picsel_icg_1 739 s, and the constraint searches took about 617 s of each of
+the last three. At that rate the plan's 15 minutes on two cores do not hold
+for ten cells (see signoff/pending).
