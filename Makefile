@@ -16,7 +16,7 @@ TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := $(wildcard picsel/*.py picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
-DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread.py picsel/layout/tech.py
+DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread.py picsel/layout/area.py picsel/layout/tech.py
 CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py))
 FIGURES := build/doc/cell_figures.rst
 

@@ -11,7 +11,8 @@ BEHAVIOUR = ROOT / "verilog" / "behaviour"
 COMMITTED = ROOT / "verilog"
 CELLS = ["picsel_latn_1", "picsel_icg_1"]
 
-# Each mutant must make the bench report the named check
+# Deliberate test bugs: each replacement, made in a copy of a behaviour model, must make its bench report the
+# named check.
 MUTANTS = [
     ("picsel_latn_1", "if (enable_n === 1'b0)", "if (enable_n === 1'b1)", "holds 1 against D = 0"),
     ("picsel_latn_1", "if (reset_n === 1'b0)", "if (reset_n === 1'b0 && enable_n === 1'b1)", "reset while open"),

@@ -246,15 +246,16 @@ def test_output_fall_power_at_300ff_has_no_cv2_taken_off(path):
 
 # QUIET TOGGLES
 def test_quiet_toggle_from_the_power_up_state_is_measured():
-    """picsel_icg_1's CLK rise from its power-up state is the first step of its schedule, with no step before it."""
+    """picsel_icg_1's CLK rise from its power-up state is the first toggle of its schedule, right after the idle slot."""
     cell = cells.ICG
     schedule = Schedule(cell, 1e-9, tables.SLEWS[0], tables.REST)
     schedule.visit(tables.quiet_events(cell, "CLK"), tables.SLEWS[0])
-    assert schedule.steps[0].event and schedule.steps[0].before == cell.start()
+    idle, first = schedule.steps[:2]
+    assert not idle.event and first.event and first.before == cell.start()
     leak, charges = 1e-9, {"rise": 2e-15, "fall": 3e-15}
     time = np.linspace(0, schedule.end, 20001)
     current = np.full(time.shape, leak)
-    for step in schedule.steps:
+    for step in schedule.steps[1:]:
         inside = (time >= step.middle) & (time < step.middle + 0.1e-9)
         current[inside] += charges[step.event[2][2]] / 0.1e-9
     waves = Waves(time, {"i(vvdd_0)": -current, "v(gclk_0)": np.zeros(time.shape)})

@@ -1,3 +1,4 @@
+import itertools
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -281,8 +282,7 @@ def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
                 searches[race, point] = Search(least, (max(least, window[0]), window[1]), steps)
         moving = [(race, point) for race in races for point in row if moves(cell, race)]
         references = {}
-        step = 0
-        while True:
+        for step in itertools.count():
             owners = [(key, offset) for key, search in searches.items() if not search.done for offset in search.offsets()]
             if not owners:
                 break
@@ -299,7 +299,6 @@ def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
                 results[key][offset] = passes(observation, references.get(key))
             for key, taken in results.items():
                 searches[key].take(taken)
-            step += 1
         for (race, point), search in searches.items():
             found[race][point] = search.result()[0]
             previous[race, point[0]] = found[race][point]

@@ -1,11 +1,12 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
-from . import libread
+from . import bench, libread
 from .libread import LibertyError
+from ..layout.area import lef_size
+from ..layout.draw import LayoutError
 from ..layout.tech import ROW_HEIGHT, SITE_WIDTH
 
 GENERATOR = "picsel/characterise/datasheet.py"
@@ -146,17 +147,10 @@ def matched(corners, kind, cell_name):
 # LEF AND NETLIST
 
 def size(lef, cell_name):
-    if not lef.is_file():
-        raise DatasheetError(f"no LEF abstract {lef}")
-    text = lef.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell_name)}\s*$(.*?)^\s*END\s+{re.escape(cell_name)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if macro is None:
-        raise DatasheetError(f"{lef} has no MACRO {cell_name}")
-    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.MULTILINE)
-    if found is None:
-        raise DatasheetError(f"MACRO {cell_name} of {lef} has no SIZE")
-    width, height = float(found.group(1)), float(found.group(2))
+    try:
+        width, height = lef_size(lef, cell_name)
+    except LayoutError as error:
+        raise DatasheetError(str(error)) from None
     sites = width / SITE_WIDTH
     if not math.isclose(height, ROW_HEIGHT, abs_tol=1e-6) or not math.isclose(sites, round(sites), abs_tol=1e-6):
         raise DatasheetError(f"MACRO {cell_name} of {lef} is {width} by {height} um, not whole "
@@ -167,19 +161,7 @@ def size(lef, cell_name):
 def devices(netlist, cell_name):
     if not netlist.is_file():
         raise DatasheetError(f"no netlist {netlist}")
-    count = None
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell_name:
-            count = 0
-        elif keyword == ".ends":
-            if count is not None:
-                break
-        elif count is not None and words[0][0].isalpha():
-            count += 1
+    count = bench.devices(netlist, cell_name)
     if not count:
         raise DatasheetError(f"{netlist} has no subcircuit {cell_name} with devices")
     return count
@@ -248,11 +230,7 @@ def generate(liberties, lef_folder, netlist_folder, cells):
     for cell_name in cells:
         corners = []
         for source, name, library in libraries:
-            try:
-                corners.append((name, cell_figures(library, source, cell_name)))
-            except LibertyError as error:
-                error.source = source
-                raise
+            corners.append((name, cell_figures(library, source, cell_name)))
         sites, width = size(Path(lef_folder) / f"{cell_name}.lef", cell_name)
         count = devices(Path(netlist_folder) / f"{cell_name}.spice", cell_name)
         lines += cell_section(cell_name, corners, sites, width, count)

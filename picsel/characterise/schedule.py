@@ -24,7 +24,9 @@ class Schedule:
     def __init__(self, cell, settle, quick, rest):
         self.cell, self.settle, self.quick, self.rest = cell, settle, quick, rest
         self.first = cell.start()
-        self.key, self.time, self.steps = self.first, IDLE, []
+        # The quiet slot before the first toggle stands as a step, so that every toggle has a slot before it.
+        self.key, self.time = self.first, IDLE
+        self.steps = [Step("", 0.0, 0.0, 0.0, IDLE, self.first, self.first)]
 
     def toggle(self, pin, slew, event=None):
         after = self.cell.toggle(self.key, pin)

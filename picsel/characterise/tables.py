@@ -5,7 +5,7 @@ import numpy as np
 from . import spice
 from .bench import Bench
 from .logic import cover
-from .schedule import Schedule, Step
+from .schedule import Schedule
 
 SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)  # the kit's index
 LOADS = (0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
@@ -48,11 +48,6 @@ def check_settled(waves, schedule, cell, copies, vdd):
                 if abs(volts - level * vdd) > SETTLED * vdd:
                     raise MeasureError(f"{cell.name} copy {at}: {output} is at {volts:.3f} V at {step.end * 1e9:.3f} ns, "
                                        f"not {level * vdd:.2f} V, after {step.pin} toggled")
-
-
-def idle(step):
-    """The quiet slot before a schedule's first toggle, as a step, for the leakage that precedes it."""
-    return Step("", 0.0, 0.0, 0.0, step.start, step.before, step.before)
 
 
 def supply_energy(waves, at, step, previous, vdd):
@@ -126,10 +121,9 @@ def measure_row(cell, corner, bench, schedules, waves_of_runs, loads=LOADS):
         for at, schedule in enumerate(copies):
             check_settled(waves, schedule, cell, [at], vdd)
             load = bench.copies[at].loads[cell.outputs[0]]
-            for number, step in enumerate(schedule.steps):
+            for previous, step in zip(schedule.steps, schedule.steps[1:]):
                 if not step.event:
                     continue
-                previous = schedule.steps[number - 1] if number else idle(step)
                 label = step.event[2]
                 charge, leakage, duration = supply_energy(waves, at, step, previous, vdd)
                 entry = found[label][run]
