@@ -20,9 +20,15 @@ DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread
 CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py))
 FIGURES := build/doc/cell_figures.rst
 
-.PHONY: all views netlists gds lef extract lib verilog datasheet signoff test venv clean
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DIR := build/block
+BLOCK_CONFIG := block/config.mk
+BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/picsel_slice/base
+BLOCK_SOURCES := $(BLOCK_CONFIG) block/picsel_slice.v block/constraint.sdc
 
-all: views extract lib verilog datasheet signoff
+.PHONY: all views netlists gds lef extract lib verilog datasheet block signoff test venv clean
+
+all: views extract lib verilog datasheet block signoff
 
 views: netlists gds lef
 
@@ -77,8 +83,20 @@ datasheet: $(FIGURES)
 $(FIGURES): $(LIBS) $(LEFS) $(NETLISTS) $(DATASHEET_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(CELLS)
 
+# ROUTED BLOCK
+block: $(BLOCK_RESULTS)/6_final.odb
+
+# The flow does not follow our views, so every run starts from an empty folder.
+$(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(CORNERS:%=lib/picsel_%.lib)
+	rm -rf $(BLOCK_DIR)
+	mkdir -p $(BLOCK_DIR)
+	cd $(BLOCK_DIR) && $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(abspath $(BLOCK_CONFIG)) NUM_CORES=$$(nproc) > flow.log 2>&1 || \
+	  { tail -40 flow.log; echo "flow failed, log in $(BLOCK_DIR)/flow.log" >&2; exit 1; }
+	tail -25 $(BLOCK_DIR)/flow.log
+
 # SIGN-OFF
-signoff: views lib verilog datasheet
+signoff: views lib verilog datasheet block
 	$(SIGNOFF) run $(CONFIG)
 
 test: views extract

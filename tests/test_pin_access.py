@@ -1,53 +1,109 @@
+import os
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
-from picsel.layout import cells, lef, tech
+from picsel.layout import access, cells, lef, tech
+from picsel.layout.draw import LayoutError
 
-VIA_HALF = tech.V1 / 2
-
-
-def access_points(rects, width):
-    """Metal2 track x positions where a Via1 landing (either way round) fits inside the pin's Metal1."""
-    pin = db.Region()
-    for box in rects:
-        pin.insert(box)
-    pin.merge()
-    narrow = round((VIA_HALF + tech.V1_M1_ENC) / tech.DBU)
-    long = round((VIA_HALF + tech.V1_M1_ENDCAP) / tech.DBU)
-    found = []
-    for track in range(round(width / tech.SITE_WIDTH) + 1):
-        x = round(track * tech.SITE_WIDTH / tech.DBU)
-        for half_x, half_y in ((narrow, long), (long, narrow)):
-            for polygon in pin.each():
-                box = polygon.bbox()
-                for y in range(box.bottom + half_y, box.top - half_y + 1, 5):
-                    landing = db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y))
-                    if (landing - pin).is_empty():
-                        found.append((x * tech.DBU, y * tech.DBU))
-                        break
-    return sorted(set(found))
+CASES = Path(__file__).parent / "cases" / "tracks"
+FLOW_TRACKS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
 
 
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
-def test_signal_pins_reach_a_metal2_track(tmp_path, name):
+def signal_pins(tmp_path, name):
     gds = tmp_path / f"{name}.gds"
     cells.draw(name).write(gds)
-    ports = cells.ports(name)
-    _, size, pins, _ = lef.abstract(gds, ports)
+    _, size, pins, _ = lef.abstract(gds, cells.ports(name))
+    width = size.width() * tech.DBU
     for pin, shapes in pins.items():
-        if pin in ("VDD", "VSS"):
-            continue
-        rects = [box for metal, boxes in shapes if metal == "Metal1" for box in boxes]
-        assert access_points(rects, size.width() * tech.DBU), f"{name} pin {pin} has no Via1 on a 0.48 um Metal2 track"
+        if pin not in ("VDD", "VSS"):
+            yield pin, width, [box for metal, boxes in shapes if metal == "Metal1" for box in boxes]
 
 
 def strip(left, right):
     return [db.Box(round(left / tech.DBU), 0, round(right / tech.DBU), round(1.0 / tech.DBU))]
 
 
+# SITE GRID
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_signal_pins_reach_a_site_track(tmp_path, name):
+    for pin, width, rects in signal_pins(tmp_path, name):
+        assert access.access_points(rects, access.site_tracks(width)), \
+            f"{name} pin {pin} has no Via1 on a 0.48 um Metal2 track"
+
+
 def test_access_needs_a_whole_via_landing():
     # a landing is 0.21 um wide, centred on the 0.48 um track
-    assert access_points(strip(0.375, 0.585), 1.44) == [(0.48, 0.145)]
-    assert access_points(strip(0.38, 0.585), 1.44) == []
-    assert access_points(strip(0.375, 0.58), 1.44) == []
-    assert access_points(strip(0.30, 0.46), 1.44) == []
+    tracks = access.site_tracks(1.44)
+    assert access.access_points(strip(0.375, 0.585), tracks) == [(0.48, 0.145)]
+    assert access.access_points(strip(0.38, 0.585), tracks) == []
+    assert access.access_points(strip(0.375, 0.58), tracks) == []
+    assert access.access_points(strip(0.30, 0.46), tracks) == []
+
+
+# FLOW GRID
+def flow_metal2():
+    return access.flow_tracks(FLOW_TRACKS)["Metal2"]
+
+
+def test_flow_grid_is_read_from_the_platform():
+    grid = flow_metal2()
+    assert grid.x_pitch == pytest.approx(0.42)
+    assert grid.x_offset == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_signal_pins_reach_a_flow_track(tmp_path, name):
+    grid = flow_metal2()
+    for pin, width, rects in signal_pins(tmp_path, name):
+        assert access.reached(rects, width, grid), \
+            f"{name} pin {pin}: no {grid.x_pitch} um Metal2 track of the flow lands a Via1 in any placement"
+
+
+def test_flow_placements_cover_the_site_and_track_period():
+    grid = access.Tracks(0.0, 0.42, 0.0, 0.42)
+    found = list(access.placements(1.44, grid))
+    assert len(found) == 14
+    assert found[0] == (0, False, [0, 420, 840, 1260])
+    assert found[1] == (0, True, [180, 600, 1020, 1440])
+    assert found[2] == (1, False, [360, 780, 1200])
+
+
+def test_pin_that_no_flow_track_reaches_fails():
+    # a 0.215 um strip admits one landing centre; on a 0.42 um grid from 0.48 um sites the
+    # reachable centres are multiples of 0.06 um
+    grid = access.Tracks(0.0, 0.42, 0.0, 0.42)
+    assert access.reached(strip(0.375, 0.59), 1.44, grid)
+    assert access.reached(strip(0.38, 0.59), 1.44, grid) == []
+    assert access.reached(strip(0.37, 0.58), 1.44, grid) == []
+
+
+def test_pin_reach_follows_the_track_offset():
+    shifted = access.flow_tracks(CASES / "shifted.tcl")["Metal2"]
+    assert access.reached(strip(0.405, 0.62), 1.44, shifted)
+    assert access.reached(strip(0.375, 0.59), 1.44, shifted) == []
+
+
+def test_reach_lists_each_placement():
+    grid = access.Tracks(0.0, 0.42, 0.0, 0.42)
+    wide = access.reached(strip(0.0, 1.44), 1.44, grid)
+    assert len(wide) == 14
+    narrow = access.reached(strip(0.375, 0.585), 1.44, grid)
+    assert (1, False) not in narrow and 0 < len(narrow) < 14
+
+
+@pytest.mark.parametrize("case", ["missing_value", "not_a_number", "zero_pitch", "twice", "other_command", "empty"])
+def test_garbled_track_script_fails(case):
+    with pytest.raises(LayoutError):
+        access.flow_tracks(CASES / f"{case}.tcl")
+
+
+def test_track_script_without_metal2_gives_no_grid():
+    with pytest.raises(KeyError):
+        access.flow_tracks(CASES / "no_metal2.tcl")["Metal2"]
+
+
+def test_missing_track_script_fails(tmp_path):
+    with pytest.raises(LayoutError):
+        access.flow_tracks(tmp_path / "make_tracks.tcl")

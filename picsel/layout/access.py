@@ -1,0 +1,116 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+from .draw import LayoutError
+
+TRACK_LINE = re.compile(r"make_tracks\s+(\S+)((?:\s+-[xy]_(?:offset|pitch)\s+\S+)+)$")
+TRACK_OPTION = re.compile(r"-([xy]_(?:offset|pitch))\s+(\S+)")
+VIA_HALF = tech.V1 / 2
+STEP = 5                                    # landing search step, dbu
+
+
+@dataclass(frozen=True)
+class Tracks:
+    x_offset: float
+    x_pitch: float
+    y_offset: float
+    y_pitch: float
+
+
+def flow_tracks(path):
+    """Track grids of an OpenROAD make_tracks script, by layer."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"no track script {path}")
+    grids = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        match = TRACK_LINE.match(text)
+        if not match:
+            raise LayoutError(f"{path}:{number}: cannot read {text!r}")
+        layer = match.group(1)
+        options = TRACK_OPTION.findall(match.group(2))
+        keys = [key for key, _ in options]
+        if sorted(keys) != sorted(Tracks.__dataclass_fields__) or len(set(keys)) != len(keys):
+            raise LayoutError(f"{path}:{number}: {layer} needs each of -x_offset, -x_pitch, -y_offset and -y_pitch once")
+        try:
+            values = {key: float(value) for key, value in options}
+        except ValueError:
+            raise LayoutError(f"{path}:{number}: {text!r} has a value that is no number") from None
+        if values["x_pitch"] <= 0 or values["y_pitch"] <= 0:
+            raise LayoutError(f"{path}:{number}: {layer} has a pitch that is not positive")
+        if layer in grids:
+            raise LayoutError(f"{path}:{number}: {layer} has tracks twice")
+        grids[layer] = Tracks(**values)
+    if not grids:
+        raise LayoutError(f"{path} makes no tracks")
+    return grids
+
+
+def pin_region(rects):
+    pin = db.Region()
+    for box in rects:
+        pin.insert(box)
+    return pin.merged()
+
+
+def landings(pin, x):
+    """Via1 landings, either way round, centred on x (dbu) inside the pin's Metal1."""
+    narrow = round((VIA_HALF + tech.V1_M1_ENC) / tech.DBU)
+    long = round((VIA_HALF + tech.V1_M1_ENDCAP) / tech.DBU)
+    found = []
+    for half_x, half_y in ((narrow, long), (long, narrow)):
+        for polygon in pin.each():
+            box = polygon.bbox()
+            if box.left > x - half_x or box.right < x + half_x:
+                continue
+            for y in range(box.bottom + half_y, box.top - half_y + 1, STEP):
+                if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - pin).is_empty():
+                    found.append(y)
+                    break
+    return found
+
+
+def access_points(rects, track_xs):
+    """(x, y) in um of a Via1 landing on each track x (dbu) that the pin admits."""
+    pin = pin_region(rects)
+    return sorted({(x * tech.DBU, y * tech.DBU) for x in track_xs for y in landings(pin, x)})
+
+
+def site_tracks(width, pitch=tech.SITE_WIDTH):
+    """Track x positions (dbu) at every multiple of pitch from the cell's origin."""
+    step = round(pitch / tech.DBU)
+    return list(range(0, round(width / tech.DBU) + 1, step))
+
+
+def placements(width, tracks, site=tech.SITE_WIDTH):
+    """Vertical track x positions (dbu, in the cell's own frame) for each distinct CoreSite placement.
+
+    Rows start on a whole site from the track origin, as the flow's floorplan snaps the core, so a
+    cell's origin sits at n sites. Each placement is also taken mirrored in x.
+    """
+    site_dbu = round(site / tech.DBU)
+    pitch = round(tracks.x_pitch / tech.DBU)
+    offset = round(tracks.x_offset / tech.DBU)
+    span = round(width / tech.DBU)
+    period = site_dbu * pitch // math.gcd(site_dbu, pitch)
+    for sites in range(period // site_dbu):
+        origin = sites * site_dbu
+        first = offset + math.ceil((origin - offset) / pitch) * pitch
+        xs = [x - origin for x in range(first, origin + span + 1, pitch)]
+        yield sites, False, xs
+        yield sites, True, sorted(span - x for x in xs)
+
+
+def reached(rects, width, tracks, site=tech.SITE_WIDTH):
+    """Placements (sites, mirrored) at which a track lands a whole Via1 in the pin."""
+    pin = pin_region(rects)
+    return [(sites, mirrored) for sites, mirrored, xs in placements(width, tracks, site)
+            if any(landings(pin, x) for x in xs)]

@@ -1,0 +1,51 @@
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+BLOCK = ROOT / "block"
+CASES = Path(__file__).parent / "cases" / "block"
+
+
+def library_cells():
+    with open(ROOT / "signoff" / "picsel.toml", "rb") as config:
+        return set(tomllib.load(config)["library"]["cells"])
+
+
+def config_cells():
+    match = re.search(r"^PICSEL_CELLS\s*=\s*(.+)$", (BLOCK / "config.mk").read_text(), re.M)
+    assert match, "block/config.mk has no PICSEL_CELLS line"
+    return set(match.group(1).split())
+
+
+def instanced_cells():
+    text = (BLOCK / "picsel_slice.v").read_text()
+    return set(re.findall(r"^\s*(picsel_\w+)\s+\w+\s*\(", text, re.M))
+
+
+def test_block_takes_every_library_cell():
+    assert config_cells() == library_cells()
+    assert instanced_cells() == library_cells()
+
+
+def run_block(tmp_path, verilog):
+    config = tmp_path / "config.mk"
+    config.write_text(
+        f"export PICSEL_HOME = {ROOT}\n"
+        f"include {BLOCK / 'config.mk'}\n"
+        f"export VERILOG_FILES = {verilog}\n")
+    return subprocess.run(
+        ["make", "--no-print-directory", "-C", str(ROOT), "block",
+         f"BLOCK_DIR={tmp_path / 'build'}", f"BLOCK_CONFIG={config}"],
+        capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("verilog", ["garbled.v", "missing.v"])
+def test_block_build_fails_on_bad_verilog(tmp_path, verilog):
+    result = run_block(tmp_path, CASES / verilog)
+    assert result.returncode != 0
+    assert "flow failed" in result.stderr
+    assert not (tmp_path / "build" / "results" / "ihp-sg13g2" / "picsel_slice" / "base" / "6_final.odb").exists()

@@ -28,12 +28,28 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. Th
 
 ## Build and test
 
-    make         # builds every view and runs the sign-off
+    make         # builds every view and the routed block, and runs the sign-off
     make test    # runs the project's own tests
+    make block   # places and routes the clock slice of block/ with OpenROAD-flow-scripts
 
-The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make 4.3 or later, patch, xschem 3.4, ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF, the extracted netlists, Liberty (`make lib`) and Verilog models (`make verilog`). The committed lef/, lib/ and verilog/ must equal their rebuilt copies in build/, and the sign-off compares them.
+The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make 4.3 or later, patch, xschem 3.4, ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow) with Yosys, OpenROAD and KLayout, and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF, the extracted netlists, Liberty (`make lib`) and Verilog models (`make verilog`). The committed lef/, lib/ and verilog/ must equal their rebuilt copies in build/, and the sign-off compares them.
 
 Characterisation runs a pool of ngspice workers, one for each core, and prints the count of runs and their time. doc/characterisation.rst describes the method.
+
+## In an OpenROAD-flow-scripts design
+
+PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the design's config.mk, as block/config.mk does. Run `make views` first, because the GDS is built and not committed. Set PICSEL_HOME to this repository and list the cells the design instances.
+
+    export PICSEL_HOME = /path/to/picsel
+    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1
+    export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
+    export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
+    export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS += $(PICSEL_HOME)/lib/picsel_slow_1p08V_125C.lib
+    export ADDITIONAL_GDS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/build/gds/$(cell).gds)
+    export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog. doc/block.rst describes the block that the sign-off routes.
 
 ## Sign-off
 
@@ -49,6 +65,7 @@ Characterisation runs a pool of ngspice workers, one for each core, and prints t
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
 | verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
+| block/ | OpenROAD-flow-scripts design of the routed clock slice |
 | signoff/ | sign-off configuration, specification and pending list |
 | tests/ | own tests, their cases and the planted faults |
 | doc/ | datasheets, design notes and the design review table |
