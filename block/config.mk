@@ -20,7 +20,7 @@ export ADDITIONAL_GDS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/build/gds
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # FLOORPLAN
-# The platform's power ring and TopMetal straps need a core of about 100 um.
+# A core sized from CORE_UTILIZATION leaves the platform's pdn.tcl no room for its TopMetal2 straps.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.60

@@ -84,8 +84,9 @@ the check in a comment and gives no command for it.
 Results
 -------
 
-The figures below are from the run of ``make block`` of 19 December 2026 on an
-8-core machine, read from the flow's 6_report.json and 6_finish.rpt and from an
+The figures below are from two runs of ``make block`` of 19 December 2026 on
+an 8-core machine, the second held to two cores. Both gave the same cell
+counts, area, slacks and router passes. They were read from the flow's 6_report.json and 6_finish.rpt and from an
 OpenSTA session on 6_final.odb with 6_final.spef, at the typical corner
 (typ_1p20V_25C for our cells and the kit's).
 
@@ -116,16 +117,20 @@ OpenSTA session on 6_final.odb with 6_final.spef, at the typical corner
      - 0.02 ns (RESET_B removal at enable_master)
    * - clock skew
      - 0.25 ns
-   * - flow run time
+   * - flow run time, 8 cores
      - 55 s
+   * - flow run time, two cores (``taskset -c 0,1 make block``)
+     - 86 s
 
 The flow's worst setup slack of 0.00 ns is that of the paths into
 picsel_latp_1 while it is open. OpenSTA gives such a path the time it borrows
 and reports zero slack there, and charges the borrowed time to the path from
 enable_slave to clock_gate, which keeps 0.73 ns.
 
-The platform's power ring and TopMetal straps need a core of about 100 um, so
-the block is far larger than its 100 cells and the utilisation is low.
+Sized from CORE_UTILIZATION, the core came to about 53 um, and the platform's
+pdn.tcl stopped there (PDN-0185, no room for its TopMetal2 straps). The block
+therefore sets a 100 um core, which is far larger than its 100 cells need, and
+the utilisation is low.
 
 Clock tree synthesis split the kit inverter into one copy for each of the
 three PICSEL clock pins, and added four buffers ahead of the latches' copies to
@@ -139,12 +144,13 @@ The flow's make_tracks.tcl sets Metal2 tracks at a 0.42 um pitch, while
 CoreSite is 0.48 um wide, so a cell sees the tracks at seven different offsets
 and in two orientations. tests/test_pin_access.py reads the grid from the
 platform at test time and requires every signal pin to admit a whole Via1
-landing on a Metal2 track in at least one of those fourteen placements. A
-landing that no track reaches in any placement fails the test.
+landing on a Metal2 track in at least one of those fourteen placements, so a
+pin that no track reaches in any placement fails the test.
 
-In the run above, the router's pin access found access points for every
-standard-cell pin of the block (its count of pins without one was 0). A second run of detailed routing from
-the same global route, stopped after its first pass, showed 33 spacing and
-short violations. One lay beside enable_master (picsel_latn_1), on the wire of
-its D input, and the other 32 at kit cells and their wires. The full run
-cleared them all by its fourth pass.
+In both runs, the router's pin access found access points for every
+standard-cell pin of the block (its count of pins without one was 0).
+Detailed routing rerun on a copy of the 8-core run from the same global route,
+stopped after its first pass (``-droute_end_iter 0``), showed 33 spacing and
+short violations. One lay at enable_master (picsel_latn_1), a Metal2 spacing
+fault of the D wire against itself at the pin, and the other 32 at kit cells
+and their wires. The full runs cleared them all by their fourth pass.
