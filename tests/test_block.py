@@ -48,4 +48,4 @@ def test_block_build_fails_on_bad_verilog(tmp_path, verilog):
     result = run_block(tmp_path, CASES / verilog)
     assert result.returncode != 0
     assert "flow failed" in result.stderr
-    assert not (tmp_path / "build" / "results" / "ihp-sg13g2" / "picsel_slice" / "base" / "6_final.odb").exists()
+    assert not list((tmp_path / "build").rglob("6_final.*"))

@@ -93,7 +93,7 @@ def test_reach_lists_each_placement():
     assert (1, False) not in narrow and 0 < len(narrow) < 14
 
 
-@pytest.mark.parametrize("case", ["missing_value", "not_a_number", "zero_pitch", "twice", "other_command", "empty"])
+@pytest.mark.parametrize("case", ["missing_value", "repeated_option", "not_a_number", "zero_pitch", "twice", "other_command", "empty"])
 def test_garbled_track_script_fails(case):
     with pytest.raises(LayoutError):
         access.flow_tracks(CASES / f"{case}.tcl")

@@ -38,7 +38,7 @@ def flow_tracks(path):
         layer = match.group(1)
         options = TRACK_OPTION.findall(match.group(2))
         keys = [key for key, _ in options]
-        if sorted(keys) != sorted(Tracks.__dataclass_fields__) or len(set(keys)) != len(keys):
+        if sorted(keys) != sorted(Tracks.__dataclass_fields__):
             raise LayoutError(f"{path}:{number}: {layer} needs each of -x_offset, -x_pitch, -y_offset and -y_pitch once")
         try:
             values = {key: float(value) for key, value in options}
