@@ -1,4 +1,6 @@
-CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1
+CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
+# picsel_clksw_1 has no Liberty yet, so it is drawn, extracted and benched but not characterised.
+TIMED := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -13,7 +15,7 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
-MODELS := $(CELLS:%=build/verilog/%.v)
+MODELS := $(TIMED:%=build/verilog/%.v)
 LAYOUT_SOURCES := $(wildcard picsel/*.py picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
 DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread.py picsel/layout/area.py picsel/layout/tech.py
@@ -53,6 +55,9 @@ $(VENV)/.installed: requirements.txt
 build/netlist/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh schematics/xschemrc
 	schematics/netlist.sh $< $@
 
+# The switch's netlist takes in the latch schematics that it instances.
+build/netlist/picsel_clksw_1.spice: $(foreach cell,picsel_latp_1 picsel_latn_1,schematics/$(cell).sch schematics/$(cell).sym)
+
 # LAYOUT
 build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
@@ -71,8 +76,8 @@ lib: $(LIBS)
 verilog: $(MODELS)
 
 # One run writes every corner, so that all corners share the worker pool.
-$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
-	$(PYTHON) -m picsel.characterise build/lib $(CELLS) --lef build/lef
+$(LIBS) &: $(TIMED:%=build/extracted/%.spice) $(TIMED:%=build/lef/%.lef) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise build/lib $(TIMED) --lef build/lef
 
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
@@ -81,7 +86,7 @@ build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.i
 datasheet: $(FIGURES)
 
 $(FIGURES): $(LIBS) $(LEFS) $(NETLISTS) $(DATASHEET_WRITER) | $(VENV)/.installed
-	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(CELLS)
+	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(TIMED)
 
 # ROUTED BLOCK
 block: $(BLOCK_RESULTS)/6_final.odb

@@ -1,4 +1,4 @@
-from . import icg, latn, latp, mux2i
+from . import clksw, icg, latn, latp, mux2i
 from .draw import LayoutError
 
 GENERATORS = {
@@ -6,6 +6,7 @@ GENERATORS = {
     "picsel_latp_1": latp,
     "picsel_latn_1": latn,
     "picsel_icg_1": icg,
+    "picsel_clksw_1": clksw,
 }
 
 

@@ -5,7 +5,8 @@ import klayout.db as db
 from . import tech
 from .draw import LayoutError
 
-PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text")}
+PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text"),
+              "Metal3": ("Metal3.pin", "Metal3.text")}
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
 
 

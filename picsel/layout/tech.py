@@ -15,6 +15,10 @@ LAYERS = {
     "Metal2": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
     "prBoundary": (189, 4),
 }
 
@@ -50,4 +54,9 @@ M1_ENDCAP = 0.05          # M1.c1
 V1 = 0.19                 # V1.a
 V1_M1_ENC = 0.01          # V1.c
 V1_M1_ENDCAP = 0.05       # V1.c1
-M2_W = 0.20               # M2.a
+VIA_ENC = 0.005           # Vn.c and Mn.c
+VIA_ENDCAP = 0.05         # Vn.c1 and Mn.c1
+V2 = 0.19                 # Vn.a
+MN_W = 0.20               # Mn.a
+MN_SPACE = 0.21           # Mn.b
+MN_AREA = 0.144           # Mn.d

@@ -1,0 +1,223 @@
+import bisect
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+from .draw import Drawing, LayoutError
+
+# Composed cells: drawn leaf cells placed side by side in one row, joined by
+# vertical Metal2 stubs from Via1 landings on the leaf pins up or down to
+# horizontal Metal3 trunks, one trunk a net.
+
+STUB_PITCH = 0.41         # Mn.a + Mn.b, between any two stubs
+VIA_HALF = tech.V1 / 2
+WIRE_HALF = tech.MN_W / 2
+WIRE_END = VIA_HALF + tech.VIA_ENDCAP
+MIN_WIRE = round(tech.MN_AREA / tech.MN_W, 3)
+EDGE = tech.MN_SPACE / 2 + WIRE_HALF     # least stub centre from the cell's sides
+# The platform's power grid drops via stacks onto the rails wherever a strap
+# crosses a row, so no Metal2 or Metal3 comes within 0.5 um of either rail.
+TRACKS = (0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.15)
+PORT_TRUNK = 1.0          # least Metal3 under a port label
+
+
+def dbu(value):
+    return round(value / tech.DBU)
+
+
+def um(value):
+    return round(value * tech.DBU, 3)
+
+
+@dataclass
+class Instance:
+    name: str
+    drawing: Drawing
+    x: float
+    mirrored: bool
+    pins: dict = field(default_factory=dict)     # pin: Metal1 Region in the row's frame
+
+
+@dataclass
+class Stub:
+    net: str
+    terminal: tuple       # (instance, pin), or (None, port)
+    landings: dict        # x (dbu): [y (dbu) of landings at that x]
+    x: int = None
+    y: int = None
+
+
+class Row:
+    """Leaf cells abutted from x = 0 in the order given, each (instance, drawing, mirrored in x); the composed
+    cell takes their rails, taps and wells."""
+
+    def __init__(self, name, parts):
+        widths = sum(drawing.sites for _, drawing, _ in parts)
+        self.drawing = Drawing(name, widths)
+        self.instances = {}
+        leaves = {}
+        x = 0.0
+        for instance, drawing, mirrored in parts:
+            if instance in self.instances:
+                raise LayoutError(f"instance {instance} is placed twice in {name}")
+            if drawing.name not in leaves:
+                leaf = self.drawing.layout.create_cell(drawing.name)
+                leaf.copy_tree(drawing.cell)
+                leaves[drawing.name] = leaf
+            leaf = leaves[drawing.name]
+            place = db.Trans(db.Trans.M90, dbu(x + drawing.width), 0) if mirrored else db.Trans(dbu(x), 0)
+            self.drawing.cell.insert(db.CellInstArray(leaf.cell_index(), place))
+            self.instances[instance] = Instance(instance, drawing, x, mirrored, leaf_pins(drawing, place))
+            x = round(x + drawing.width, 3)
+        self.drawing.rect("prBoundary", 0, 0, self.drawing.width, tech.ROW_HEIGHT)
+        for net, y in (("VSS", 0.0), ("VDD", tech.ROW_HEIGHT)):
+            self.drawing.text("Metal1.text", net, round(self.drawing.width / 2, 3), y)
+
+    def pin(self, instance, pin):
+        try:
+            return self.instances[instance].pins[pin]
+        except KeyError:
+            raise LayoutError(f"{self.drawing.name} has no pin {pin} on an instance {instance}") from None
+
+
+def leaf_pins(drawing, place):
+    """Metal1 of each labelled pin of a leaf drawing, placed in the row by the transformation place."""
+    layout, cell = drawing.layout, drawing.cell
+    metal = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal1"]))).merged()
+    pins = {}
+    for shape in cell.shapes(layout.find_layer(*tech.LAYERS["Metal1.text"])).each():
+        if not shape.is_text():
+            continue
+        text = shape.text
+        if text.string in ("VDD", "VSS"):
+            continue
+        point = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+        net = metal.interacting(point)
+        if net.is_empty():
+            raise LayoutError(f"label {text.string} of {drawing.name} is on no Metal1")
+        pins[text.string] = pins.get(text.string, db.Region()) + net
+    return {name: region.merged().transformed(place) for name, region in pins.items()}
+
+
+def landings(pin):
+    """Via1 centres (dbu) whose Metal1 enclosure lies inside the pin, either way round, by x."""
+    narrow = dbu(VIA_HALF + tech.V1_M1_ENC)
+    long = dbu(VIA_HALF + tech.V1_M1_ENDCAP)
+    step = dbu(tech.GRID)
+    found = {}
+    for half_x, half_y in ((narrow, long), (long, narrow)):
+        # A pad that holds the via exactly erodes to nothing, so erode 1 dbu short and test each point.
+        for polygon in pin.sized(1 - half_x, 1 - half_y, 2).each():
+            box = polygon.bbox()
+            for x in range(ceil_to(box.left, step), box.right + 1, step):
+                for y in range(ceil_to(box.bottom, step), box.top + 1, step):
+                    if (db.Region(db.Box(x - half_x, y - half_y, x + half_x, y + half_y)) - pin).is_empty():
+                        found.setdefault(x, set()).add(y)
+    return {x: sorted(ys) for x, ys in sorted(found.items())}
+
+
+def ceil_to(value, step):
+    return -(-value // step) * step
+
+
+def place_stubs(stubs, left, right):
+    """Give each stub an x at least STUB_PITCH from every other, earliest deadline first."""
+    pitch = dbu(STUB_PITCH)
+    taken = []
+    for stub in sorted(stubs, key=lambda stub: (max(stub.landings), min(stub.landings))):
+        xs = [x for x in stub.landings if dbu(left) <= x <= dbu(right)]
+        chosen = None
+        for x in xs:
+            at = bisect.bisect_left(taken, x)
+            if (at == 0 or x - taken[at - 1] >= pitch) and (at == len(taken) or taken[at] - x >= pitch):
+                chosen = x
+                break
+        if chosen is None:
+            where = f"{stub.terminal[0]}.{stub.terminal[1]}" if stub.terminal[0] else stub.terminal[1]
+            raise LayoutError(f"no Via1 landing for {where} (net {stub.net}) clears the stubs beside it")
+        stub.x = chosen
+        bisect.insort(taken, chosen)
+
+
+def assign_tracks(spans, tracks):
+    """Tracks (um) for net spans {net: (left, right)} in dbu, by the left-edge rule."""
+    gap = dbu(tech.MN_SPACE)
+    ends = [None] * len(tracks)
+    chosen = {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for index, end in enumerate(ends):
+            if end is None or left - end >= gap:
+                chosen[net] = tracks[index]
+                ends[index] = right
+                break
+        else:
+            raise LayoutError(f"net {net} finds no free Metal3 track among {len(tracks)}")
+    return chosen
+
+
+def span(xs, width, least):
+    """Trunk ends (dbu) over stubs at xs, at least least um long and inside the cell."""
+    left, right = min(xs) - dbu(WIRE_END), max(xs) + dbu(WIRE_END)
+    short = dbu(least) - (right - left)
+    if short > 0:
+        left -= short // 2
+        right += short - short // 2
+    low, high = dbu(tech.MN_SPACE / 2), dbu(width - tech.MN_SPACE / 2)
+    if left < low:
+        left, right = low, right + low - left
+    if right > high:
+        left, right = left - (right - high), high
+    if left < low:
+        raise LayoutError("a trunk does not fit in the cell")
+    return left, right
+
+
+def wire(row, nets, ports, tracks=TRACKS):
+    """Join each net's terminals [(instance, pin)] on Metal2 and Metal3; ports get a labelled Metal3 pin."""
+    drawing = row.drawing
+    stubs = []
+    for net, terminals in nets.items():
+        if len(terminals) < (1 if net in ports else 2):
+            raise LayoutError(f"net {net} of {drawing.name} has too few terminals")
+        for instance, pin in terminals:
+            found = landings(row.pin(instance, pin))
+            if not found:
+                raise LayoutError(f"pin {pin} of {instance} holds no Via1 landing")
+            stubs.append(Stub(net, (instance, pin), found))
+    unknown = set(ports) - set(nets)
+    if unknown:
+        raise LayoutError(f"ports {' '.join(sorted(unknown))} of {drawing.name} have no net")
+    place_stubs(stubs, EDGE, drawing.width - EDGE)
+
+    by_net = {}
+    for stub in stubs:
+        by_net.setdefault(stub.net, []).append(stub)
+    spans = {net: span([stub.x for stub in group], drawing.width, PORT_TRUNK if net in ports else MIN_WIRE)
+             for net, group in by_net.items()}
+    track_of = assign_tracks(spans, tracks)
+
+    for net, group in by_net.items():
+        track = dbu(track_of[net])
+        for stub in group:
+            stub.y = min(stub.landings[stub.x], key=lambda y: (abs(y - track), y))
+            draw_stub(drawing, stub.x, stub.y, track)
+        left, right = spans[net]
+        drawing.rect("Metal3", um(left), um(track - dbu(WIRE_HALF)), um(right), um(track + dbu(WIRE_HALF)))
+        if net in ports:
+            drawing.rect("Metal3.pin", um(left), um(track - dbu(WIRE_HALF)), um(right), um(track + dbu(WIRE_HALF)))
+            drawing.text("Metal3.text", net, um((left + right) // 2 // 5 * 5), um(track))
+    return {net: track_of[net] for net in nets}, stubs
+
+
+def draw_stub(drawing, x, y, track):
+    """Via1 at (x, y), Metal2 from it to the track, and Via2 there (dbu in, um drawn)."""
+    via, half, end = dbu(VIA_HALF), dbu(WIRE_HALF), dbu(WIRE_END)
+    bottom, top = min(y, track) - end, max(y, track) + end
+    short = dbu(MIN_WIRE) - (top - bottom)
+    if short > 0:
+        bottom -= short // 2 // 5 * 5
+        top = bottom + dbu(MIN_WIRE)
+    drawing.rect("Via1", um(x - via), um(y - via), um(x + via), um(y + via))
+    drawing.rect("Metal2", um(x - half), um(bottom), um(x + half), um(top))
+    drawing.rect("Via2", um(x - via), um(track - via), um(x + via), um(track + via))
