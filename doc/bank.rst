@@ -3,9 +3,9 @@ Clock switch and bank
 
 picsel_bank4 gives four gated clocks, each taken from one of two unrelated
 sources (CLK0 and CLK1). A channel is the glitch-free clock switch
-picsel_clksw_1, an enable synchroniser and the clock gate picsel_icg_1. Neither
-the switch nor the bank is built yet, and this note holds the rules that their
-build must meet. It follows the sections "Glitch-free clock switch" and "The
+picsel_clksw_1, an enable synchroniser and the clock gate picsel_icg_1. The
+switch is drawn and has its own phase bench. The bank is not built yet, and
+this note holds the rules that its build must meet. It follows the sections "Glitch-free clock switch" and "The
 bank" of *PICSEL architecture*, changed for the six cases of the issue "Cases
 from a second review of the plan" (R1 to R6 in *Design review table*).
 
@@ -51,10 +51,10 @@ about one and a half cycles of the old clock and one cycle of the new one.
 S must stay put for at least three cycles of the slower clock, because a
 shorter S pulse can leave both synchronisers set for one cycle, and the
 handover above fits inside that time. The datasheet states this minimum and
-the bench never breaks it. These latencies come from reading the circuit, and
-bank_phase checks them with the limits given under Bench. The one-path bench
-that searches the S constraints takes the NOR3, so that its master sees the
-real enable delay.
+the benches never break it. These latencies come from reading the circuit,
+and switch_phase (below) and bank_phase check them with the limits given under
+Bench. The flip search of switch_phase runs on the whole switch, so that the
+master sees the delay of the drawn inverter and NOR3.
 
 RESET_B clears all six latches at once. At power-up the latches take any
 state, and a path whose clock is idle cannot clear itself, so RESET_B is held
@@ -63,36 +63,109 @@ selected path gives its first whole pulse within two cycles of its own clock,
 whatever the other clock does. A clock that stops while it is selected keeps
 the switch on that clock until RESET_B is pulsed, which the datasheet states.
 
-The two settling latches raise the device count and the width budget of the
-plan. The figures below for the changed switch are estimates from our count,
-and the real width will be taken from the LEF.
+Layout
+~~~~~~
+
+picsel_clksw_1 is a composed row cell of 99 sites (47.52 um) and 122 devices.
+Its generator (picsel/layout/clksw.py) places the six latch cells and five
+gate cells of its own side by side in one row, so that they share rails, taps
+and wells, and picsel/layout/compose.py wires them. The gate cells
+(picsel/layout/gates.py) are a NOR3, a NAND2 and an inverter with 0.64 um NMOS
+and 0.98 um PMOS, each in the row frame with Metal1 pads sized for a Via1.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 30 15 55
 
-   * - Part of picsel_clksw_1
-     - Plan
-     - With settling latches (estimate)
-   * - latches of 16 devices
+   * - Instances, left to right
+     - Sites
+     - Part
+   * - master0, slave0, settle0
+     - 12, 13, 12
+     - picsel_latp_1, picsel_latn_1, picsel_latp_1 on CLK0
+   * - gate0
      - 4
-     - 6
-   * - enable gates
-     - two NOR2, 8 devices
-     - two NOR3, 12 devices
-   * - clock NAND2 gates and S inverter
-     - 14 devices
-     - 14 devices
-   * - devices
-     - 86
-     - about 122
-   * - width budget (sites)
-     - 79
-     - about 106
+     - NAND2 of Q0 and CLK0
+   * - enable1, select_b
+     - 5, 3
+     - NOR3 giving E1, inverter giving !S
+   * - output
+     - 4
+     - NAND2 of the two gated clocks, giving Y
+   * - enable0, gate1
+     - 5, 4
+     - NOR3 giving E0, NAND2 of Q1 and CLK1 (mirrored)
+   * - settle1, slave1, master1
+     - 12, 13, 12
+     - the latches on CLK1 (mirrored)
 
-The width estimate adds two latches at the 12 sites of the drawn picsel_latp_1
-and about three sites for the wider enable gates. picsel_clksw_2 takes the
-same change and grows by the same amount.
+Each enable NOR3 sits beside the other path's settling latch, and path 1 is
+mirrored, so that only E0, E1 and RESET_B cross the middle of the row. The
+gated clock's NAND2 takes CLKk on the input next to its output.
+
+Every connection is a vertical Metal2 stub from a Via1 on a leaf pin to a
+horizontal Metal3 trunk, one trunk for each net, on seven tracks at 0.41 um
+pitch from 0.645 um to 3.105 um. No stub is closer than 0.41 um to another,
+and no Metal2 or Metal3 comes within 0.5 um of a rail centre, because the
+platform's power grid drops via stacks on the rails where its straps cross a
+row. The five ports are their Metal3 trunks, labelled on Metal3, which a
+router reaches from Metal4. The LEF covers every other piece of Metal1, Metal2
+and Metal3 with OBS. The bank is to place its switches with the same Row class
+and wire function.
+
+Phase bench
+~~~~~~~~~~~
+
+switch_phase (picsel/measure/switch_phase.py) runs at both corners on the
+netlist that ``signoff extract`` writes. CLK0 (2.5 ns) and CLK1 (4.1 ns), S
+and RESET_B each come through a sg13g2_inv_1 of the kit from an ideal source
+with 20 ps edges, and Y drives a sg13g2_inv_1 with 5 fF on its output. The
+step is at most 10 ps.
+
+- The main run starts each of two copies with a RESET_B pulse and moves S
+  through 16 change times, 8 in each direction. S rises at eight phases
+  spread evenly over CLK0's period and falls at eight spread over CLK1's
+  period, and each change takes the remaining phase that puts it farthest
+  from the other clock's phases already used. S stays put for at least
+  16.4 ns after a rise and 14 ns after a fall, which keeps its minimum hold
+  of three CLK1 cycles, and for as long again as it takes the new clock to
+  give a pulse that must be present. The two copies run 151 ns and 150 ns.
+- For each clock a flip search finds the time of the S change at which the
+  turned-off path's master flips, against that clock's fall, starting from a
+  set state (``.ic`` on the six latches). Each transient holds four copies as
+  probes. Four short rounds narrow a bracket of 600 ps to 1.6 ps by reading
+  the master half a period after the edge. The last transients spread a
+  bracket's width either side of it, run through the whole handover and are
+  judged by the rules under Bench. The bench fails (straddled_flips under 2)
+  unless their outcomes differ, and it takes at most two such tries. The
+  other clock falls 250 ps after the searched edge, so that any pulse on the
+  other path's enable meets its master as it closes.
+- The S path in the search is the drawn inverter and NOR3 of the switch
+  itself, not a one-path stand-in.
+
+Y is judged against the clocks at the switch's pins by the rules under Bench. A Y
+pulse belongs to the clock whose rise and fall both lie within 0.3 ns of its
+own. The rows are the project's own, in signoff/picsel.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 15
+
+   * - Row
+     - Figure
+     - Bound
+   * - switch_runt
+     - switch_phase.runt_pulses
+     - max 0
+   * - switch_min_high
+     - switch_phase.min_high_ratio
+     - min 0.95
+   * - switch_min_low
+     - switch_phase.min_low_ratio
+     - min 0.95
+   * - switch_flips_straddled
+     - switch_phase.straddled_flips
+     - min 2
 
 Bank
 ----

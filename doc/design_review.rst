@@ -177,8 +177,12 @@ Budgets
      - high
      - S is searched on a one-path bench (about 0.7 s a run) and its
        constraints are single values. The whole switch only confirms them.
-     - Not built yet. The characterisation stage time once picsel_clksw_1 is
-       built and characterised.
+     - Partly built. picsel_clksw_1 is drawn and not characterised. Its S
+       flip is searched on the whole extracted switch by switch_phase (four
+       copies a transient, short transients to the master's outcome), which
+       took 68 device-us a corner with the main run, and the Liberty holds no
+       setup or hold on S. The characterisation stage time comes with the
+       switch's Liberty.
    * - B3
      - bank_phase as 128 runs of 18 s at each corner took 38 minutes, past the
        sign-off's 30-minute limit for one run.
@@ -204,7 +208,9 @@ Budgets
      - medium
      - Budgets of 79 sites for picsel_clksw_1 and 81 for picsel_clksw_2. R3
        raises both again.
-     - Not built yet. The LEF width of picsel_clksw_1 once it is drawn.
+     - lef/picsel_clksw_1.lef: 99 sites (47.52 um) for 122 devices, which
+       the sign-off's lef and lvs checks read. picsel_clksw_2 is not drawn
+       yet.
 
 Found while drawing
 -------------------
@@ -281,8 +287,11 @@ part is built.
      - Each path has a picsel_latp_1 on its own clock after Qk, and the other
        path's enable NOR takes both Qk and that latch's output, so it sees
        only a settled turn-off.
-     - Not built yet (clock switch). Pending as
-       ``unbuilt:case:clksw_settled_turnoff``.
+     - Built in picsel_clksw_1, whose lvs matches the settling latches and
+       NOR3 enables. The planted case tests/faults/clksw_settled_turnoff.patch
+       takes Q0S out of E1, and switch_phase does not catch it: the last
+       search transients show no undecided master. It is a listed miss,
+       ``picsel:faults:clksw_settled_turnoff``.
    * - R4
      - One RESET_B clears every switch and synchroniser of the bank, so
        recovering one channel from a stopped clock cuts pulses on the other
@@ -312,3 +321,70 @@ part is built.
        which gives a whole period to resolve with the same devices and the
        same start-up cycle count.
      - Not built yet (bank). Pending as ``unbuilt:case:bank_en_sync_order``.
+
+Review of the changed switch and bank
+-------------------------------------
+
+These are the findings of *Design review of the first plan*, section "Review
+of the changed switch and bank". The switch is built and judged by
+switch_phase at both corners. The bank is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - picsel_latn_1 still takes an EN change that comes 23.4 ps (tt) or
+       36.5 ps (ss) after the switched clock's 50% point, so an enable latency
+       counted from that point makes a working bank fail bank_runt.
+     - high
+     - The enable latency is counted from the capture instant that the flip
+       search finds.
+     - Not built yet (bank). bank_phase and a case in its own tests with EN
+       20 ps after the rise. switch_phase already measures its handover from
+       the S change and finds the capture instant of S by the same kind of
+       search (flip0_ps and flip1_ps in its output).
+   * - C2
+     - bank_phase with searches from reset took 16 to 19 minutes a corner
+       against minutes = 12, and 400 ns is too short for its change list.
+     - high
+     - Searches start from a set state, end at the outcome, use four probes
+       and stop at a fixed count. The run's length follows from the change
+       list, and minutes comes from a measured run.
+     - For the switch, switch_phase works this way: ``.ic`` set states, four
+       copies a transient, four short rounds and at most two last ones, and a
+       290 ns main run that follows from its change list. One run took 75 s
+       (typ) and 81 s (slow) on eight cores, 68 device-us a corner, and
+       states minutes = 10. bank_phase is not built yet.
+   * - C3
+     - An edge moves by up to 8 ps with the simulation's history, so a flip
+       found in a short search and placed in a long run can miss the
+       undecided master.
+     - medium
+     - The undecided master is judged in the search's own last transients,
+       which straddle the flip, at a step of 10 ps or less.
+     - switch_phase: the last transients of each search run through the
+       handover and are judged by the pulse rules, and the row
+       switch_flips_straddled needs both searches to straddle.
+       tests/test_switch_phase.py has a search whose last transients agree,
+       which must not count. The bank's search is not built yet.
+   * - C4
+     - A table row of seven copies of the switch took 10.8 to 32.9 s at ss,
+       about 20 minutes of characterisation against 15.
+     - medium
+     - Switch rows start from a set state, and the switch's budget is checked
+       on a measured row before its tables are fixed.
+     - Not built yet. The switch's Liberty comes with the issue "The switch's
+       Liberty and its place in the routed block".
+   * - C5
+     - The one-path bench used a NOR2, while the switch has NOR3s, so the S
+       setup came out 39 to 70 ps optimistic at ss.
+     - medium
+     - The S path of the search is the drawn NOR3.
+     - switch_phase searches on the whole extracted switch, so S goes through
+       its drawn inverter and NOR3.

@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "cases" / "verilog"
 BEHAVIOUR = ROOT / "verilog" / "behaviour"
 COMMITTED = ROOT / "verilog"
-CELLS = ["picsel_latn_1", "picsel_icg_1"]
+CELLS = ["picsel_latn_1", "picsel_icg_1", "picsel_clksw_1"]
+GENERATED = [cell for cell in CELLS if cell != "picsel_clksw_1"]     # the switch has no Liberty yet
 
 # Deliberate test bugs: each replacement, made in a copy of a behaviour model, must make its bench report the
 # named check.
@@ -23,6 +24,21 @@ MUTANTS = [
     ("picsel_icg_1", "and (GCLK, clock, state);", "and (GCLK, clock, enable);",
      "GATE fall while CLK high keeps the pulse"),
     ("picsel_icg_1", "  reg state;\n", "  reg state = 1'b0;\n", "CLK high at power-up"),
+    ("picsel_clksw_1", "nor (enable1, select_b, slave0, settle0);", "nor (enable1, select_b, slave0);",
+     "Y rests a low phase of each clock"),
+    ("picsel_clksw_1", "nor (enable0, select, slave1, settle1);", "nor (enable0, select, slave1);",
+     "Y rests a low phase of each clock"),
+    ("picsel_clksw_1", "nor (enable1, select_b, slave0, settle0);", "not (enable1, select_b);",
+     "Y pulse is one clock's whole pulse"),
+    ("picsel_clksw_1", "master0 = next(master0, clock0,", "master0 = next(master0, ~clock0,",
+     "CLK0 stops after the pulse that samples S"),
+    ("picsel_clksw_1", "master1 = next(master1, clock1,", "master1 = next(master1, ~clock1,",
+     "CLK1 stops after the pulse that samples S"),
+    ("picsel_clksw_1", "settle0 = next(settle0, clock0, slave0, reset_n);", "settle0 = next(settle0, clock0, slave0, 1'b1);",
+     "RESET_B hands over from a stopped CLK0"),
+    ("picsel_clksw_1", "slave0 = next(slave0, ~clock0, master0, reset_n);", "slave0 = next(slave0, ~clock0, master0, 1'b1);",
+     "RESET_B low forces Y low"),
+    ("picsel_clksw_1", "assign Y = (clock0 & slave0)", "assign Y = (clock0 & master0)", "Y pulse is one clock's whole pulse"),
 ]
 
 
@@ -56,7 +72,7 @@ def test_behaviour_model_passes_its_bench(tmp_path, cell):
     assert simulate(BEHAVIOUR / f"{cell}.v", cell, tmp_path) == []
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", GENERATED)
 def test_committed_model_passes_its_bench(tmp_path, cell):
     assert simulate(COMMITTED / f"{cell}.v", cell, tmp_path) == []
 

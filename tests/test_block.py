@@ -26,9 +26,21 @@ def instanced_cells():
     return set(re.findall(r"^\s*(picsel_\w+)\s+\w+\s*\(", text, re.M))
 
 
+def liberty_cells():
+    text = (ROOT / "lib" / "picsel_typ_1p20V_25C.lib").read_text()
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(picsel_\w+)\"?\s*\)", text, re.M))
+
+
+@pytest.mark.xfail(strict=True, reason="picsel_clksw_1 is in [library] but not in the block until it has Liberty")
 def test_block_takes_every_library_cell():
     assert config_cells() == library_cells()
     assert instanced_cells() == library_cells()
+
+
+def test_block_takes_every_cell_with_liberty():
+    assert len(liberty_cells()) >= 4
+    assert config_cells() == liberty_cells()
+    assert instanced_cells() == liberty_cells()
 
 
 def run_block(tmp_path, verilog):

@@ -8,19 +8,30 @@ from picsel.layout.draw import LayoutError
 from tests.cases import lef_cases
 
 
+def by_layer(body):
+    """RECTs of a PIN or OBS body, under the LAYER line that each follows."""
+    found, layer = {}, None
+    for line in body.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            found.setdefault(layer, []).append(tuple(float(value) for value in words[1:5]))
+    return found
+
+
 def parse(text):
-    """Pins (in file order) with direction, use, shape and rectangles, and the OBS rectangles."""
+    """Pins (in file order) with direction, use, shape and rectangles by layer, and the OBS rectangles by layer."""
     pins = {}
     for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.MULTILINE | re.DOTALL):
         pins[name] = {
             "direction": re.search(r"DIRECTION (\S+) ;", body).group(1),
             "use": re.search(r"USE (\S+) ;", body).group(1),
             "abutment": "SHAPE ABUTMENT" in body,
-            "rects": [tuple(float(v) for v in r) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)],
+            "rects": by_layer(body),
         }
     obs = re.search(r"^  OBS\n(.*?)^  END\n", text, re.MULTILINE | re.DOTALL)
-    obstructions = [tuple(float(v) for v in r) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", obs.group(1))] if obs else []
-    return pins, obstructions
+    return pins, by_layer(obs.group(1)) if obs else {}
 
 
 def region_of(rects):
@@ -49,20 +60,24 @@ def test_every_pin_has_its_own_shapes(tmp_path, name):
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal1"]))).merged()
-    labels = {s.text.string: db.Point(s.text.x, s.text.y)
-              for s in top.shapes(layout.find_layer(*tech.LAYERS["Metal1.text"])).each() if s.is_text()}
-    covered = db.Region()
     for pin, data in pins.items():
         assert data["direction"] == ports[pin]
         assert data["use"] == {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
         assert data["abutment"] == (pin in ("VDD", "VSS"))
-        drawn = metal.interacting(db.Region(db.Box(labels[pin], labels[pin]).enlarged(1, 1)))
-        written = region_of(data["rects"])
-        assert (drawn ^ written).is_empty(), f"{pin} in the LEF differs from its drawn Metal1"
-        assert (written & covered).is_empty(), f"{pin} shares metal with another pin"
-        covered += written
-    assert ((metal - covered) ^ region_of(obstructions)).is_empty()
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index, text_index = layout.find_layer(*tech.LAYERS[metal]), layout.find_layer(*tech.LAYERS[f"{metal}.text"])
+        shapes = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
+        labels = {s.text.string: db.Point(s.text.x, s.text.y)
+                  for s in top.shapes(text_index).each() if s.is_text()} if text_index is not None else {}
+        covered = db.Region()
+        for pin, data in pins.items():
+            drawn = shapes.interacting(db.Region(db.Box(labels[pin], labels[pin]).enlarged(1, 1))) \
+                if pin in labels else db.Region()
+            written = region_of(data["rects"].get(metal, []))
+            assert (drawn ^ written).is_empty(), f"{pin} in the LEF differs from its drawn {metal}"
+            assert (written & covered).is_empty(), f"{pin} shares {metal} with another pin"
+            covered += written
+        assert ((shapes - covered) ^ region_of(obstructions.get(metal, []))).is_empty(), metal
 
 
 def test_pin_order_follows_ports(tmp_path):

@@ -12,23 +12,36 @@ FLOW_TRACKS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" 
 
 
 def signal_pins(tmp_path, name):
+    """Each signal pin's LEF rectangles on each of its metals, with the cell's width."""
     gds = tmp_path / f"{name}.gds"
     cells.draw(name).write(gds)
     _, size, pins, _ = lef.abstract(gds, cells.ports(name))
     width = size.width() * tech.DBU
     for pin, shapes in pins.items():
-        if pin not in ("VDD", "VSS"):
-            yield pin, width, [box for metal, boxes in shapes if metal == "Metal1" for box in boxes]
+        if pin in ("VDD", "VSS"):
+            continue
+        by_metal = {}
+        for metal, boxes in shapes:
+            by_metal.setdefault(metal, []).extend(boxes)
+        for metal, rects in by_metal.items():
+            yield pin, metal, width, rects
 
 
 def strip(left, right):
     return [db.Box(round(left / tech.DBU), 0, round(right / tech.DBU), round(1.0 / tech.DBU))]
 
 
+def box(left, bottom, right, top):
+    return [db.Box(*(round(value / tech.DBU) for value in (left, bottom, right, top)))]
+
+
 # SITE GRID
 @pytest.mark.parametrize("name", sorted(cells.GENERATORS))
 def test_signal_pins_reach_a_site_track(tmp_path, name):
-    for pin, width, rects in signal_pins(tmp_path, name):
+    pins = [(pin, width, rects) for pin, metal, width, rects in signal_pins(tmp_path, name) if metal == "Metal1"]
+    if not pins:
+        pytest.skip(f"{name} has no Metal1 signal pin")
+    for pin, width, rects in pins:
         assert access.access_points(rects, access.site_tracks(width)), \
             f"{name} pin {pin} has no Via1 on a 0.48 um Metal2 track"
 
@@ -42,23 +55,42 @@ def test_access_needs_a_whole_via_landing():
     assert access.access_points(strip(0.30, 0.46), tracks) == []
 
 
+def test_metal3_access_needs_a_whole_via3_landing():
+    # a Via3 landing on Metal3 is 0.29 um along the wire and 0.20 um across, a Via1 landing on Metal1 0.21 um across
+    tracks = access.site_tracks(1.44)
+    assert access.access_points(box(0.335, 0.0, 0.625, 0.20), tracks, "Metal3") == [(0.48, 0.10)]
+    assert access.access_points(box(0.38, 0.0, 0.58, 0.29), tracks, "Metal3") == [(0.48, 0.145)]
+    assert access.access_points(box(0.335, 0.0, 0.625, 0.195), tracks, "Metal3") == []
+    assert access.access_points(box(0.34, 0.0, 0.625, 0.20), tracks, "Metal3") == []
+    assert access.access_points(box(0.385, 0.0, 0.58, 0.29), tracks, "Metal3") == []
+    assert access.access_points(box(0.335, 0.0, 0.625, 0.20), tracks) == []
+
+
+def test_pin_on_a_metal_without_a_via_rule_fails():
+    with pytest.raises(LayoutError):
+        access.access_points(strip(0.0, 1.44), access.site_tracks(1.44), "Metal2")
+
+
 # FLOW GRID
-def flow_metal2():
-    return access.flow_tracks(FLOW_TRACKS)["Metal2"]
+def flow_grids():
+    return access.flow_tracks(FLOW_TRACKS)
 
 
-def test_flow_grid_is_read_from_the_platform():
-    grid = flow_metal2()
+@pytest.mark.parametrize("metal", ["Metal2", "Metal4"])
+def test_flow_grid_is_read_from_the_platform(metal):
+    grid = flow_grids()[metal]
     assert grid.x_pitch == pytest.approx(0.42)
     assert grid.x_offset == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("name", sorted(cells.GENERATORS))
 def test_signal_pins_reach_a_flow_track(tmp_path, name):
-    grid = flow_metal2()
-    for pin, width, rects in signal_pins(tmp_path, name):
-        assert access.reached(rects, width, grid), \
-            f"{name} pin {pin}: no {grid.x_pitch} um Metal2 track of the flow lands a Via1 in any placement"
+    grids = flow_grids()
+    for pin, metal, width, rects in signal_pins(tmp_path, name):
+        above = access.via_above(metal)[0]
+        grid = grids[above]
+        assert access.reached(rects, width, grid, metal=metal), \
+            f"{name} pin {pin}: no {grid.x_pitch} um {above} track of the flow lands a via on its {metal} in any placement"
 
 
 def test_flow_placements_cover_the_site_and_track_period():
@@ -77,6 +109,14 @@ def test_pin_that_no_flow_track_reaches_fails():
     assert access.reached(strip(0.375, 0.59), 1.44, grid)
     assert access.reached(strip(0.38, 0.59), 1.44, grid) == []
     assert access.reached(strip(0.37, 0.58), 1.44, grid) == []
+
+
+def test_metal3_pin_that_no_flow_track_reaches_fails():
+    # a 0.29 um Metal3 wire admits one Via3 centre, and the reachable centres are multiples of 0.06 um
+    grid = access.Tracks(0.0, 0.42, 0.0, 0.42)
+    assert access.reached(box(0.335, 0.0, 0.625, 0.20), 1.44, grid, metal="Metal3")
+    assert access.reached(box(0.34, 0.0, 0.63, 0.20), 1.44, grid, metal="Metal3") == []
+    assert access.reached(box(0.335, 0.0, 0.62, 0.20), 1.44, grid, metal="Metal3") == []
 
 
 def test_pin_reach_follows_the_track_offset():

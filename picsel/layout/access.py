@@ -10,8 +10,14 @@ from .draw import LayoutError
 
 TRACK_LINE = re.compile(r"make_tracks\s+(\S+)((?:\s+-[xy]_(?:offset|pitch)\s+\S+)+)$")
 TRACK_OPTION = re.compile(r"-([xy]_(?:offset|pitch))\s+(\S+)")
-VIA_HALF = tech.V1 / 2
 STEP = 5                                    # landing search step, dbu
+
+# VIAS UP FROM A PIN
+# metal: (track metal above, cut, enclosure on the sides, enclosure on the ends)
+VIAS = {
+    "Metal1": ("Metal2", tech.V1, tech.V1_M1_ENC, tech.V1_M1_ENDCAP),
+    "Metal3": ("Metal4", tech.V2, tech.VIA_ENC, tech.VIA_ENDCAP),
+}
 
 
 @dataclass(frozen=True)
@@ -61,10 +67,18 @@ def pin_region(rects):
     return pin.merged()
 
 
-def landings(pin, x):
-    """Via1 landings, either way round, centred on x (dbu) inside the pin's Metal1."""
-    narrow = round((VIA_HALF + tech.V1_M1_ENC) / tech.DBU)
-    long = round((VIA_HALF + tech.V1_M1_ENDCAP) / tech.DBU)
+def via_above(metal):
+    try:
+        return VIAS[metal]
+    except KeyError:
+        raise LayoutError(f"no via rule for a pin on {metal}") from None
+
+
+def landings(pin, x, metal="Metal1"):
+    """Landings of the via above the pin's metal, either way round, centred on x (dbu) inside the pin."""
+    _, cut, side, end = via_above(metal)
+    narrow = round((cut / 2 + side) / tech.DBU)
+    long = round((cut / 2 + end) / tech.DBU)
     found = []
     for half_x, half_y in ((narrow, long), (long, narrow)):
         for polygon in pin.each():
@@ -78,10 +92,10 @@ def landings(pin, x):
     return found
 
 
-def access_points(rects, track_xs):
-    """(x, y) in um of a Via1 landing on each track x (dbu) that the pin admits."""
+def access_points(rects, track_xs, metal="Metal1"):
+    """(x, y) in um of a via landing on each track x (dbu) that the pin on metal admits."""
     pin = pin_region(rects)
-    return sorted({(x * tech.DBU, y * tech.DBU) for x in track_xs for y in landings(pin, x)})
+    return sorted({(x * tech.DBU, y * tech.DBU) for x in track_xs for y in landings(pin, x, metal)})
 
 
 def site_tracks(width, pitch=tech.SITE_WIDTH):
@@ -109,8 +123,8 @@ def placements(width, tracks, site=tech.SITE_WIDTH):
         yield sites, True, sorted(span - x for x in xs)
 
 
-def reached(rects, width, tracks, site=tech.SITE_WIDTH):
-    """Placements (sites, mirrored) at which a track lands a whole Via1 in the pin."""
+def reached(rects, width, tracks, site=tech.SITE_WIDTH, metal="Metal1"):
+    """Placements (sites, mirrored) at which a track lands a whole via in the pin on metal."""
     pin = pin_region(rects)
     return [(sites, mirrored) for sites, mirrored, xs in placements(width, tracks, site)
-            if any(landings(pin, x) for x in xs)]
+            if any(landings(pin, x, metal) for x in xs)]

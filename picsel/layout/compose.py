@@ -17,8 +17,10 @@ WIRE_END = VIA_HALF + tech.VIA_ENDCAP
 MIN_WIRE = round(tech.MN_AREA / tech.MN_W, 3)
 EDGE = tech.MN_SPACE / 2 + WIRE_HALF     # least stub centre from the cell's sides
 # The platform's power grid drops via stacks onto the rails wherever a strap
-# crosses a row, so no Metal2 or Metal3 comes within 0.5 um of either rail.
-TRACKS = (0.63, 1.05, 1.47, 1.89, 2.31, 2.73, 3.15)
+# crosses a row, so no Metal2 or Metal3 comes within 0.5 um of either rail
+# centre. The outer tracks sit a Via2 end cap further in, at the least pitch.
+RAIL_CLEARANCE = 0.5
+TRACKS = tuple(round(RAIL_CLEARANCE + VIA_HALF + tech.VIA_ENDCAP + index * STUB_PITCH, 3) for index in range(7))
 PORT_TRUNK = 1.0          # least Metal3 under a port label
 
 
@@ -53,8 +55,8 @@ class Row:
     cell takes their rails, taps and wells."""
 
     def __init__(self, name, parts):
-        widths = sum(drawing.sites for _, drawing, _ in parts)
-        self.drawing = Drawing(name, widths)
+        sites = sum(drawing.sites for _, drawing, _ in parts)
+        self.drawing = Drawing(name, sites)
         self.instances = {}
         leaves = {}
         x = 0.0
@@ -158,11 +160,13 @@ def assign_tracks(spans, tracks):
 
 def span(xs, width, least):
     """Trunk ends (dbu) over stubs at xs, at least least um long and inside the cell."""
+    step = dbu(tech.GRID)
     left, right = min(xs) - dbu(WIRE_END), max(xs) + dbu(WIRE_END)
     short = dbu(least) - (right - left)
     if short > 0:
-        left -= short // 2
-        right += short - short // 2
+        half = short // 2 // step * step
+        left -= half
+        right += ceil_to(short - half, step)
     low, high = dbu(tech.MN_SPACE / 2), dbu(width - tech.MN_SPACE / 2)
     if left < low:
         left, right = low, right + low - left

@@ -1,0 +1,168 @@
+import klayout.db as db
+import pytest
+
+from picsel.layout import cells, gates, tech
+from picsel.layout.compose import Row, Stub, assign_tracks, dbu, landings, place_stubs, span, wire
+from picsel.layout.draw import LayoutError
+
+RAIL_CLEARANCE = 0.5
+TRACKS = (0.63, 1.05, 1.47)
+
+
+def box(left, bottom, right, top):
+    return db.Region(db.Box(*(dbu(value) for value in (left, bottom, right, top))))
+
+
+def stub(net, xs):
+    return Stub(net, (None, net), {x: [0] for x in xs})
+
+
+# VIA1 LANDINGS
+def test_landing_needs_the_whole_enclosure():
+    assert landings(box(0, 0, 0.21, 0.29)) == {105: [145]}
+    assert landings(box(0, 0, 0.29, 0.21)) == {145: [105]}
+    for width, height in ((0.20, 0.29), (0.21, 0.28), (0.29, 0.20), (0.28, 0.21)):
+        assert landings(box(0, 0, width, height)) == {}, (width, height)
+
+
+# STUBS
+def test_stubs_keep_the_pitch():
+    stubs = [stub(net, range(0, 2000, 5)) for net in "ABC"]
+    place_stubs(stubs, 0, 2.0)
+    assert [item.x for item in stubs] == [0, 410, 820]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_stubs_go_earliest_deadline_first(reverse):
+    early, late = stub("early", range(0, 305, 5)), stub("late", range(0, 2005, 5))
+    place_stubs([late, early] if reverse else [early, late], 0, 2.0)
+    assert (early.x, late.x) == (0, 410)
+
+
+def test_lone_landings_need_the_pitch():
+    apart = [stub("A", [1000]), stub("B", [1410])]
+    place_stubs(apart, 0, 2.0)
+    assert [item.x for item in apart] == [1000, 1410]
+    with pytest.raises(LayoutError, match="clears the stubs"):
+        place_stubs([stub("A", [1000]), stub("B", [1405])], 0, 2.0)
+
+
+def test_stub_stays_between_the_edges():
+    place_stubs([stub("A", [100])], 0.10, 2.0)
+    with pytest.raises(LayoutError):
+        place_stubs([stub("A", [100])], 0.105, 2.0)
+    with pytest.raises(LayoutError):
+        place_stubs([stub("A", [2005])], 0, 2.0)
+
+
+# TRACKS
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("gap, shared", [(0.21, True), (0.205, False)])
+def test_spans_share_a_track_only_across_the_metal_space(gap, shared, reverse):
+    spans = {"A": (0, 1000), "B": (1000 + dbu(gap), 2000)}
+    if reverse:
+        spans = dict(reversed(spans.items()))
+    chosen = assign_tracks(spans, TRACKS)
+    assert chosen["A"] == 0.63
+    assert chosen["B"] == (0.63 if shared else 1.05)
+
+
+def test_overlapping_spans_run_out_of_tracks():
+    spans = {net: (0, 1000) for net in "ABC"}
+    assert sorted(assign_tracks(spans, TRACKS).values()) == list(TRACKS)
+    with pytest.raises(LayoutError, match="no free Metal3 track"):
+        assign_tracks(spans, TRACKS[:2])
+
+
+# TRUNKS
+def test_trunk_covers_its_stubs():
+    assert span([1000, 3000], 10.0, 0.72) == (855, 3145)
+
+
+def test_short_trunk_grows_to_the_least_length():
+    assert span([5000], 10.0, 1.0) == (4500, 5500)
+
+
+def test_trunk_stays_inside_the_cell():
+    assert span([200], 10.0, 1.0) == (105, 1105)
+    assert span([9800], 10.0, 1.0) == (8895, 9895)
+
+
+def test_trunk_longer_than_the_cell_fails():
+    assert span([600], 1.2, 0.99) == (105, 1095)
+    with pytest.raises(LayoutError):
+        span([600], 1.2, 1.0)
+
+
+def test_trunk_ends_on_the_grid():
+    step = dbu(tech.GRID)
+    for gap in (410, 415, 420, 425):
+        left, right = span([1000, 1000 + gap], 10.0, 0.72)
+        assert left % step == 0 and right % step == 0, gap
+
+
+# WIRING
+@pytest.fixture
+def row():
+    return Row("picsel_wire_test", [("inverter", gates.inv(), False), ("gate", gates.nand2(), True)])
+
+
+def test_wire_draws_a_port_trunk(row):
+    tracks, stubs = wire(row, {"N": [("inverter", "Y"), ("gate", "A")], "A": [("inverter", "A")]}, ["A"])
+    assert sorted(tracks) == ["A", "N"] and len(stubs) == 3
+    drawing = row.drawing
+    labels = [shape.text.string for shape in drawing.cell.shapes(drawing.layers["Metal3.text"]).each()]
+    assert labels == ["A"]
+
+
+def test_net_with_one_terminal_fails(row):
+    wire(row, {"N": [("inverter", "Y")]}, ["N"])
+    with pytest.raises(LayoutError, match="too few terminals"):
+        wire(row, {"M": [("gate", "Y")]}, [])
+
+
+def test_port_with_no_terminal_fails(row):
+    with pytest.raises(LayoutError, match="too few terminals"):
+        wire(row, {"N": []}, ["N"])
+
+
+@pytest.mark.parametrize("terminal", [("gate", "C"), ("buffer", "A")])
+def test_unknown_pin_fails(row, terminal):
+    with pytest.raises(LayoutError, match="has no pin"):
+        wire(row, {"N": [("inverter", "Y"), terminal]}, [])
+
+
+def test_port_without_a_net_fails(row):
+    with pytest.raises(LayoutError, match="have no net"):
+        wire(row, {"N": [("inverter", "Y"), ("gate", "A")]}, ["Q"])
+
+
+# CLOCK SWITCH
+def near_rails(region):
+    """The parts of a region within RAIL_CLEARANCE of either rail centre."""
+    if region.is_empty():
+        return region
+    extent, clearance = region.bbox(), dbu(RAIL_CLEARANCE)
+    bands = db.Region()
+    for centre in (0, dbu(tech.ROW_HEIGHT)):
+        bands.insert(db.Box(extent.left, centre - clearance, extent.right, centre + clearance))
+    return region & bands
+
+
+def test_rail_band_is_exact():
+    assert near_rails(box(0, 0.5, 1.0, 3.28)).is_empty()
+    assert not near_rails(box(0, 0.495, 1.0, 3.28)).is_empty()
+    assert not near_rails(box(0, 0.5, 1.0, 3.285)).is_empty()
+
+
+@pytest.fixture(scope="module")
+def switch():
+    return cells.draw("picsel_clksw_1")
+
+
+# The platform's power grid drops via stacks on the rails wherever a strap crosses the row.
+@pytest.mark.parametrize("layer", ["Metal3", "Metal2"])
+def test_switch_keeps_upper_metal_off_the_rails(switch, layer):
+    metal = db.Region(switch.cell.begin_shapes_rec(switch.layers[layer]))
+    assert not metal.is_empty()
+    assert near_rails(metal).is_empty(), f"{layer} of picsel_clksw_1 comes within {RAIL_CLEARANCE} um of a rail"

@@ -12,8 +12,9 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_latp_1 | Q follows D while GATE = 1, Q = 0 while RESET_B = 0 | 16 | 12 sites, 5.76 um |
 | picsel_latn_1 | Q follows D while GATE_N = 0, Q = 0 while RESET_B = 0 | 16 | 13 sites, 6.24 um |
 | picsel_icg_1 | GCLK = CLK & E, where E follows GATE while CLK = 0 (Liberty latch_posedge) | 16 | 14 sites, 6.72 um |
+| picsel_clksw_1 | glitch-free clock switch, Y follows CLK0 while S = 0 and CLK1 while S = 1 | 122 | 99 sites, 47.52 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. The other cells of the library (the clock gate with a double output stage, the clock switch, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each of the first four cells. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. It has no Liberty yet, so it is not characterised and not in the routed block, and its Verilog model is the behaviour model alone. doc/bank.rst describes it and its phase bench. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
@@ -24,6 +25,8 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. Th
 | Q | picsel_latp_1, picsel_latn_1 | output |
 | CLK, GATE | picsel_icg_1 | input |
 | GCLK | picsel_icg_1 | output |
+| CLK0, CLK1, S, RESET_B | picsel_clksw_1 | input, on Metal3 |
+| Y | picsel_clksw_1 | output, on Metal3 |
 | VDD, VSS | every cell | supply, on the Metal1 rails |
 
 ## Build and test
@@ -60,8 +63,9 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 | Folder | Contents |
 |---|---|
 | schematics/ | xschem schematics and symbols, and the netlisting script |
-| picsel/layout/ | row frame, cell generators and LEF writer |
+| picsel/layout/ | row frame, cell generators, row composition and wiring, and LEF writer |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
+| picsel/measure/ | the clock switch's phase bench and its pulse judge |
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
 | verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
