@@ -30,17 +30,19 @@ Ordinary operation
      - A high pulse is judged against the high phase of the clock that made
        it, and a low pulse against the low phase of the clock whose rise ends
        it, both with a bound of 0.95.
-     - Not built yet. The bank_runt, bank_min_high and bank_min_low rows of
-       bank_phase when picsel_bank4 is built, and a clipped-pulse case in the
-       runt measurement's own tests.
+     - For the switch, the switch_runt, switch_min_high and switch_min_low
+       rows of switch_phase, and tests/test_switch_pulses.py (high and low
+       pulses at 0.94 and 0.96 of their phases). For the bank, the bank_phase
+       rows when picsel_bank4 is built.
    * - O2
      - The plan promised a switch-over low of one low phase of each clock
        (5.15 ns). When the new clock falls 0.2 ns after the old path turns
        off, the low lasts only 3.35 ns.
      - medium
      - The stated minimum is one low phase of the new clock.
-     - Not built yet. The bank_min_low row of bank_phase when picsel_bank4 is
-       built.
+     - For the switch, the switch_min_low row of switch_phase (1.0093 at typ
+       and 1.0149 at slow in the sign-off's spec check of 20 December 2026).
+       For the bank, the bank_min_low row when picsel_bank4 is built.
    * - O3
      - The characteriser took the load's C V\ :sup:`2` off every energy entry,
        so a falling-output entry at 300 fF came out near -420 fJ and rise plus
@@ -62,8 +64,11 @@ Ordinary operation
      - medium
      - S must stay put for at least three cycles of the slower clock. The
        datasheet states this and the bench keeps it.
-     - Not built yet. The change list of bank_phase when picsel_bank4 is
-       built.
+     - The change list of switch_phase holds S for at least 16.4 ns after a
+       rise and 14 ns after a fall, against three CLK1 cycles (12.3 ns), and
+       tests/test_switch_phase.py holds it to that. bank_phase when
+       picsel_bank4 is built. The datasheet section comes with the switch's
+       Liberty.
    * - O5
      - The clock gate was counted at 16 devices, while its structure needs 18.
      - low
@@ -143,8 +148,9 @@ Limits, errors and mode changes
      - medium
      - The flip point is found by bisection at each corner and the offsets
        are taken from it. R5 moves this search onto the bank's own netlist.
-     - Not built yet. The change list of bank_phase when picsel_bank4 is
-       built.
+     - For the switch, switch_phase finds the flip of S at each clock by a
+       search on the extracted switch at each corner (flip0_ps and flip1_ps).
+       For the bank, bank_phase when picsel_bank4 is built.
 
 Budgets
 ~~~~~~~
@@ -357,10 +363,12 @@ switch_phase at both corners. The bank is not built yet.
        and stop at a fixed count. The run's length follows from the change
        list, and minutes comes from a measured run.
      - For the switch, switch_phase works this way: ``.ic`` set states, four
-       copies a transient, four short rounds and at most two last ones, and a
-       290 ns main run that follows from its change list. One run took 75 s
-       (typ) and 81 s (slow) on eight cores, 68 device-us a corner, and
-       states minutes = 10. bank_phase is not built yet.
+       copies a transient, four short rounds and at most two last ones, and
+       two main-run copies of about 150 ns that follow from its change list.
+       It simulates 68.1 device-us a corner. In the sign-off's spec check of
+       20 December 2026 a corner took 244 s (typ) and 240 s (slow) on two
+       cores, and the bench states minutes = 10. bank_phase is not built
+       yet.
    * - C3
      - An edge moves by up to 8 ps with the simulation's history, so a flip
        found in a short search and placed in a long run can miss the

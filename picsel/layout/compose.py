@@ -6,10 +6,6 @@ import klayout.db as db
 from . import tech
 from .draw import Drawing, LayoutError
 
-# Composed cells: drawn leaf cells placed side by side in one row, joined by
-# vertical Metal2 stubs from Via1 landings on the leaf pins up or down to
-# horizontal Metal3 trunks, one trunk a net.
-
 STUB_PITCH = 0.41         # Mn.a + Mn.b, between any two stubs
 VIA_HALF = tech.V1 / 2
 WIRE_HALF = tech.MN_W / 2
@@ -178,7 +174,8 @@ def span(xs, width, least):
 
 
 def wire(row, nets, ports, tracks=TRACKS):
-    """Join each net's terminals [(instance, pin)] on Metal2 and Metal3; ports get a labelled Metal3 pin."""
+    """Join each net's terminals [(instance, pin)] by a vertical Metal2 stub from a Via1 on each pin to one
+    horizontal Metal3 trunk for the net; a port's trunk is its labelled pin. Returns the tracks and stubs."""
     drawing = row.drawing
     stubs = []
     for net, terminals in nets.items():

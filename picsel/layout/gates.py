@@ -1,11 +1,6 @@
 from . import tech
 from .frame import row_cell
 
-# Static gates of the composed cells. Each is a row-frame cell of its own, so
-# that a composed row abuts them to the latches and shares their rails, taps
-# and wells. Their pins are Metal1 pads sized for a Via1 landing, because the
-# composed cell reaches them from Metal2 only.
-
 N_ROW = (0.48, 1.12)
 P_ROW = (2.06, 3.04)
 HALF_PITCH = 0.255        # contact column to gate centre
@@ -16,18 +11,14 @@ CONTACT_OFFSET = 0.11     # poly contact centre beside its gate
 INPUT_PAD = (1.45, 1.75)
 OUTPUT_PAD = (2.40, 2.70)
 
-NOR3_PORTS = {"Y": "OUTPUT", "A": "INPUT", "B": "INPUT", "C": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
-NAND2_PORTS = {"Y": "OUTPUT", "A": "INPUT", "B": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
-INV_PORTS = {"Y": "OUTPUT", "A": "INPUT", "VDD": "INOUT", "VSS": "INOUT"}
-
 
 class Part:
-    """Columns of one gate: contact columns at even steps of HALF_PITCH from x0, gates at odd ones."""
+    """One gate of a composed cell, in a row frame of its own so that it abuts the latches. Contact columns sit
+    at even steps of HALF_PITCH from x0 and gates at odd ones, and every pin is a Metal1 pad that holds a Via1."""
 
     def __init__(self, name, sites, x0, gates):
         self.cell = row_cell(name, sites)
         self.x0 = x0
-        self.columns = len(gates) + 1
         self.inputs = gates
         half = tech.CNT / 2 + tech.CNT_ACT_ENC
         for bottom, top in (N_ROW, P_ROW):
