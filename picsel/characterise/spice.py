@@ -50,6 +50,13 @@ class Ledger:
 LEDGER = Ledger()
 
 
+def cores():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def osdi_lines():
     root = os.environ.get("PDK_ROOT")
     if not root:

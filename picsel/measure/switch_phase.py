@@ -28,8 +28,9 @@ FINAL_TRIES = 2
 BRACKET = (-0.45e-9, 0.15e-9)   # first search bracket about the closing edge of the old clock
 CROSS_LAG = 0.25e-9             # other clock's fall after the searched edge
 SEARCH_EDGE = 1.0e-9            # searched closing edge in a search transient
-# The characteriser's tighter charge and truncation tolerances took half as many time points again
-# here, and moved Y's edges by at most 1.2 ps over a 145 ns run at typ.
+JUDGED_FROM = 0.6e-9            # a search transient is judged once its drivers have left the set state
+# The characteriser's chgtol=1e-16 and trtol=1 took 1.6 times the time points in a 145 ns main-run copy at
+# typ, and moved none of Y's edges by more than 1.2 ps.
 OPTIONS = ".option klu method=gear reltol=1e-3 trtol=7"
 LATCHES = {0: ("xmaster0", "xslave0", "xsettle0"), 1: ("xmaster1", "xslave1", "xsettle1")}
 MASTER_OUT = {0: "m0", 1: "m1"}
@@ -312,12 +313,12 @@ def run_search(netlist, corner, search, folder):
         for offset, result in search.final:
             search.outcomes[round(offset, 15)] = result
         search.shown = [inside(wave, search, vdd) for wave in waves]
+        for offset, wave in zip(offsets, waves):
+            schedule = pulses.Schedule(search.old, ((search.edge + offset, 1 - search.old),), PERIODS, DELAY)
+            window = (JUDGED_FROM, float(wave["time"][-1]))
+            search.verdict.add(pulses.judge(wave["time"], wave["y"], wave["clocks"], vdd, schedule, window))
         if len(set(results)) > 1:
             search.straddled = True
-            for offset, wave in zip(offsets, waves):
-                schedule = pulses.Schedule(search.old, ((search.edge + offset, 1 - search.old),), PERIODS, DELAY)
-                window = (0.3e-9 + DELAY, float(wave["time"][-1]))
-                search.verdict.add(pulses.judge(wave["time"], wave["y"], wave["clocks"], vdd, schedule, window))
             return search
     return search
 
@@ -407,13 +408,6 @@ def finite(value):
     return value if np.isfinite(value) else 0.0
 
 
-def cores():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def corner_from_environment():
     name = os.environ.get("SIGNOFF_CORNER")
     try:
@@ -431,7 +425,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of signoff/picsel.limits.toml, in place of the sign-off's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/switch_phase"))
     # The sign-off runs both corners at once, so each takes half the cores.
-    parser.add_argument("--workers", type=int, default=max(1, min(4, cores() // 2)))
+    parser.add_argument("--workers", type=int, default=max(1, min(4, spice.cores() // 2)))
     args = parser.parse_args(argv)
     try:
         if not args.netlist or not Path(args.netlist).is_file():
