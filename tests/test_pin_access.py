@@ -38,10 +38,11 @@ def box(left, bottom, right, top):
 # SITE GRID
 @pytest.mark.parametrize("name", sorted(cells.GENERATORS))
 def test_signal_pins_reach_a_site_track(tmp_path, name):
-    pins = [(pin, width, rects) for pin, metal, width, rects in signal_pins(tmp_path, name) if metal == "Metal1"]
-    if not pins:
-        pytest.skip(f"{name} has no Metal1 signal pin")
-    for pin, width, rects in pins:
+    # A composed cell's ports are Metal3 trunks, which the flow's Metal4 grid reaches (below).
+    for pin, metal, width, rects in signal_pins(tmp_path, name):
+        if metal != "Metal1":
+            assert metal == "Metal3", f"{name} pin {pin} is on {metal}"
+            continue
         assert access.access_points(rects, access.site_tracks(width)), \
             f"{name} pin {pin} has no Via1 on a 0.48 um Metal2 track"
 

@@ -17,11 +17,7 @@ class Waves:
 
     def crossings(self, name, level, rising, start=-np.inf, end=np.inf):
         """Times at which the wave passes level in the given sense, by linear interpolation."""
-        values = self[name] - level
-        before, after = values[:-1], values[1:]
-        found = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
-        times = self.time[found] + (self.time[found + 1] - self.time[found]) * before[found] / (before[found] - after[found])
-        return [float(time) for time in times if start <= time <= end]
+        return [float(time) for time in crossings(self.time, self[name], level, rising) if start <= time <= end]
 
     def window(self, name, start, end):
         inside = (self.time > start) & (self.time < end)
@@ -39,3 +35,10 @@ class Waves:
     def extremes(self, name, start, end):
         _, values = self.window(name, start, end)
         return float(values.min()), float(values.max())
+
+
+def crossings(time, values, level, rising):
+    """Times at which values pass level in the given sense, by linear interpolation."""
+    before, after = values[:-1] - level, values[1:] - level
+    found = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    return time[found] + (time[found + 1] - time[found]) * before[found] / (before[found] - after[found])

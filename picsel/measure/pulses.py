@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..characterise.waves import crossings
+
 LOW, HIGH, MIDDLE = 0.1, 0.9, 0.5      # shares of VDD
 HIGH_RATIO, LOW_RATIO = 0.95, 0.95
 
@@ -44,12 +46,6 @@ class Verdict:
     def note(self, kind, time, words):
         setattr(self, kind, getattr(self, kind) + 1)
         self.findings.append((time, f"{kind}: {words}"))
-
-
-def crossings(time, wave, level, rising):
-    before, after = wave[:-1] - level, wave[1:] - level
-    found = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
-    return time[found] + (time[found + 1] - time[found]) * before[found] / (before[found] - after[found])
 
 
 def clock_pulses(time, wave, vdd):

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise import corners, spice
-from ..characterise.bench import devices
+from ..characterise.bench import devices, points, ports
 from . import pulses
 
 CELL = "picsel_clksw_1"
@@ -78,10 +78,6 @@ def tidy(points):
     return kept
 
 
-def pwl(points):
-    return " ".join(f"{moment:.12g} {volts:.6g}" for moment, volts in points)
-
-
 # DECK
 
 @dataclass
@@ -101,11 +97,10 @@ class Deck:
     copies: list = field(default_factory=list)
 
     def ports(self):
-        text = self.netlist.read_text(errors="replace")
-        match = re.search(rf"(?im)^\.subckt\s+{CELL}\s+(.*)$", text)
-        if not match:
-            raise BenchError(f"{self.netlist} has no .subckt {CELL}")
-        found = match[1].split()
+        try:
+            found = ports(self.netlist, CELL)
+        except spice.SimulationError as error:
+            raise BenchError(str(error)) from None
         if sorted(found) != sorted(["Y", "CLK0", "CLK1", "S", "RESET_B", "VDD", "VSS"]):
             raise BenchError(f"{self.netlist}: {CELL} has ports {' '.join(found)}")
         return found
@@ -119,19 +114,19 @@ class Deck:
         ports = self.ports()
         lines = [f'.include "{self.netlist.resolve()}"', driver_subckt(), "vvss vss 0 0", f"vvdd vdd 0 {vdd:g}"]
         for clock in (0, 1):
-            lines.append(f"vc{clock} c{clock}_in 0 pwl({pwl(clock_wave(clock, self.end, vdd, self.offsets[clock]))})")
+            lines.append(f"vc{clock} c{clock}_in 0 pwl({points(clock_wave(clock, self.end, vdd, self.offsets[clock]))})")
         for at, copy in enumerate(self.copies):
             nodes = {"Y": f"y_{at}", "CLK0": f"clk0_{at}", "CLK1": f"clk1_{at}", "S": f"s_{at}", "RESET_B": f"rb_{at}",
                      "VDD": "vdd", "VSS": "vss"}
             lines += [f"xd0_{at} clk0_{at} c0_in vdd vss {DRIVER}", f"xd1_{at} clk1_{at} c1_in vdd vss {DRIVER}",
                       f"xds_{at} s_{at} s_in_{at} vdd vss {DRIVER}", f"xdr_{at} rb_{at} rb_in_{at} vdd vss {DRIVER}",
-                      f"vs_{at} s_in_{at} 0 pwl({pwl(step_wave(copy.s_changes, copy.s_start, vdd))})",
+                      f"vs_{at} s_in_{at} 0 pwl({points(step_wave(copy.s_changes, copy.s_start, vdd))})",
                       f"x{at} {' '.join(nodes[port] for port in ports)} {CELL}",
                       f"xl_{at} yb_{at} y_{at} vdd vss {DRIVER}", f"cl_{at} yb_{at} 0 {LOAD:g}"]
             if copy.reset_release is None:
                 lines.append(f"vr_{at} rb_in_{at} 0 0")
             else:
-                lines.append(f"vr_{at} rb_in_{at} 0 pwl({pwl(step_wave([copy.reset_release], 0, vdd))})")
+                lines.append(f"vr_{at} rb_in_{at} 0 pwl({points(step_wave([copy.reset_release], 0, vdd))})")
             for latch, level in (copy.state or {}).items():
                 lines.append(f".ic v(x{at}.{latch}_qint)={level * vdd:g} v(x{at}.{latch}_qint_b)={(1 - level) * vdd:g}")
         probes = [name for at in range(len(self.copies)) for name in self.probes(at)]
