@@ -39,22 +39,27 @@ Delay, slew and energy
 ----------------------
 
 The delay and slew tables are 7 by 7, on the kit's slew index (18.6 ps to
-2.5074 ns) and its load index (1 fF to 300 fF). One transient serves one row of
-a table: the deck holds a copy of the cell for each load, each with its own
-input sources and its own VDD source, and the time step is at most 10 ps. In
-that transient the related pin toggles from every side state that the arc
-allows, in both directions, and the table keeps the slowest delay and the
-largest slew. Each toggle has a slot long enough for the output to settle, and
-the run fails if any output of any copy is more than 5% of VDD from its due
-rail at the end of a slot. One more copy, lightly loaded, takes the toggles of
-the same pin that move no output, for the input pin's internal power.
+2.5074 ns) and its load index (1 fF to 300 fF). Each load has a deck of its
+own, with one copy of the cell, and one ngspice run sweeps the seven slews as
+seven transients, with a step of at most 10 ps. In each transient the related
+pin toggles from every side state that the arc allows, in both directions, and
+the table keeps the slowest delay and the largest slew. Each toggle that moves
+the output has a slot of 1 ns plus 30 ns/pF of that deck's load after its input
+ramp, which settles 300 fF at the slow corner, and the run fails if the output
+is more than 5% of VDD from its due rail at the end of any slot. A light load
+does not wait for the heaviest one, which is why the loads are not copies in
+one deck. One more deck, lightly loaded, takes the toggles of the same pin that
+move no output, for the input pin's internal power.
 
 Internal energy is the charge drawn from VDD over the slot times VDD, less the
-leakage over the slot (read from the settled current before and after the
-toggle), and less the load's C V\ :sup:`2` only on an edge where the output
-rises. It is the mean over the side states. An input pin's energy is given
-only under a ``when`` that holds every state from which its toggle moves no
-output.
+leakage over the slot, and less the load's C V\ :sup:`2` only on an edge where
+the output rises. It is the mean over the side states. The leakage is the mean
+of the two states' operating points, which each row run takes first. The
+supply current at the end of a slot is no measure of it: 0.5 ns after a toggle
+that moved no output, picsel_latp_1 still drew 76 nA at typ, against a
+leakage of about 0.1 nA, and subtracting such a reading took up to 0.5 fJ off a
+1 fF entry. An input pin's energy is given only under a ``when`` that holds
+every state from which its toggle moves no output.
 
 Pin capacitance is the charge delivered by the input source over the swing,
 with the output unloaded, in every state of the cell. The Liberty takes the
@@ -68,44 +73,80 @@ Constraints
 Setup, hold, recovery and removal tables are 3 by 3 on the constrained and
 related pin slews (18.6 ps, 640.8 ps and 2.5074 ns). Minimum pulse widths are
 tables of three entries on the pin's own slew. Each entry is the least offset
-that passes, found by a search of a fixed count of steps. A step simulates four
-copies of the cell at four offsets in one transient, so that each step narrows
-the bracket to a fifth. The first row of a table starts from a window of
--1.5 ns to 1.5 ns and takes five steps. Every later row starts from the
-neighbour entry's result, 60 ps either side, and takes three steps. A window
-that misses the limit moves by twice its width. A search may move its window
-up to four times before it has both a passing and a failing offset, and it then
-takes the rest of its steps to narrow that bracket, so a bracket found late is
-narrowed as far as one found at once. A search that has not bracketed its limit
-after four windows fails the run. The spare moves were added for
-picsel_icg_1's hold at the slow corner, whose entry moves by more than a
-nanosecond between rows of the related slew.
+that a simulation passed, with a failing one no further below it than the
+search's resolution: 1 ps, or 0.1% of the entry's slower ramp where that is
+wider (4.2 ps at 2.5074 ns).
 
-A latch step passes when the output holds its due value one phase after the
-closing edge (the slower ramp plus 1.5 ns), within 10% of VDD, and when either
+All races of a cell at one corner are one job. Its searches run in rounds, and
+each round runs one deck for each slower ramp among the open searches, pulse
+widths apart, so that a deck lasts as long as its own slews need and an entry
+at 18.6 ps is not simulated for as long as one at 2.5 ns. An entry's search
+opens once the entries that seed it are found:
+
+- the first entry of a table (both slews 18.6 ps) has no seed and starts from
+  four offsets from -1.5 ns to 1.5 ns (5 ps to 1.5 ns for a pulse width);
+- an entry along one slew axis takes its neighbour's result, with a half window
+  of 40 ps plus a tenth of the change of the slower ramp, and a pulse width
+  adds half that change, since a pulse of straight ramps must widen with its
+  ramp to reach the same share of the swing;
+- an inner entry takes the plane through its three found neighbours, with a
+  half window of 40 ps.
+
+A seeded search tries the two ends of its window. Until it has a passing and a
+failing offset, each step tries one offset beyond the tried ones by twice their
+span, at most three times. Once bracketed, the search halves the bracket in
+each step, and its count of steps is fixed there: the steps so far, the halvings
+that take the bracket to the resolution, and for a continuous criterion up to
+four steps of interpolation. A search that has not met its resolution within its
+count fails the run.
+
+Setup, recovery and pulse width are continuous up to their limit, so their
+searches also read each step's distance from it: the logarithm of the push-out
+over 10%, or of 90% over a gated clock's pulse ratio, whichever is further past
+its limit. Each part counts only once it has moved by more than 0.5% from the
+reference run, where it is still flat. When two such readings lie near the
+limit, the step instead tries the offset where the line through them crosses
+zero, rounded up by half the resolution, and one a resolution below it, which
+ends the search when the first passes and the second fails. An end kept through
+interpolated steps counts for half as much each time (the Illinois rule), and
+an interpolated step that did not halve the bracket is followed by a halving
+one. Hold and removal are judged by the stored value, which flips between two
+offsets a picosecond apart with no reading between, so they only halve.
+
+Every race that moves the output first runs at a reference offset, where the
+related edge starts 1 ns after the constrained ramp has ended, and that delay is
+what push-out counts from. A latch counts its delay from the constrained edge,
+which the related edge cannot reach, so one reference run at 18.6 ps related
+slew serves every related slew. The clock gate counts from its clock's rise and
+runs a reference at each pair of slews.
+
+A latch step passes when the output holds its due value 1 ns after the later
+ramp has ended, within 10% of VDD, and when either
 
 - its delay from the counted edge is pushed out by less than 10% against the
-  same race at an ample offset (setup, recovery and pulse width), or
+  reference (setup, recovery and pulse width), or
 - an output that must stand strays by less than 10% of VDD (hold and removal).
 
 The storage node starts from ``.ic`` where the race begins in a stored state.
 A pulse width covers storing either level, and the table takes the larger.
 
 The clock gate's latch is seen only through GCLK, so its steps are judged on
-one high phase of CLK, as long as a latch's reading phase. The due outcome is
-the output while CLK is high after its last rise in the race.
+one high phase of CLK, as long as the slower ramp and 1.5 ns. GCLK is read
+0.5 ns after CLK's fall has ended. The due outcome is the output while CLK is
+high after its last rise in the race.
 
 - Where a GCLK pulse is due (GATE setup rising, GATE hold falling, and both
   CLK pulse widths), the step passes when the longest GCLK pulse, timed at 50%
   of VDD, lasts at least 90% of CLK's high phase, reaches within 10% of VDD,
-  and its delay from CLK's rise is pushed out by less than 10% against the same
-  race at an ample offset.
+  and its delay from CLK's rise is pushed out by less than 10% against the
+  reference.
 - Where GCLK must stay low (GATE setup falling and hold rising), the step
   passes when GCLK stays under 10% of VDD from the first edge to the end of
   the phase.
 
 A CLK low pulse is followed by a rise and a full high phase, in which the
-stored GATE must show as a whole GCLK pulse.
+stored GATE must show as a whole GCLK pulse. Each search's offsets and results
+are written to searches.txt in the cell's run folder.
 
 Verilog models
 --------------
@@ -122,16 +163,46 @@ Run time
 All limits are counts of steps and runs, and no run is cut off by time. Each
 ngspice process runs on one thread in its own folder under
 build/characterise/CORNER/CELL/, and the pool has as many workers as the
-machine has cores. The characteriser prints the count of ngspice runs and
-transients, the device-nanoseconds simulated and the time, and ``.ci/run``
-prints the stage time.
+machine has cores. The constraint jobs, each a long chain of runs, are handed
+out first. The characteriser prints a line for each cell with its ngspice runs,
+transients, device-us and seconds of ngspice, then the totals with the wall
+time, and ``.ci/run`` prints the stage time. A device-us is one device of one
+copy simulated for a microsecond. ngspice spends its time evaluating the models
+of every copy at every time point, so the work of a deck is about its copies
+times its devices times its simulated time, whatever happens in it.
 
-For picsel_mux2i_1, picsel_latp_1, picsel_latn_1 and picsel_icg_1 at both
-corners, ``make lib`` makes 468 ngspice runs with 592 transients. On an 8-core
-machine it took 426 s with eight workers and 2,784 s of ngspice time in all.
-The same command with ``--workers 2`` took 1,353 s, and its Liberty files were
-the same byte for byte. Of the 2,670 s of ngspice time in that run,
-picsel_mux2i_1 took 161 s, picsel_latp_1 906 s, picsel_latn_1 898 s and
-picsel_icg_1 739 s, and the constraint searches took about 617 s of each of
-the last three. At that rate the plan's 15 minutes on two cores do not hold
-for ten cells (see signoff/pending).
+On 20 December 2026 we ran ``python -m picsel.characterise`` with
+``--workers 2`` for picsel_mux2i_1, picsel_latp_1, picsel_latn_1 and
+picsel_icg_1 at both corners, on one 8-core machine, once with this
+characteriser and once, alongside it, with the one of commit 607006c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 607006c
+     - This characteriser
+   * - ngspice runs
+     - 468
+     - 878
+   * - transients
+     - 592
+     - 1,820
+   * - device-us
+     - 1,682.3
+     - 590.8
+   * - seconds of ngspice
+     - 7,414
+     - 2,929
+   * - wall time on two workers
+     - 3,770 s
+     - 1,495 s
+
+The device-us are 0.351 of the first figure and the ngspice time is 0.40 of
+it. Of the 590.8 device-us, the rows took 314.0 (713.6 before), the constraint
+searches 274.2 (965.3 before) and the capacitance runs 2.8, and by cell
+picsel_mux2i_1 took 61.5, picsel_latp_1 186.2, picsel_latn_1 187.1 and
+picsel_icg_1 156.0. Both Liberty files were the same byte for byte as those of
+a run with seven workers. That day ngspice took 4.4 to 5.0 s a device-us, slower
+than the 1.6 to 3.7 s of earlier days, so the plan's 15 minutes on two cores do
+not hold yet (see signoff/pending).

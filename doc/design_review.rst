@@ -111,11 +111,13 @@ Limits, errors and mode changes
        closing edge. A clock-gate step also needs a GCLK high pulse of at
        least 90% of the CLK high phase, besides the 10% pushout.
      - For the latches, tests/test_characterise.py (push-out at 9% and 11%, a
-       standing output at 9% and 11% of the swing, a value not stored, and the
-       search with limits a hair either side of a tried offset) and
+       standing output at 9% and 11% of the swing, and a value not stored),
+       tests/test_search.py (a score just inside and just past its limit, and
+       a limit between two offsets a picosecond apart) and
        tests/test_second_simulation.py (the setup and hold of
        picsel_latp_1 and picsel_latn_1 at one entry, and against the wrong
-       clock edge of each). For the clock gate, tests/test_clock_gate.py
+       clock edge of each, and picsel_latp_1's recovery, removal and pulse
+       widths). For the clock gate, tests/test_clock_gate.py
        (a GCLK pulse of 89% and 91% of the CLK high phase, push-out at 9% and
        11%, a GCLK that must stay low at 9% and 11% of the swing, a runt, a
        missing and a split pulse, and garbled and truncated wave files) and
@@ -396,3 +398,77 @@ switch_phase at both corners. The bank is not built yet.
      - The S path of the search is the drawn NOR3.
      - switch_phase searches on the whole extracted switch, so S goes through
        its drawn inverter and NOR3.
+
+Review of the quiet output stages and the cheaper characterisation
+------------------------------------------------------------------
+
+These are the findings of *Design review of the first plan*, section "Review
+of the quiet output stages and the cheaper characterisation". The
+characterisation rows are built. No quiet output stage is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - A break-before-make stage with 200 ps gate edges took 1.26 times
+       sg13g2_lgcp_1's rising delay and 1.51 times its falling delay at typ,
+       and still drew 0.91 times its peak current. Holding the plan's peak and
+       slope targets needs about 390 ps to half swing, past the 1.2 times
+       delay bound, and each quiet stage lengthened a high pulse by 30 ps at
+       ss.
+     - high
+     - No fixed turn-on time. The stage form and its point are chosen by a
+       sweep against delay at ss within 1.2 times the kit's, starting from
+       picsel_mux2i_1's form, and the study reports each cell's duty-cycle
+       change at ss with a light load.
+     - Not built yet. The quiet stages come with the double output stage
+       cells and the study, pending as ``unbuilt:cell:picsel_icg_2``,
+       ``unbuilt:cell:picsel_clksw_2``, ``unbuilt:cell:picsel_mux2i_2`` and
+       the ``unbuilt:spec:study_*`` rows. switch_phase already bounds the
+       switch's high and low pulses at 0.95 of their phases.
+   * - Q2
+     - The plan said a quiet stage removes crowbar charge, but in
+       sg13g2_lgcp_1 at typ the output PMOS drew 78.9 fC of 98.6 fC a cycle
+       (the load's C V), and a quiet version drew 1.01 times the kit's charge.
+     - high
+     - The plan says that the stage shapes the current, and that charge per
+       cycle falls only with fewer or smaller clocked devices.
+     - Not built yet. The study's charge rows, pending as
+       ``unbuilt:spec:study_mux_charge``, ``unbuilt:spec:study_icg_charge``
+       and ``unbuilt:spec:study_cpl_charge``.
+   * - Q3
+     - The budget counted single-copy runs while every table row held seven
+       copies, so ten cells would overrun the 15 minutes of characterisation
+       on two cores.
+     - medium
+     - Characterisation is counted in device-us, 1,100 for the ten cells at
+       both corners, and the first four cells come down to 0.40 of their
+       1,682.3.
+     - The characteriser prints each cell's ngspice runs, transients,
+       device-us and ngspice time, and .ci/run shows them. The four cells now
+       simulate 590.8 device-us (0.351 of 1,682.3), from per-load row decks,
+       searches that bracket, interpolate or halve to a resolution, and decks
+       grouped by their slower ramp (doc/characterisation.rst). The budget row
+       of signoff/pending gives the two-worker time and the projection for
+       ten cells.
+   * - Q4
+     - A latch's hold criterion is binary: the stored value flips between two
+       offsets a picosecond apart with no reading between, so interpolating a
+       stray to a fixed level put the hold 38 ps late.
+     - medium
+     - Only setup, recovery and pulse width interpolate, on push-out or pulse
+       ratio. Hold and removal halve their bracket, with a count of steps
+       sized for the bracket and the resolution.
+     - tests/test_search.py: a limit between two offsets a picosecond apart, a
+       continuous search on a criterion with nothing to read, a halving count
+       sized for its bracket, and a search that does not bracket within its
+       moves, which fails. tests/test_second_simulation.py checks a setup,
+       hold, recovery, removal and both pulse width entries of picsel_latp_1
+       at typ at a 1 ps step. The sign-off's arcs check passed every
+       constraint of the four cells at both corners on the new Liberty.

@@ -9,7 +9,7 @@ import pytest
 from picsel.characterise import cells, constraints, corners, libread, liberty, spice, tables
 from picsel.characterise.bench import Bench
 from picsel.characterise.schedule import Schedule
-from picsel.characterise.constraints import ConstraintError, Observation, Search
+from picsel.characterise.constraints import ConstraintError, Observation
 from picsel.characterise.spice import SimulationError
 from picsel.characterise.waves import Waves
 
@@ -112,91 +112,6 @@ def test_observe_glitch_of_a_standing_output():
     assert found.delay is None
 
 
-# CONSTRAINT SEARCH
-def search_for(limit, window=constraints.WIDE, steps=constraints.FIRST_STEPS, spare=constraints.SPARE_MOVES):
-    """A search against a cell that passes at and above limit."""
-    search = Search(constraints.LEAST, window, steps, spare)
-    while not search.done:
-        search.take({offset: offset >= limit for offset in search.offsets()})
-    return search
-
-
-def check_bracket(search, limit):
-    passing, width = search.result()
-    assert passing >= limit
-    assert passing - limit <= width
-    assert width > 0
-
-
-@pytest.mark.parametrize("limit", [0.123e-9, -0.777e-9, 1.2e-9], ids=["middle", "low", "high"])
-def test_search_brackets_a_limit_inside_the_first_window(limit):
-    search = search_for(limit)
-    check_bracket(search, limit)
-    assert search.result()[1] < 30e-12
-
-
-@pytest.mark.parametrize("limit", [-4e-9, 4e-9], ids=["below", "above"])
-def test_search_moves_its_window_to_a_limit_outside_it(limit):
-    search = search_for(limit)
-    check_bracket(search, limit)
-    assert min(search.tried) < constraints.WIDE[0] if limit < 0 else max(search.tried) > constraints.WIDE[1]
-
-
-@pytest.mark.parametrize("shift", [0.01e-9, -0.1e-9, 0.1e-9], ids=["inside", "below", "above"])
-def test_seeded_search_brackets_a_neighbouring_limit(shift):
-    seed = 0.2e-9
-    limit = seed + shift
-    search = search_for(limit, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS)
-    check_bracket(search, limit)
-
-
-# The fourth window of a seeded search moving down reaches 1740 ps below its seed.
-@pytest.mark.parametrize("shift, found", [(-1.70e-9, True), (-1.75e-9, False)], ids=["reached", "just out of reach"])
-def test_seeded_search_moves_its_spare_windows_to_a_distant_limit(shift, found):
-    seed = 1.5e-9
-    search = search_for(seed + shift, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS)
-    assert min(search.tried) == pytest.approx(seed - 1.74e-9, abs=1e-15)
-    if found:
-        check_bracket(search, seed + shift)
-    else:
-        with pytest.raises(ConstraintError, match="no bracket"):
-            search.result()
-
-
-def test_seeded_search_without_spare_windows_misses_a_distant_limit():
-    seed = 1.5e-9
-    search = search_for(seed - 1.0e-9, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS, spare=0)
-    with pytest.raises(ConstraintError, match="no bracket"):
-        search.result()
-
-
-def test_bracket_found_late_is_still_narrowed():
-    seed = 1.5e-9
-    limit = seed - 1.0e-9
-    search = search_for(limit, (seed - constraints.NEAR, seed + constraints.NEAR), constraints.NEXT_STEPS)
-    check_bracket(search, limit)
-    assert search.result()[1] < 320e-12 / (constraints.COPIES + 1) ** (constraints.NEXT_STEPS - 1) + 1e-15
-
-
-@pytest.mark.parametrize("place", [0, 2, 3], ids=["bottom", "inner", "top"])
-@pytest.mark.parametrize("hair", [1e-15, -1e-15], ids=["just above", "just below"])
-def test_search_with_a_limit_a_hair_from_a_tried_offset(place, hair):
-    limit = Search(constraints.LEAST, constraints.WIDE, constraints.FIRST_STEPS).offsets()[place] + hair
-    check_bracket(search_for(limit), limit)
-
-
-@pytest.mark.parametrize("limit", [np.inf, -np.inf], ids=["always fails", "always passes"])
-def test_search_without_a_bracket_raises(limit):
-    search = search_for(limit, steps=2, spare=0)
-    with pytest.raises(ConstraintError, match="no bracket"):
-        search.result()
-
-
-def test_search_that_passes_at_the_least_offset_raises():
-    with pytest.raises(ConstraintError, match="least offset"):
-        search_for(-np.inf, steps=10)
-
-
 # INTERNAL ENERGY
 def test_falling_output_energy_keeps_no_cv2():
     energy = tables.internal_energy(2e-15, VDD, 70e-12, 10e-9, HEAVY, output_rises=False)
@@ -260,7 +175,8 @@ def test_quiet_toggle_from_the_power_up_state_is_measured():
         current[inside] += charges[step.event[2][2]] / 0.1e-9
     waves = Waves(time, {"i(vvdd_0)": -current, "v(gclk_0)": np.zeros(time.shape)})
     bench = SimpleNamespace(copies=[SimpleNamespace(loads={"GCLK": 1e-15})])
-    found = tables.measure_row(cell, SimpleNamespace(vdd=VDD), bench, [[schedule]], [waves])
+    leakages = {key: leak * VDD for key in cell.states()}
+    found = tables.measure_row(cell, SimpleNamespace(vdd=VDD), bench, [[schedule]], [waves], leakages)
     for edge, charge in charges.items():
         energy, = found["quiet", "CLK", edge][0]["energy", 0]
         assert energy == pytest.approx(charge * VDD, rel=2e-3), edge
@@ -304,3 +220,70 @@ def test_spice_run_raises_on_a_deck_error(tmp_path, corner):
     body = '.include "absent_cell.spice"\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\nquit\n.endc'
     with pytest.raises(SimulationError, match=r"absent_cell\.spice"):
         spice.run(tmp_path, "broken", corner, body)
+
+
+# LIBERTY CONSTRAINT TABLES
+@pytest.mark.parametrize("first, second", [(61.8e-12, 63.1e-12), (63.1e-12, 61.8e-12)], ids=["larger second", "larger first"])
+def test_pulse_width_keeps_the_larger_of_its_two_stored_levels(first, second):
+    races = [race for race in cells.LATP.races if race.kind == "pulse" and race.pin == "GATE"]
+    values = {races[0]: {(slew, slew): first for slew in constraints.CONSTRAINT_SLEWS},
+              races[1]: {(slew, slew): second for slew in constraints.CONSTRAINT_SLEWS}}
+    found = liberty.constraint_tables(races, values)
+    assert list(found) == ["rise"]
+    assert found["rise"] == [max(first, second)] * 3
+
+
+def test_setup_grid_is_constrained_slew_by_related_slew_with_rise_first():
+    races = [race for race in cells.LATP.races if race.kind == "setup"][::-1]
+    slews = constraints.CONSTRAINT_SLEWS
+    values = {race: {(pin, related): (1 if race.edge == "rise" else -1) * (pin * 1e3 + related)
+                     for pin in slews for related in slews} for race in races}
+    found = liberty.constraint_tables(races, values)
+    assert list(found) == ["rise", "fall"]
+    assert found["rise"][2][0] == pytest.approx(slews[2] * 1e3 + slews[0])
+    assert found["fall"][0][2] == pytest.approx(-(slews[0] * 1e3 + slews[2]))
+
+
+# ROWS
+def test_each_load_has_a_bench_whose_slots_settle_that_load(tmp_path, corner):
+    netlist = ROOT / "build" / "extracted" / "picsel_latp_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    benches = tables.row_benches(cells.LATP, corner, "D", netlist)
+    assert [numbers for _, numbers, _ in benches] == [[number] for number in range(len(tables.LOADS) + 1)]
+    for bench, numbers, schedules in benches:
+        load = tables.LOADS[0] if numbers[0] == len(tables.LOADS) else tables.LOADS[numbers[0]]
+        assert [copy.loads["Q"] for copy in bench.copies] == [load]
+        assert len(schedules) == len(tables.SLEWS) and all(schedule.settle == tables.settle_time([load]) for schedule, in schedules)
+    light, heavy = benches[0][2][0][0], benches[len(tables.LOADS) - 1][2][0][0]
+    assert light.end < heavy.end
+    quiet = benches[-1][2][0][0]
+    assert all(step.event[2][0] == "quiet" for step in quiet.steps if step.event)
+
+
+def test_slot_energy_takes_leakage_from_the_operating_points_of_its_two_states():
+    cell = cells.LATP
+    schedule = Schedule(cell, 1e-9, tables.SLEWS[0], tables.REST)
+    schedule.visit([(key, pin, ("arc", pin)) for key, pin, _ in tables.quiet_events(cell, "D")[:1]], tables.SLEWS[0])
+    step = schedule.steps[-1]
+    time = np.linspace(0, schedule.end, 2001)
+    waves = Waves(time, {"i(vvdd_0)": np.full(time.shape, -1e-6)})
+    leakages = {step.before: 2e-9, step.after: 4e-9}
+    charge, power, duration = tables.supply_energy(waves, 0, step, leakages)
+    assert charge == pytest.approx(1e-6 * (step.end - step.start), rel=1e-9)
+    assert power == pytest.approx(3e-9)
+    assert duration == pytest.approx(step.end - step.start)
+    with pytest.raises(tables.MeasureError, match="no leakage"):
+        tables.supply_energy(waves, 0, step, {step.before: 2e-9})
+
+
+# LEDGER
+def test_ledger_totals_by_cell_and_in_all():
+    ledger = spice.Ledger()
+    ledger.add(3, 1500.0, 2.0, "picsel_latp_1")
+    ledger.add(1, 250.0, 0.5, "picsel_mux2i_1")
+    ledger.add(2, 500.0, 1.0, "picsel_latp_1")
+    assert ledger.totals("picsel_latp_1") == (2, 5, 2000.0, 3.0)
+    assert ledger.totals("picsel_mux2i_1") == (1, 1, 250.0, 0.5)
+    assert ledger.totals("picsel_icg_1") == (0, 0, 0, 0)
+    assert ledger.totals() == (3, 6, 2250.0, 3.5)

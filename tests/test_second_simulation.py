@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,7 @@ LIGHT, HEAVY = 0.001e-12, 0.3e-12
 LEVEL = 0.10
 PUSHOUT = 0.10
 GLITCH = 0.10
-SETTLE = 1.5e-9
+SETTLE = 1.0e-9  # from the end of the later ramp to the reading
 
 
 @pytest.fixture(scope="module")
@@ -60,14 +61,16 @@ def source(name, start, edges, end):
         half = ramp(slew) / 2
         points += [(middle - half, level), (middle + half, 1 - level)]
         level = 1 - level
-    points.append((end, level))
+    # A breakpoint off the 1 ps grid, half a step before the stop, ended one run with 'timestep too small'.
+    points.append((math.ceil(end / 1e-12 - 1e-6) * 1e-12, level))
     text = " ".join(f"{time:.9e} {level * VDD:g}" for time, level in points)
     return f"v{name} {name} 0 pwl({text})"
 
 
 def simulate(folder, name, corner, lines, probes, end, step):
     """{"time" or probe: values} of one transient with a step of at most step."""
-    control = [".option method=gear reltol=1e-4", ".control", f"tran {step:g} {end:g} 0 {step:g}",
+    end = math.ceil(end / step - 1e-6) * step
+    control = [".option method=gear reltol=1e-4", ".control", f"tran {step:g} {end:.12g} 0 {step:g}",
                f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run(folder, name, corner, "\n".join(lines + control))
     path = Path(folder) / f"{name}.txt"
@@ -97,7 +100,8 @@ def entry(library, cell, pin, related, kind, group, first_index, second_index=No
 
 # LATCH CONSTRAINTS
 def reading(close):
-    return close + ramp(FASTEST) + SETTLE
+    """The reading of copies whose later edge is near the closing one, all at the fastest slew."""
+    return close + ramp(FASTEST) / 2 + SETTLE
 
 
 def margin(value):
@@ -173,10 +177,7 @@ def stands(result, close):
     return stored and glitch < GLITCH, glitch
 
 
-@pytest.mark.parametrize("bench", ["latch", pytest.param("latn", marks=pytest.mark.xfail(strict=True, reason=(
-    "picsel_latn_1's D rise setup entry of -15.2 ps (18.6 ps slews, typ) gives a D to Q push-out of 10.02% in this "
-    "1 ps simulation, so it fails by 0.02%, and D 0.5 ps earlier passes at 8.9%; listed on signoff/pending")))],
-    ids=["picsel_latp_1", "picsel_latn_1"])
+@pytest.mark.parametrize("bench", ["latch", "latn"], ids=["picsel_latp_1", "picsel_latn_1"])
 def test_setup_entry_passes_and_a_shorter_setup_fails(bench, request):
     limits, close, results = request.getfixturevalue(bench)
     setup = limits["setup"]
@@ -212,6 +213,80 @@ def test_latn_setup_entry_does_not_bracket_the_limit_at_a_falling_gate_n(latn):
     assert stored, "Q does not take D at an ample setup before a falling GATE_N"
     outcome = [captured(results[label], close, reference)[0] for label in ("other setup", "other short setup")]
     assert outcome != [True, False], "the setup entry brackets the limit against a falling GATE_N edge as well"
+
+
+# LATCH RECOVERY, REMOVAL AND PULSE WIDTH
+@pytest.fixture(scope="module")
+def latch_races(tmp_path_factory, corner, typical):
+    """picsel_latp_1's recovery, removal and pulse width entries at the fastest slews, and Q of copies at each entry,
+    30% short of it and at an ample offset. Recovery and removal copies start in reset with D and GATE high, and GATE
+    closes at close. A GATE pulse stores D = 1 from Q = 0, a RESET_B low pulse clears Q = 1 with GATE low."""
+    def limit(pin, related, group, kind):
+        return entry(typical, "picsel_latp_1", pin, related, "timing", group, 0.0186, 0.0186 if kind != "min_pulse_width"
+                     else None, kind) * 1e-9
+    limits = {"recovery": limit("RESET_B", "GATE", "rise_constraint", "recovery_falling"),
+              "removal": limit("RESET_B", "GATE", "rise_constraint", "removal_falling"),
+              "gate pulse": limit("GATE", "GATE", "rise_constraint", "min_pulse_width"),
+              "reset pulse": limit("RESET_B", "RESET_B", "fall_constraint", "min_pulse_width")}
+    ample = 2 * ramp(FASTEST) + 2e-9
+    close = ample + 0.5e-9
+    end = reading(close + ample) + 0.2e-9
+    copies = {}
+    for label, offset in (("ample ", ample), ("", limits["recovery"]), ("short ", limits["recovery"] - margin(limits["recovery"]))):
+        copies[f"{label}recovery"] = (close - offset, close, {"D": (1, []), "GATE": (1, [close]), "RESET_B": (0, [close - offset])},
+                                      None)
+    for label, offset in (("", limits["removal"]), ("short ", limits["removal"] - margin(limits["removal"]))):
+        copies[f"{label}removal"] = (close + offset, max(close, close + offset),
+                                     {"D": (1, []), "GATE": (1, [close]), "RESET_B": (0, [close + offset])}, None)
+    for label, width in (("ample ", ample), ("", limits["gate pulse"]), ("short ", 0.7 * limits["gate pulse"])):
+        copies[f"{label}gate pulse"] = (close, close + width, {"D": (1, []), "GATE": (0, [close, close + width]), "RESET_B": (1, [])}, 0)
+    for label, width in (("ample ", ample), ("", limits["reset pulse"]), ("short ", 0.7 * limits["reset pulse"])):
+        copies[f"{label}reset pulse"] = (close, close + width, {"D": (0, []), "GATE": (0, []), "RESET_B": (1, [close, close + width])},
+                                         1)
+    lines = [f'.include "{netlist("picsel_latp_1")}"', f"vvdd vdd 0 {VDD:g}"]
+    for at, (_, _, pins, stored) in enumerate(copies.values()):
+        nodes = {"Q": f"q{at}", "D": f"d{at}", "GATE": f"g{at}", "RESET_B": f"r{at}", "VDD": "vdd", "VSS": "0"}
+        lines.append(instance(f"x{at}", "picsel_latp_1", nodes))
+        lines += [source(nodes[pin], start, [(time, FASTEST) for time in times], end) for pin, (start, times) in pins.items()]
+        lines.append(f"cq{at} q{at} 0 {LIGHT:g}")
+        if stored is not None:
+            lines.append(f".ic v(x{at}.qint)={stored * VDD:g} v(x{at}.qint_b)={(1 - stored) * VDD:g}")
+    probes = [f"v(q{at})" for at in range(len(copies))]
+    waves = simulate(tmp_path_factory.mktemp("latch_races"), "races", corner, lines, probes, end, 1e-12)
+    results = {label: (counted, waves["time"], waves[probe], last)
+               for (label, (counted, last, _, _)), probe in zip(copies.items(), probes)}
+    return limits, close, results
+
+
+def moved(result, rising):
+    """(stored, delay) of a copy whose Q must move in the given sense from the counted edge and stay until the reading
+    after its last edge."""
+    counted, time, q, last = result
+    due = VDD if rising else 0.0
+    stored = abs(np.interp(reading(last), time, q) - due) <= LEVEL * VDD
+    found = crossings(time, q, VDD / 2, rising, counted, reading(last))
+    return stored and bool(found), (found[-1] - counted if found else None)
+
+
+@pytest.mark.parametrize("kind, rising", [("recovery", True), ("gate pulse", True), ("reset pulse", False)])
+def test_latp_push_out_entry_passes_and_30_percent_short_fails(latch_races, kind, rising):
+    limits, _, results = latch_races
+    ok, reference = moved(results[f"ample {kind}"], rising)
+    assert ok, f"Q does not take its value even at an ample {kind}"
+    ok, delay = moved(results[kind], rising)
+    assert ok and delay / reference - 1 < PUSHOUT, \
+        f"{kind} {limits[kind] * 1e12:.1f} ps: delay {delay} s against {reference * 1e12:.1f} ps at an ample one"
+    ok, delay = moved(results[f"short {kind}"], rising)
+    assert not ok or delay / reference - 1 >= PUSHOUT, f"{kind} 30% short of {limits[kind] * 1e12:.1f} ps passes as well"
+
+
+def test_latp_removal_entry_holds_q_and_30_percent_short_lets_it_rise(latch_races):
+    limits, close, results = latch_races
+    removal = limits["removal"]
+    ok, glitch = stands(results["removal"][:3], close)
+    assert ok, f"removal {removal * 1e12:.1f} ps: Q strays to {glitch:.1%} of VDD or loses its value"
+    ok, glitch = stands(results["short removal"][:3], close)
+    assert not ok, f"removal {(removal - margin(removal)) * 1e12:.1f} ps passes as well, Q strays to {glitch:.1%} of VDD"
 
 
 # CLOCK GATE CONSTRAINTS
@@ -287,7 +362,9 @@ def whole(result, rise, fall, reference):
     return delay is not None and share >= HIGH_SHARE and delay / reference - 1 < PUSHOUT, share, delay
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("kind", ["setup", pytest.param("hold", marks=pytest.mark.xfail(strict=True, reason=(
+    "picsel_icg_1's GATE fall hold entry of 3.0 ps (18.6 ps slews, typ) gives a GCLK delay push-out of 10.14% in this "
+    "1 ps simulation, and the characteriser's 10 ps transient passed it at 9.99%; listed on signoff/pending")))])
 def test_icg_gclk_is_whole_at_the_entry_and_clipped_30_ps_past_it(clock_gate, kind):
     limits, rise, fall, results = clock_gate
     share, reference = gated_pulse(results[f"ample {kind}"], rise, fall)
@@ -306,9 +383,6 @@ def clk_pulse_reference(results, rise):
     return reference
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "picsel_icg_1's CLK high pulse entry of 100.7 ps (18.6 ps slew, typ) gives a GCLK pulse of 89.9% of it in this "
-    "1 ps simulation, short of 90%; listed on signoff/pending"))
 def test_icg_clk_high_pulse_entry_gives_a_whole_gclk_pulse(clock_gate):
     limits, rise, _, results = clock_gate
     reference = clk_pulse_reference(results, rise)

@@ -29,10 +29,10 @@ module picsel_icg_1 (GCLK, CLK, GATE);
   and (GCLK, clock, state);
 
   specify
-    (CLK +=> GCLK) = (0.1697, 0.1481);
-    $width(posedge CLK, 0.1007);
-    $width(negedge CLK, 0.0839);
-    $setuphold(posedge CLK, GATE, 0.0680, 0.0040);
+    (CLK +=> GCLK) = (0.1698, 0.1481);
+    $width(posedge CLK, 0.1017);
+    $width(negedge CLK, 0.0842);
+    $setuphold(posedge CLK, GATE, 0.0679, 0.0030);
   endspecify
 
 endmodule

@@ -34,13 +34,13 @@ module picsel_latn_1 (Q, D, GATE_N, RESET_B);
   buf (Q, state);
 
   specify
-    (D +=> Q) = (0.1948, 0.1911);
-    (negedge GATE_N => (Q +: D)) = (0.2692, 0.2447);
+    (D +=> Q) = (0.1949, 0.1912);
+    (negedge GATE_N => (Q +: D)) = (0.2693, 0.2448);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1704, 0.1704);
     (posedge RESET_B => (Q +: 1'b1)) = (0.1728, 0.1728);
-    $setuphold(posedge GATE_N, D, 0.0184, 0.0216);
-    $width(negedge GATE_N, 0.0728);
-    $recrem(posedge RESET_B, posedge GATE_N, -0.0536, 0.0712);
+    $setuphold(posedge GATE_N, D, 0.0173, 0.0214);
+    $width(negedge GATE_N, 0.0726);
+    $recrem(posedge RESET_B, posedge GATE_N, -0.0545, 0.0703);
     $width(negedge RESET_B, 0.0760);
   endspecify
 

@@ -34,13 +34,13 @@ module picsel_latp_1 (Q, D, GATE, RESET_B);
   buf (Q, state);
 
   specify
-    (D +=> Q) = (0.1946, 0.1914);
-    (posedge GATE => (Q +: D)) = (0.2447, 0.2583);
+    (D +=> Q) = (0.1947, 0.1915);
+    (posedge GATE => (Q +: D)) = (0.2448, 0.2584);
     (negedge RESET_B => (Q +: 1'b0)) = (0.1704, 0.1704);
     (posedge RESET_B => (Q +: 1'b1)) = (0.1728, 0.1728);
-    $setuphold(negedge GATE, D, 0.0120, 0.0264);
-    $width(posedge GATE, 0.0632);
-    $recrem(posedge RESET_B, negedge GATE, -0.0248, 0.0408);
+    $setuphold(negedge GATE, D, 0.0123, 0.0254);
+    $width(posedge GATE, 0.0631);
+    $recrem(posedge RESET_B, negedge GATE, -0.0251, 0.0400);
     $width(negedge RESET_B, 0.0760);
   endspecify
 

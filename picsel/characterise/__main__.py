@@ -16,14 +16,10 @@ LOAD = tables.LOADS[0]
 
 
 def jobs(cell, corner, netlist, folder):
-    """(name, function) for every independent run of one cell at one corner, the longest first."""
+    """(name, function) for every independent run of one cell at one corner."""
     found = []
-    groups = defaultdict(list)
-    for race in cell.races:
-        groups[race.kind, race.pin, race.related].append(race)
-    for (kind, pin, _), races in groups.items():
-        found.append((("constraints", tuple(races)), lambda races=races, place=folder / f"{kind}_{pin.lower()}":
-                      constraints.table(cell, corner, netlist, races, place, LOAD)))
+    if cell.races:
+        found.append((("constraints",), lambda: constraints.tables(cell, corner, netlist, folder / "constraints", LOAD)))
     for pin in cell.inputs:
         if any(arc.related == pin for arc in cell.arcs) or tables.quiet_events(cell, pin):
             found.append((("rows", pin), lambda pin=pin: tables.row(cell, corner, pin, netlist, folder / f"row_{pin.lower()}")))
@@ -32,9 +28,15 @@ def jobs(cell, corner, netlist, folder):
     return found
 
 
+def grouped(cell, found):
+    """{races of one kind, pin and related pin: {race: table}}, as the Liberty writer takes them."""
+    groups = defaultdict(dict)
+    for race in cell.races:
+        groups[race.kind, race.pin, race.related][race] = found[race]
+    return {tuple(values): values for values in groups.values()}
+
+
 def describe(key):
-    if key[0] == "constraints":
-        return f"{key[1][0].kind} of {key[1][0].pin}"
     return " ".join(map(str, key))
 
 
@@ -51,6 +53,9 @@ def characterise(names, chosen, netlists, runs, workers):
             shutil.rmtree(folder, ignore_errors=True)
             for key, function in jobs(cell, corner, netlist, folder):
                 work.append((corner.name, name, key, function))
+    # The constraint jobs of every cell and corner go first: each is one long chain of runs, and started last they
+    # would leave workers idle at the end.
+    work.sort(key=lambda item: item[2][0] != "constraints")
     figures = defaultdict(lambda: defaultdict(lambda: {"rows": {}, "constraints": {}}))
     def timed(function, label):
         started = time.monotonic()
@@ -66,7 +71,7 @@ def characterise(names, chosen, netlists, runs, workers):
             if key[0] == "rows":
                 entry["rows"][key[1]] = result
             elif key[0] == "constraints":
-                entry["constraints"][key[1]] = result
+                entry["constraints"] = grouped(models.cell(name), result)
             else:
                 entry[key[0]] = result
     return figures
@@ -107,6 +112,9 @@ def main(argv=None):
             constraints.ConstraintError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for name in args.cells:
+        processes, transients, device_ns, busy = spice.LEDGER.totals(name)
+        print(f"{name}: {processes} ngspice runs, {transients} transients, {device_ns / 1e3:.1f} device-us, {busy:.0f} s of ngspice")
     processes, transients, device_ns, busy = spice.LEDGER.totals()
     wall = time.monotonic() - started
     print(f"characterised {len(args.cells)} cells at {len(chosen)} corners on {args.workers} workers: {processes} ngspice runs, "

@@ -122,7 +122,7 @@ class Bench:
 
     def simulate(self, folder, stem):
         """[Waves of each run]; copy k's signals are named as in probes()."""
-        spice.run(folder, stem, self.corner, self.deck(stem), self.work())
+        spice.run(folder, stem, self.corner, self.deck(stem), self.work(), self.cell.name)
         return [spice.read(Path(folder) / f"{stem}.{run}.txt", self.probes(), end, keep=False) for run, end in enumerate(self.ends)]
 
 

@@ -1,24 +1,33 @@
 import itertools
+import math
 from collections import defaultdict
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from .bench import Bench, pwl, ramp
 from .tables import SLEWS
 
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[4], SLEWS[6])
-COPIES = 4  # offsets tried in each step of a search
 PUSHOUT = 0.10  # largest push-out of the delay that a constraint allows
 GLITCH = 0.10  # of the swing, on an output that must stand
 LEVEL = 0.10  # of the swing: how near its rail the stored value must be
 HIGH_SHARE = 0.90  # least gated-clock high pulse, as a share of the clock's high phase
 START = 0.3e-9  # settled start, from the .ic state
-SETTLE = 1.5e-9  # part of the phase after the closing edge, beyond the slower ramp
-WIDE = (-1.5e-9, 1.5e-9)  # window of a first search
+SETTLE = 1.0e-9  # from the end of the later ramp to the reading of a latch
+HIGH = 1.5e-9  # a clock gate's clock is high for the slower ramp and this
+FALL_READ = 0.5e-9  # from the end of a gate's clock fall to the reading of its output
+AMPLE = 1e-9  # from the end of one ramp to the start of the other, in the run that gives the reference delay
+RESOLUTION = 1e-12  # a search ends with a failing offset this close below its passing one
+RESOLUTION_SHARE = 1e-3  # or this share of its slowest ramp, where that is wider
+GRID = 0.1e-12  # every offset tried is a multiple of this
+WIDE = (-1.5e-9, 1.5e-9)  # window of a search with no seed
 PULSE_WIDE = (5e-12, 1.5e-9)
-NEAR = 60e-12  # half window of a search seeded from its neighbour
-FIRST_STEPS = 5
-NEXT_STEPS = 3
-SPARE_MOVES = 3  # further window moves of a search that has not bracketed its limit yet
+WIDE_COPIES = 4
+NEAR = 40e-12  # least half window of a seeded search
+NEAR_SHARE = 0.1  # of the change of slowest ramp from the seeding entry, added to the half window
+SPARE_MOVES = 3  # further steps of a search that has not bracketed its limit yet
+INTERPOLATIONS = 4  # steps of a continuous search that may try interpolated offsets
+FLOOR = 0.005  # least push-out that is read as a distance from the limit
 LEAST = -10e-9
 LEAST_PULSE = 5e-12
 
@@ -37,8 +46,8 @@ class Observation:
 
 
 def phase(slew_pin, slew_related):
-    """Time from the closing edge to the reading of the stored value."""
-    return max(ramp(slew_pin), ramp(slew_related)) + SETTLE
+    """A clock gate's high phase in a trial."""
+    return max(ramp(slew_pin), ramp(slew_related)) + HIGH
 
 
 def observe(waves, output, start_level, final_level, counted, close, reading, vdd):
@@ -90,68 +99,179 @@ def passes(observation, reference=None):
     return observation.delay / reference - 1 < PUSHOUT
 
 
+def score(observation, reference):
+    """Distance of a step from its limit where the criterion is continuous: the larger of ln(push-out / PUSHOUT) and
+    ln(HIGH_SHARE / ratio), so 0 at the limit and negative inside it. reference is the observation at an ample offset.
+    Each part counts only where it has moved by more than FLOOR from the reference, because near the reference it is
+    flat; None where neither has, or where the output does not take its due value."""
+    if not observation.stored or observation.delay is None:
+        return None
+    if reference is None or not reference.delay or reference.delay <= 0:
+        raise ConstraintError("a push-out needs a positive reference delay")
+    parts = []
+    pushout = observation.delay / reference.delay - 1
+    if pushout > FLOOR:
+        parts.append(math.log(pushout / PUSHOUT))
+    if observation.ratio and reference.ratio and 1 - observation.ratio / reference.ratio > FLOOR:
+        parts.append(math.log(HIGH_SHARE / observation.ratio))
+    return max(parts) if parts else None
+
+
 # SEARCH
+def snap(offset):
+    return round(round(offset / GRID) * GRID, 15)
+
+
 @dataclass
 class Search:
-    """The least passing value of a constraint, searched with COPIES offsets a step. The window moves at most
-    1 + spare times until it brackets the limit, and the bracket is then narrowed in steps - 1 more steps."""
+    """The least passing offset of a constraint, to its resolution. The first step tries an evenly spaced window. Until the
+    limit is bracketed, each step moves one offset beyond the tried ones by twice their span, at most spare times. A
+    bracket is then halved in each step, as many steps as halving it to the resolution takes. A continuous search may
+    instead try the offset at which the scores of its nearest scored steps cross zero, with one just short of it, in
+    up to INTERPOLATIONS steps, which are added to its count."""
     least: float  # no offset below this is tried
     window: tuple
-    steps: int
+    copies: int  # offsets of the first step
+    continuous: bool
+    resolution: float = RESOLUTION
     spare: int = SPARE_MOVES
-    passing: float = None
-    failing: float = None
-    tried: dict = field(default_factory=dict)
+    tried: dict = field(default_factory=dict)  # offset: (passes, score or None)
+    steps: int = 0
+    count: int = None  # steps allowed, once the limit is bracketed
+    interpolations: int = 0
+    planned: tuple = ()
+    kept: dict = field(default_factory=lambda: {"failing": 0, "passing": 0})  # interpolated steps that left each end
+    halved: bool = True  # the last step at least halved the bracket, or was not interpolated
 
-    def __post_init__(self):
-        self.moves, self.narrowing = 1 + self.spare, self.steps - 1
+    @property
+    def passing(self):
+        """The least offset above which everything tried passes."""
+        found = None
+        for offset in sorted(self.tried, reverse=True):
+            if not self.tried[offset][0]:
+                break
+            found = offset
+        return found
+
+    @property
+    def failing(self):
+        passing = self.passing
+        return max((offset for offset, (ok, _) in self.tried.items() if not ok and (passing is None or offset < passing)), default=None)
 
     @property
     def bracketed(self):
         return self.passing is not None and self.failing is not None
 
-    def offsets(self):
-        """Offsets on a 1 fs grid, so that no rounding residue reaches the Liberty."""
-        if self.bracketed:
-            low, high = self.failing, self.passing
-            found = [low + (high - low) * k / (COPIES + 1) for k in range(1, COPIES + 1)]
-        else:
-            low, high = self.window
-            found = [low + (high - low) * k / (COPIES - 1) for k in range(COPIES)]
-        return [round(offset, 15) for offset in found]
-
-    def take(self, results):
-        """results: {offset: passes}. The passing end is the least offset above which everything tried passes."""
-        if self.bracketed:
-            self.narrowing -= 1
-        else:
-            self.moves -= 1
-        self.tried |= results
-        ordered = sorted(self.tried)
-        passing = None
-        for offset in reversed(ordered):
-            if not self.tried[offset]:
-                break
-            passing = offset
-        self.passing = passing
-        self.failing = max((offset for offset in ordered if not self.tried[offset] and (passing is None or offset < passing)), default=None)
-        width = self.window[1] - self.window[0]
-        if passing is None:
-            self.window = (ordered[-1], ordered[-1] + 2 * width)
-        elif self.failing is None:
-            if ordered[0] <= self.least:
-                raise ConstraintError(f"the cell passes at {ordered[0] * 1e12:.4g} ps, the least offset a search tries")
-            self.window = (max(self.least, ordered[0] - 2 * width), ordered[0])
+    @property
+    def met(self):
+        return self.bracketed and self.passing - self.failing <= self.resolution + GRID / 2
 
     @property
     def done(self):
-        return self.narrowing <= 0 if self.bracketed else self.moves <= 0
+        if self.met:
+            return True
+        return self.steps >= (self.count if self.count is not None else 1 + self.spare + self.interpolations)
+
+    def estimate(self):
+        """Where the line through the scored offsets nearest the limit crosses zero, or None."""
+        passing, failing = self.passing, self.failing
+        scored = sorted((offset, value) for offset, (_, value) in self.tried.items() if value is not None)
+        above = [(offset, value) for offset, value in scored if passing is not None and offset >= passing and value < 0]
+        below = [(offset, value) for offset, value in scored if failing is not None and offset <= failing and value >= 0]
+        if above and below:
+            # Illinois rule: an end kept through interpolated steps counts for less each time, so the estimate does
+            # not creep up on the limit from one side.
+            (low, low_value), (high, high_value) = below[-1], above[0]
+            low_value *= 0.5 ** self.kept["failing"]
+            high_value *= 0.5 ** self.kept["passing"]
+        elif len(above) >= 2:
+            (low, low_value), (high, high_value) = above[:2]
+        elif len(below) >= 2:
+            (low, low_value), (high, high_value) = below[-2:]
+        else:
+            return None
+        if high_value >= low_value:
+            return None
+        return low - low_value * (high - low) / (high_value - low_value)
+
+    def interpolated(self, low, high, beyond=None):
+        """The estimate rounded up by half the resolution and the offset just short of it, where both lie strictly
+        between low and high (either may be None, for an open side). Beyond a bracket (beyond is "low" or "high"), the
+        second offset lies as far past the estimate as the estimate lies from the nearest offset tried."""
+        if not self.continuous or self.interpolations >= INTERPOLATIONS:
+            return []
+        guess = self.estimate()
+        if guess is None:
+            return []
+        inside = lambda offset: (low is None or offset > low) and (high is None or offset < high) and offset >= self.least
+        if not inside(guess):
+            return []
+        top = snap(guess + self.resolution / 2)
+        if beyond == "low":
+            found = [snap(top - max(self.resolution, high - top)), top]
+        elif beyond == "high":
+            found = [top, snap(top + max(self.resolution, top - low))]
+        else:
+            found = [snap(top - self.resolution), top]
+        return [offset for offset in found if inside(offset)]
+
+    def offsets(self):
+        """The offsets of the next step, in rising order."""
+        if not self.tried:
+            low, high = self.window
+            found = [snap(low + (high - low) * k / (self.copies - 1)) for k in range(self.copies)]
+            self.planned = ("window", found)
+            return found
+        passing, failing = self.passing, self.failing
+        ordered = sorted(self.tried)
+        if self.bracketed:
+            # An interpolated step that did not halve the bracket is followed by a halving one.
+            found = self.interpolated(failing, passing) if self.halved else []
+            if found:
+                self.planned = ("interpolated", found)
+                return found
+            found = [snap((failing + passing) / 2)]
+            self.planned = ("halved", found)
+            return found
+        span = ordered[-1] - ordered[0]
+        if passing is None:
+            reach = (ordered[-1], ordered[-1] + 2 * span)
+            found = self.interpolated(*reach, beyond="high")
+            self.planned = ("interpolated", found) if found else ("moved", [snap(reach[1])])
+            return self.planned[1]
+        if ordered[0] <= self.least:
+            raise ConstraintError(f"the cell passes at {ordered[0] * 1e12:.4g} ps, the least offset a search tries")
+        reach = (max(self.least, ordered[0] - 2 * span), ordered[0])
+        found = self.interpolated(*reach, beyond="low")
+        self.planned = ("interpolated", found) if found else ("moved", [snap(reach[0])])
+        return self.planned[1]
+
+    def take(self, results):
+        """results: {offset: (passes, score or None)} of the offsets last planned."""
+        kind, planned = self.planned
+        if sorted(results) != sorted(planned):
+            raise ConstraintError("a search took results for offsets it did not plan")
+        was, ends = self.bracketed, (self.failing, self.passing)
+        self.steps += 1
+        self.interpolations += kind == "interpolated"
+        self.tried |= results
+        self.halved = kind != "interpolated" or not was or self.passing - self.failing <= (ends[1] - ends[0]) / 2
+        if kind == "interpolated" and was:
+            moved = {"failing": self.failing != ends[0], "passing": self.passing != ends[1]}
+            for end in self.kept:
+                self.kept[end] = 0 if moved[end] or all(moved.values()) else self.kept[end] + 1
+        if self.bracketed and not was:
+            width = self.passing - self.failing
+            halvings = max(0, math.ceil(math.log2(width / self.resolution) - 1e-9))
+            spare = INTERPOLATIONS - self.interpolations if self.continuous else 0
+            self.count = self.steps + halvings + spare
 
     def result(self):
         """(the passing end, the width of the last bracket)."""
-        if self.passing is None or self.failing is None:
-            seen = ", ".join(f"{offset * 1e12:.4g} ps {'passes' if ok else 'fails'}" for offset, ok in sorted(self.tried.items()))
-            raise ConstraintError(f"the search found no bracket in its steps ({seen})")
+        if not self.met:
+            seen = ", ".join(f"{offset * 1e12:.4g} ps {'passes' if ok else 'fails'}" for offset, (ok, _) in sorted(self.tried.items()))
+            state = "no bracket" if not self.bracketed else "no bracket within the resolution"
+            raise ConstraintError(f"the search found {state} in its {self.steps} steps ({seen})")
         return self.passing, self.passing - self.failing
 
 
@@ -195,7 +315,7 @@ def moves(cell, race):
 
 def gated_times(cell, race, offset, slew_pin, slew_related, start=START):
     """(constrained pin's edge times, related pin's edge times, clock rise, clock fall, first edge, reading) of a
-    clock-gate trial, whose clock gets a high phase as long as a latch's reading phase."""
+    clock-gate trial, whose clock is high for phase() and is read FALL_READ after its fall has ended."""
     pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related, start)
     high = phase(slew_pin, slew_related)
     clock_slew = slew_pin if race.pin == cell.gating["clock"] else slew_related
@@ -209,7 +329,7 @@ def gated_times(cell, race, offset, slew_pin, slew_related, start=START):
         fall = rise + high
         pin_times = pin_times + [fall]
     first = min(pin_times + related_times)
-    return pin_times, related_times, rise, fall, first - ramp(max(slew_pin, slew_related)) / 2, fall + ramp(clock_slew) + 0.5e-9
+    return pin_times, related_times, rise, fall, first - ramp(max(slew_pin, slew_related)) / 2, fall + ramp(clock_slew) / 2 + FALL_READ
 
 
 def trial_times(race, offset, slew_pin, slew_related, start=START):
@@ -233,7 +353,8 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
             plans.append(gated_times(cell, race, offset, slew_pin, slew_related))
             continue
         pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related)
-        plans.append((pin_times, related_times, counted, close, close + phase(slew_pin, slew_related)))
+        ends = [time + ramp(slew_pin) / 2 for time in pin_times] + [time + ramp(slew_related) / 2 for time in related_times]
+        plans.append((pin_times, related_times, counted, close, max(ends) + SETTLE))
     end = max(plan[-1] for plan in plans) + 0.1e-9
     waves = []
     for at, ((race, offset, slew_pin, slew_related), (pin_times, related_times, *_)) in enumerate(zip(trials, plans)):
@@ -261,45 +382,132 @@ def run_trials(cell, corner, netlist, trials, load, folder, stem):
 
 
 # TABLES
-def reference_offset(slew_pin, slew_related):
-    return ramp(slew_pin) + ramp(slew_related) + 2e-9
+def reference_offset(race, slew_pin, slew_related):
+    """An offset at which the related edge starts AMPLE after the constrained ramp has ended."""
+    if race.kind == "pulse":
+        return ramp(slew_pin) + AMPLE
+    return ramp(slew_pin) / 2 + ramp(slew_related) / 2 + AMPLE
 
 
-def table(cell, corner, netlist, races, folder, load, slews=CONSTRAINT_SLEWS):
-    """{race: {(constrained slew, related slew): value}} for races of one kind, pin and related pin. Rows of the
-    related slew are searched in turn, each seeded from the one before; a pulse's rows are its slews."""
-    pulse = races[0].kind == "pulse"
-    rows = [[(slew, slew)] for slew in slews] if pulse else [[(pin_slew, related) for pin_slew in slews] for related in slews]
-    stem = f"{races[0].kind}_{races[0].pin.lower()}"
-    found, previous = {race: {} for race in races}, {}
-    for number, row in enumerate(rows):
-        searches = {}
-        for race in races:
-            for point in row:
-                seed = previous.get((race, point[0]))
-                window, steps = ((PULSE_WIDE if pulse else WIDE), FIRST_STEPS) if seed is None else ((seed - NEAR, seed + NEAR), NEXT_STEPS)
-                least = LEAST_PULSE if pulse else LEAST
-                searches[race, point] = Search(least, (max(least, window[0]), window[1]), steps)
-        moving = [(race, point) for race in races for point in row if moves(cell, race)]
-        references = {}
-        for step in itertools.count():
-            owners = [(key, offset) for key, search in searches.items() if not search.done for offset in search.offsets()]
-            if not owners:
-                break
-            # The first step also runs each race at an ample offset, which gives the delay that push-out counts from.
-            extra = [(key, reference_offset(*key[1])) for key in moving] if step == 0 else []
-            observed = run_trials(cell, corner, netlist, [(key[0], offset, *key[1]) for key, offset in owners + extra], load,
-                                  folder, f"{stem}_{number}_{step}")
-            for (key, offset), observation in zip(extra, observed[len(owners):]):
-                if not observation.stored or observation.delay is None:
-                    raise ConstraintError(f"{cell.name}: the {key[0].kind} race of {key[0].pin} fails even at {offset * 1e12:.4g} ps")
-                references[key] = observation.delay
+def reference_point(cell, race, point):
+    """The slews of the reference run for an entry. A latch counts its delay from the constrained edge, which ends
+    AMPLE before the related edge starts, so one run at the fastest related slew serves every related slew. A clock
+    gate counts from its clock's rise, whose slew it keeps."""
+    if cell.gating or race.kind == "pulse":
+        return point
+    return point[0], CONSTRAINT_SLEWS[0]
+
+
+def grid(race, slews):
+    """{index: (constrained slew, related slew)}: a pulse has one entry for each of its own slews."""
+    if race.kind == "pulse":
+        return {(number,): (slew, slew) for number, slew in enumerate(slews)}
+    return {(first, second): (slews[first], slews[second]) for first in range(len(slews)) for second in range(len(slews))}
+
+
+def sources(index):
+    """The entries whose results seed the one at index: the one before it along a single axis, or the three below it."""
+    if len(index) == 1:
+        return [(index[0] - 1,)] if index[0] else []
+    first, second = index
+    if first and second:
+        return [(first - 1, second), (first, second - 1), (first - 1, second - 1)]
+    if first:
+        return [(first - 1, 0)]
+    return [(0, second - 1)] if second else []
+
+
+def slowest(point):
+    return max(ramp(point[0]), ramp(point[1]))
+
+
+def seeded(race, index, points, found):
+    """(seed, half window) from the entries at sources(index), or None for the first entry."""
+    before = sources(index)
+    if not before:
+        return None
+    if len(before) == 3:
+        near, upper, corner = (found[race, place] for place in before)
+        return near + upper - corner, NEAR
+    change = slowest(points[index]) - slowest(points[before[0]])
+    # A pulse of straight ramps reaches the same share of the swing only when it widens with about half its ramp.
+    shift = change / 2 if race.kind == "pulse" else 0.0
+    return found[race, before[0]] + shift, NEAR + NEAR_SHARE * abs(change)
+
+
+def new_search(race, point, seed):
+    pulse = race.kind == "pulse"
+    least = LEAST_PULSE if pulse else LEAST
+    continuous = race.kind in ("setup", "recovery", "pulse")
+    resolution = max(RESOLUTION, snap(RESOLUTION_SHARE * slowest(point)))
+    if seed is None:
+        return Search(least, (PULSE_WIDE if pulse else WIDE), WIDE_COPIES, continuous, resolution)
+    middle, near = seed
+    low = max(least, middle - near)
+    return Search(least, (low, max(middle + near, low + 2 * near)), 2, continuous, resolution)
+
+
+def describe(race, point, search):
+    """One line of searches.txt: the entry, its steps and every offset tried, + passing and - failing, with its score."""
+    tried = " ".join(f"{offset * 1e12:.1f}{'+' if ok else '-'}" + ("" if value is None else f"({value:.3f})")
+                     for offset, (ok, value) in sorted(search.tried.items()))
+    slews = " ".join(f"{slew * 1e12:.1f}" for slew in point)
+    return (f"{race.kind} {race.pin} {race.edge} at {slews} ps: {search.passing * 1e12:.1f} ps in {search.steps} steps of "
+            f"{len(search.tried)} copies, {search.interpolations} interpolated: {tried}\n")
+
+
+def tables(cell, corner, netlist, folder, load, slews=CONSTRAINT_SLEWS):
+    """{race: {(constrained slew, related slew): least passing offset}} for every race of the cell. Each round runs
+    one deck for each slowest ramp among the open searches, so that a deck's length follows its own slews, and a search
+    opens once the entries that seed it are found. Every race at an output edge first runs at a reference offset, which
+    gives the delay that push-out counts from."""
+    points = {race: grid(race, slews) for race in cell.races}
+    waiting = [(race, index) for race in cell.races for index in points[race]]
+    searches, found, references = {}, {}, {}
+    for round_number in itertools.count():
+        for key in list(waiting):
+            race, index = key
+            if all((race, place) in found for place in sources(index)):
+                searches[key] = new_search(race, points[race][index], seeded(race, index, points[race], found))
+                waiting.remove(key)
+        open_keys = [key for key in searches if key not in found]
+        if not open_keys:
+            break
+        groups = defaultdict(list)
+        for key in open_keys:
+            groups[key[0].kind == "pulse", slowest(points[key[0]][key[1]])].append(key)
+        for number, group in enumerate(sorted(groups)):
+            keys = groups[group]
+            stem = f"round{round_number}_{number}"
+            missing = [(key[0], reference_point(cell, key[0], points[key[0]][key[1]])) for key in keys if moves(cell, key[0])]
+            missing = list(dict.fromkeys(item for item in missing if item not in references))
+            if missing:
+                trials = [(race, reference_offset(race, *point), *point) for race, point in missing]
+                for (race, point), observation, trial in zip(missing, run_trials(cell, corner, netlist, trials, load, folder,
+                                                                                  f"{stem}_reference"), trials):
+                    if not observation.stored or observation.delay is None:
+                        raise ConstraintError(f"{cell.name}: the {race.kind} race of {race.pin} fails even at {trial[1] * 1e12:.4g} ps")
+                    references[race, point] = observation
+            owners = [(key, offset) for key in keys for offset in searches[key].offsets()]
+            observed = run_trials(cell, corner, netlist, [(key[0], offset, *points[key[0]][key[1]]) for key, offset in owners],
+                                  load, folder, stem)
             results = defaultdict(dict)
             for (key, offset), observation in zip(owners, observed):
-                results[key][offset] = passes(observation, references.get(key))
-            for key, taken in results.items():
-                searches[key].take(taken)
-        for (race, point), search in searches.items():
-            found[race][point] = search.result()[0]
-            previous[race, point[0]] = found[race][point]
-    return found
+                reference = references.get((key[0], reference_point(cell, key[0], points[key[0]][key[1]])))
+                delay = reference.delay if reference else None
+                results[key][offset] = (passes(observation, delay), score(observation, reference) if reference else None)
+            for key in keys:
+                search = searches[key]
+                search.take(results[key])
+                if search.met:
+                    found[key] = search.result()[0]
+                elif search.done:
+                    race = key[0]
+                    try:
+                        search.result()
+                    except ConstraintError as error:
+                        raise ConstraintError(f"{cell.name}: {race.kind} of {race.pin} at {points[race][key[1]][0] * 1e12:.4g} ps "
+                                              f"and {points[race][key[1]][1] * 1e12:.4g} ps: {error}") from None
+    (Path(folder) / "searches.txt").write_text("".join(describe(race, points[race][index], searches[race, index])
+                                                        for race in cell.races for index in points[race]))
+    return {race: {points[race][index]: found[race, index] for index in points[race]} for race in cell.races}

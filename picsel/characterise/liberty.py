@@ -113,6 +113,23 @@ def quiet_energy(rows, pin, edge):
                      for run in range(len(SLEWS))])
 
 
+def constraint_tables(races, values):
+    """{edge: entries} of races of one kind, pin and related pin, rise first. Races at the same edge (a pulse that
+    stores either level) give the larger entry. A pulse width is a row over its slews, any other constraint a grid
+    of constrained by related slew."""
+    by_edge = defaultdict(list)
+    for race in races:
+        by_edge[race.edge].append(values[race])
+    found = {}
+    for edge, tables in sorted(by_edge.items(), key=lambda item: item[0] != "rise"):
+        if races[0].kind == "pulse":
+            found[edge] = [max(table[slew, slew] for table in tables) for slew in CONSTRAINT_SLEWS]
+        else:
+            found[edge] = [[max(table[pin_slew, related] for table in tables) for related in CONSTRAINT_SLEWS]
+                           for pin_slew in CONSTRAINT_SLEWS]
+    return found
+
+
 def state_when(cell, key):
     levels, state = cell.unpack(key)
     terms = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs]
@@ -155,16 +172,9 @@ def cell_group(writer, cell, figures, area):
             writer.open("timing ()")
             writer.attribute("related_pin", races[0].related, quoted=True)
             writer.attribute("timing_type", races[0].timing_type)
-            by_edge = defaultdict(list)
-            for race in races:
-                by_edge[race.edge].append(values[race])
-            for edge, tables in sorted(by_edge.items(), key=lambda item: item[0] != "rise"):
-                if races[0].kind == "pulse":
-                    rows_of = [max(table[slew, slew] for table in tables) for slew in CONSTRAINT_SLEWS]
-                    writer.table(f"{edge}_constraint", "width_3", rows_of, UNIT_TIME)
-                else:
-                    grid = [[max(table[pin_slew, related] for table in tables) for related in CONSTRAINT_SLEWS] for pin_slew in CONSTRAINT_SLEWS]
-                    writer.table(f"{edge}_constraint", "constraint_3x3", grid, UNIT_TIME)
+            template = "width_3" if races[0].kind == "pulse" else "constraint_3x3"
+            for edge, entries in constraint_tables(races, values).items():
+                writer.table(f"{edge}_constraint", template, entries, UNIT_TIME)
             writer.close()
         when = quiet_when(cell, pin)
         energies = {edge: quiet_energy(rows, pin, edge) for edge in ("rise", "fall")}

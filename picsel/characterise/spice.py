@@ -37,14 +37,15 @@ class Ledger:
     def __init__(self):
         self.lock, self.entries = threading.Lock(), []
 
-    def add(self, transients, device_ns, seconds):
+    def add(self, transients, device_ns, seconds, label=""):
         with self.lock:
-            self.entries.append((transients, device_ns, seconds))
+            self.entries.append((label, transients, device_ns, seconds))
 
-    def totals(self):
+    def totals(self, label=None):
+        """(runs, transients, device-nanoseconds, seconds), of the runs with the given label or of all."""
         with self.lock:
-            return len(self.entries), sum(entry[0] for entry in self.entries), sum(entry[1] for entry in self.entries), \
-                sum(entry[2] for entry in self.entries)
+            chosen = [entry[1:] for entry in self.entries if label is None or entry[0] == label]
+        return len(chosen), sum(entry[0] for entry in chosen), sum(entry[1] for entry in chosen), sum(entry[2] for entry in chosen)
 
 
 LEDGER = Ledger()
@@ -68,9 +69,9 @@ def osdi_lines():
     return [f"osdi {path}" for path in found]
 
 
-def run(folder, name, corner, body, work=(0, 0.0)):
+def run(folder, name, corner, body, work=(0, 0.0), label=""):
     """Run one deck in its own folder on one thread; returns the log text. Any ngspice error raises.
-    work: (transients, device-nanoseconds) for the ledger."""
+    work: (transients, device-nanoseconds) for the ledger, under label (the cell)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(INIT + "\n".join(osdi_lines()) + "\n")
@@ -82,7 +83,7 @@ def run(folder, name, corner, body, work=(0, 0.0)):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    LEDGER.add(*work, time.monotonic() - started)
+    LEDGER.add(*work, time.monotonic() - started, label)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     found = [line.strip() for line in text.splitlines() if ERROR.search(line)]

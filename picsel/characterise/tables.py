@@ -10,7 +10,6 @@ from .schedule import Schedule
 SLEWS = (0.0186e-9, 0.0966e-9, 0.174e-9, 0.3294e-9, 0.6408e-9, 1.263e-9, 2.5074e-9)  # the kit's index
 LOADS = (0.001e-12, 0.0234e-12, 0.039e-12, 0.0648e-12, 0.108e-12, 0.18e-12, 0.3e-12)
 REST = 0.5e-9  # after a toggle that moves no output
-TAIL = 0.2e-9  # where a settled supply current is read
 SETTLED = 0.05  # of the swing, at the end of every slot
 
 
@@ -19,8 +18,8 @@ class MeasureError(Exception):
 
 
 def settle_time(loads):
-    """Slot time after an output edge: enough for the heaviest load at the slow corner."""
-    return 1.5e-9 + 30e-9 / 1e-12 * max(loads)
+    """Slot time after an input ramp that moves an output: enough for the heaviest load at the slow corner."""
+    return 1.0e-9 + 30e-9 / 1e-12 * max(loads)
 
 
 def internal_energy(supply_charge, vdd, leakage, duration, load, output_rises):
@@ -50,10 +49,16 @@ def check_settled(waves, schedule, cell, copies, vdd):
                                        f"not {level * vdd:.2f} V, after {step.pin} toggled")
 
 
-def supply_energy(waves, at, step, previous, vdd):
+def supply_energy(waves, at, step, leakages):
+    """(charge drawn from VDD over the step's slot, leakage power, slot time). The leakage is the mean of the
+    operating points of the states before and after the toggle: a current read at the end of a slot still holds the
+    tail of the last toggle, which was found to be far above the cell's leakage."""
     charge = -waves.integral(f"i(vvdd_{at})", step.start, step.end)
-    currents = [-waves.mean(f"i(vvdd_{at})", slot.end - TAIL, slot.end) for slot in (previous, step)]
-    return charge, vdd * float(np.mean(currents)), step.end - step.start
+    try:
+        power = (leakages[step.before] + leakages[step.after]) / 2
+    except KeyError as missing:
+        raise MeasureError(f"no leakage for the state {missing}") from None
+    return charge, power, step.end - step.start
 
 
 def quiet_contexts(cell, pin):
@@ -90,58 +95,67 @@ def quiet_events(cell, pin):
     return found
 
 
-def row_bench(cell, corner, related, netlist, slews=SLEWS, loads=LOADS):
-    """One run for each slew. A copy for each load takes every arc from the related pin in every side state, and one
-    more copy, lightly loaded, takes the related pin's quiet toggles."""
-    bench = Bench(cell, netlist, corner)
-    for load in loads:
-        bench.add({output: load for output in cell.outputs})
+def row_benches(cell, corner, related, netlist, slews=SLEWS, loads=LOADS):
+    """[(bench, copy numbers, schedules of each run)], one run for each slew. Each load has a bench of its own, whose
+    slots settle that load alone, and it takes every arc from the related pin in every side state. A lightly loaded
+    bench takes the related pin's quiet toggles, as copy number len(loads)."""
     events = [(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)]
+    parts = [([number], [load], events) for number, load in enumerate(loads)] if events else []
     quiet = quiet_events(cell, related)
     if quiet:
-        bench.add({output: loads[0] for output in cell.outputs})
-    schedules = []
-    for slew in slews:
-        loaded = Schedule(cell, settle_time(loads), SLEWS[0], REST)
-        loaded.visit(events, slew)
-        schedules.append([loaded] * len(loads))
-        if quiet:
-            light = Schedule(cell, settle_time(loads[:1]), SLEWS[0], REST)
-            light.visit(quiet, slew)
-            schedules[-1].append(light)
-        end = max(schedule.end for schedule in schedules[-1])
-        bench.run(end, [schedule.waves(corner.vdd, end) for schedule in schedules[-1]])
-    return bench, schedules
+        parts.append(([len(loads)], [loads[0]], quiet))
+    found = []
+    for numbers, chosen, visits in parts:
+        bench = Bench(cell, netlist, corner)
+        for load in chosen:
+            bench.add({output: load for output in cell.outputs})
+        schedules = []
+        for slew in slews:
+            schedule = Schedule(cell, settle_time(chosen), SLEWS[0], REST)
+            schedule.visit(visits, slew)
+            schedules.append([schedule] * len(chosen))
+            bench.run(schedule.end, [schedule.waves(corner.vdd, schedule.end)] * len(chosen))
+        found.append((bench, numbers, schedules))
+    return found
 
 
-def measure_row(cell, corner, bench, schedules, waves_of_runs, loads=LOADS):
-    """{("arc", arc, edge) or ("quiet", pin, edge): {run: {(figure, copy): [values over side states]}}}."""
+def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers=None):
+    """{("arc", arc, edge) or ("quiet", pin, edge): {run: {(figure, copy number): [values over side states]}}}; copy k
+    of the bench is copy number numbers[k] (default k). leakages: {state key: watts}."""
     vdd, found = corner.vdd, defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
+    numbers = numbers or list(range(len(bench.copies)))
     for run, (copies, waves) in enumerate(zip(schedules, waves_of_runs)):
         for at, schedule in enumerate(copies):
             check_settled(waves, schedule, cell, [at], vdd)
             load = bench.copies[at].loads[cell.outputs[0]]
-            for previous, step in zip(schedule.steps, schedule.steps[1:]):
+            for step in schedule.steps:
                 if not step.event:
                     continue
                 label = step.event[2]
-                charge, leakage, duration = supply_energy(waves, at, step, previous, vdd)
+                charge, leakage, duration = supply_energy(waves, at, step, leakages)
                 entry = found[label][run]
                 if label[0] == "arc":
                     arc, edge = label[1], label[2]
                     middle, slew = edge_times(waves, f"v({arc.output.lower()}_{at})", step.start, step.end, edge == "rise", vdd)
-                    entry["delay", at].append(middle - step.middle)
-                    entry["slew", at].append(slew)
-                    entry["energy", at].append(internal_energy(charge, vdd, leakage, duration, load, edge == "rise"))
+                    entry["delay", numbers[at]].append(middle - step.middle)
+                    entry["slew", numbers[at]].append(slew)
+                    entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, load, edge == "rise"))
                 else:
-                    entry["energy", at].append(internal_energy(charge, vdd, leakage, duration, load, False))
+                    entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, load, False))
     return found
 
 
 def row(cell, corner, related, netlist, folder, slews=SLEWS, loads=LOADS):
-    bench, schedules = row_bench(cell, corner, related, netlist, slews, loads)
-    waves = bench.simulate(folder, f"row_{related.lower()}")
-    return measure_row(cell, corner, bench, schedules, waves, loads)
+    """measure_row's figures for every load and the quiet toggles, from the benches of row_benches run in turn, with
+    the leakage of each state from its operating point."""
+    found = defaultdict(lambda: defaultdict(dict))
+    leakages = dict(leakage(cell, corner, netlist, folder))
+    for bench, numbers, schedules in row_benches(cell, corner, related, netlist, slews, loads):
+        waves = bench.simulate(folder, f"row_{related.lower()}_{numbers[0]}")
+        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, numbers).items():
+            for run, figures in runs.items():
+                found[label][run].update(figures)
+    return found
 
 
 def capacitance(cell, corner, netlist, folder, slew=SLEWS[0]):
@@ -182,7 +196,7 @@ def leakage(cell, corner, netlist, folder):
     names = [f"i(vvdd_{at})" for at in range(len(keys))]
     outputs = [f"v({bench.node(output, at)})" for at in range(len(keys)) for output in cell.outputs]
     body += [".control", "op", *(f"print {name}" for name in names + outputs), "quit", ".endc"]
-    text = spice.run(folder, "leakage", corner, "\n".join(body), (0, 0.0))
+    text = spice.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name)
     printed = spice.values(text, names + outputs)
     found = []
     for at, key in enumerate(keys):

@@ -37,7 +37,7 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each of the f
 
 The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make 4.3 or later, patch, xschem 3.4, ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow) with Yosys, OpenROAD and KLayout, and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF, the extracted netlists, Liberty (`make lib`) and Verilog models (`make verilog`). The committed lef/, lib/ and verilog/ must equal their rebuilt copies in build/, and the sign-off compares them.
 
-Characterisation runs a pool of ngspice workers, one for each core, and prints the count of runs and their time. doc/characterisation.rst describes the method.
+Characterisation runs a pool of ngspice workers, one for each core. It prints a line for each cell with its ngspice runs, transients, device-us (copies times devices times simulated time) and ngspice time, and then the totals. doc/characterisation.rst describes the method.
 
 ## In an OpenROAD-flow-scripts design
 
