@@ -437,8 +437,9 @@ characterisation rows are built. No quiet output stage is drawn yet.
        sg13g2_lgcp_1 at typ the output PMOS drew 78.9 fC of 98.6 fC a cycle
        (the load's C V), and a quiet version drew 1.01 times the kit's charge.
      - high
-     - The plan says that the stage shapes the current, and that charge per
-       cycle falls only with fewer or smaller clocked devices.
+     - The text of *PICSEL architecture* is corrected: the stage shapes the
+       current, and charge per cycle falls only with fewer or smaller clocked
+       devices.
      - Not built yet. The study's charge rows, pending as
        ``unbuilt:spec:study_mux_charge``, ``unbuilt:spec:study_icg_charge``
        and ``unbuilt:spec:study_cpl_charge``.

@@ -250,9 +250,9 @@ def test_each_load_has_a_bench_whose_slots_settle_that_load(tmp_path, corner):
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist {netlist}; run make extract first")
     benches = tables.row_benches(cells.LATP, corner, "D", netlist)
-    assert [numbers for _, numbers, _ in benches] == [[number] for number in range(len(tables.LOADS) + 1)]
-    for bench, numbers, schedules in benches:
-        load = tables.LOADS[0] if numbers[0] == len(tables.LOADS) else tables.LOADS[numbers[0]]
+    assert [number for _, number, _ in benches] == list(range(len(tables.LOADS) + 1))
+    for bench, number, schedules in benches:
+        load = tables.LOADS[0] if number == len(tables.LOADS) else tables.LOADS[number]
         assert [copy.loads["Q"] for copy in bench.copies] == [load]
         assert len(schedules) == len(tables.SLEWS) and all(schedule.settle == tables.settle_time([load]) for schedule, in schedules)
     light, heavy = benches[0][2][0][0], benches[len(tables.LOADS) - 1][2][0][0]

@@ -96,26 +96,25 @@ def quiet_events(cell, pin):
 
 
 def row_benches(cell, corner, related, netlist, slews=SLEWS, loads=LOADS):
-    """[(bench, copy numbers, schedules of each run)], one run for each slew. Each load has a bench of its own, whose
-    slots settle that load alone, and it takes every arc from the related pin in every side state. A lightly loaded
-    bench takes the related pin's quiet toggles, as copy number len(loads)."""
+    """[(bench, copy number, schedules of each run)], one run for each slew. Each load has a bench of one copy, whose
+    slots settle that load, and it takes every arc from the related pin in every side state. A lightly loaded bench
+    takes the related pin's quiet toggles, as copy number len(loads)."""
     events = [(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)]
-    parts = [([number], [load], events) for number, load in enumerate(loads)] if events else []
+    parts = [(number, load, events) for number, load in enumerate(loads)] if events else []
     quiet = quiet_events(cell, related)
     if quiet:
-        parts.append(([len(loads)], [loads[0]], quiet))
+        parts.append((len(loads), loads[0], quiet))
     found = []
-    for numbers, chosen, visits in parts:
+    for number, load, visits in parts:
         bench = Bench(cell, netlist, corner)
-        for load in chosen:
-            bench.add({output: load for output in cell.outputs})
+        bench.add({output: load for output in cell.outputs})
         schedules = []
         for slew in slews:
-            schedule = Schedule(cell, settle_time(chosen), SLEWS[0], REST)
+            schedule = Schedule(cell, settle_time([load]), SLEWS[0], REST)
             schedule.visit(visits, slew)
-            schedules.append([schedule] * len(chosen))
-            bench.run(schedule.end, [schedule.waves(corner.vdd, schedule.end)] * len(chosen))
-        found.append((bench, numbers, schedules))
+            schedules.append([schedule])
+            bench.run(schedule.end, [schedule.waves(corner.vdd, schedule.end)])
+        found.append((bench, number, schedules))
     return found
 
 
@@ -150,9 +149,9 @@ def row(cell, corner, related, netlist, folder, slews=SLEWS, loads=LOADS):
     the leakage of each state from its operating point."""
     found = defaultdict(lambda: defaultdict(dict))
     leakages = dict(leakage(cell, corner, netlist, folder))
-    for bench, numbers, schedules in row_benches(cell, corner, related, netlist, slews, loads):
-        waves = bench.simulate(folder, f"row_{related.lower()}_{numbers[0]}")
-        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, numbers).items():
+    for bench, number, schedules in row_benches(cell, corner, related, netlist, slews, loads):
+        waves = bench.simulate(folder, f"row_{related.lower()}_{number}")
+        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, [number]).items():
             for run, figures in runs.items():
                 found[label][run].update(figures)
     return found
