@@ -159,11 +159,8 @@ def latn(tmp_path_factory, corner, typical):
 
 def captured(result, close, reference=None):
     """(passes, delay) of a copy whose Q must rise and stay: stored at the reading, pushed out by under PUSHOUT."""
-    data, time, q = result
-    stored = abs(np.interp(reading(close), time, q) - VDD) <= LEVEL * VDD
-    found = crossings(time, q, VDD / 2, True, data, reading(close))
-    delay = found[-1] - data if found else None
-    if not stored or delay is None:
+    stored, delay = moved((*result, close), True)
+    if not stored:
         return False, delay
     return reference is None or delay / reference - 1 < PUSHOUT, delay
 

@@ -499,15 +499,14 @@ def tables(cell, corner, netlist, folder, load, slews=CONSTRAINT_SLEWS):
             for key in keys:
                 search = searches[key]
                 search.take(results[key])
-                if search.met:
+                if not search.done:
+                    continue
+                try:
                     found[key] = search.result()[0]
-                elif search.done:
-                    race = key[0]
-                    try:
-                        search.result()
-                    except ConstraintError as error:
-                        raise ConstraintError(f"{cell.name}: {race.kind} of {race.pin} at {points[race][key[1]][0] * 1e12:.4g} ps "
-                                              f"and {points[race][key[1]][1] * 1e12:.4g} ps: {error}") from None
+                except ConstraintError as error:
+                    race, point = key[0], points[key[0]][key[1]]
+                    raise ConstraintError(f"{cell.name}: {race.kind} of {race.pin} at {point[0] * 1e12:.4g} ps and "
+                                          f"{point[1] * 1e12:.4g} ps: {error}") from None
     (Path(folder) / "searches.txt").write_text("".join(describe(race, points[race][index], searches[race, index])
                                                         for race in cell.races for index in points[race]))
     return {race: {points[race][index]: found[race, index] for index in points[race]} for race in cell.races}
