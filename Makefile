@@ -1,6 +1,4 @@
 CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
-# picsel_clksw_1 has no Liberty yet, so it is drawn, extracted and benched but not characterised.
-TIMED := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -15,10 +13,10 @@ LEFS := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
-MODELS := $(TIMED:%=build/verilog/%.v)
+MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := $(wildcard picsel/*.py picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
-DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/libread.py picsel/layout/area.py picsel/layout/tech.py
+DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/characterise/libread.py picsel/layout/area.py picsel/layout/tech.py
 CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py))
 FIGURES := build/doc/cell_figures.rst
 
@@ -76,8 +74,8 @@ lib: $(LIBS)
 verilog: $(MODELS)
 
 # One run writes every corner, so that all corners share the worker pool.
-$(LIBS) &: $(TIMED:%=build/extracted/%.spice) $(TIMED:%=build/lef/%.lef) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
-	$(PYTHON) -m picsel.characterise build/lib $(TIMED) --lef build/lef
+$(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise build/lib $(CELLS) --lef build/lef
 
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
@@ -86,7 +84,7 @@ build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.i
 datasheet: $(FIGURES)
 
 $(FIGURES): $(LIBS) $(LEFS) $(NETLISTS) $(DATASHEET_WRITER) | $(VENV)/.installed
-	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(TIMED)
+	$(PYTHON) -m picsel.characterise.datasheet $(LIBS) build/lef build/netlist $@ $(CELLS)
 
 # ROUTED BLOCK
 block: $(BLOCK_RESULTS)/6_final.odb

@@ -1,24 +1,33 @@
-// Clock slice: CLK0 or CLK1 selected, the enable synchronised, the clock gated and counted.
+// Clock slice: CLK0 or CLK1 switched glitch-free, the enable synchronised, the clock gated and counted.
 module picsel_slice (
   input  wire        CLK0,
   input  wire        CLK1,
   input  wire        SEL,
   input  wire        EN,
   input  wire        RESET_B,
-  output wire [15:0] COUNT
+  output wire [15:0] COUNT,
+  output wire [3:0]  MUX_COUNT
 );
 
-  wire clock_n, clock, enable_low, enable, gated_clock;
+  wire clock, clock_n, reset_early, reset_n, enable_low, enable, gated_clock;
+  wire mux_clock_n, mux_clock;
   reg [15:0] count;
+  reg [3:0] mux_count;
 
-  // CLOCK SELECT
-  // picsel_mux2i_1 inverts, and the kit inverter restores the polarity.
-  picsel_mux2i_1 clock_mux (.A0(CLK0), .A1(CLK1), .S(SEL), .Y(clock_n));
-  sg13g2_inv_2 clock_restore (.A(clock_n), .Y(clock));
+  // CLOCK SWITCH
+  // RESET_B must be held low at power-up, because the switch's synchronisers start unknown.
+  picsel_clksw_1 clock_switch (.CLK0(CLK0), .CLK1(CLK1), .S(SEL), .RESET_B(RESET_B), .Y(clock));
+
+  // RESET SYNCHRONISER
+  // The enable synchroniser leaves reset at a falling edge of the switched clock, half a period
+  // away from enable_master's closing edge.
+  sg13g2_inv_1 reset_clock (.A(clock), .Y(clock_n));
+  sg13g2_dfrbpq_1 reset_first (.CLK(clock_n), .D(1'b1), .RESET_B(RESET_B), .Q(reset_early));
+  sg13g2_dfrbpq_1 reset_second (.CLK(clock_n), .D(reset_early), .RESET_B(RESET_B), .Q(reset_n));
 
   // ENABLE SYNCHRONISER
-  picsel_latn_1 enable_master (.D(EN), .GATE_N(clock), .RESET_B(RESET_B), .Q(enable_low));
-  picsel_latp_1 enable_slave (.D(enable_low), .GATE(clock), .RESET_B(RESET_B), .Q(enable));
+  picsel_latn_1 enable_master (.D(EN), .GATE_N(clock), .RESET_B(reset_n), .Q(enable_low));
+  picsel_latp_1 enable_slave (.D(enable_low), .GATE(clock), .RESET_B(reset_n), .Q(enable));
 
   // CLOCK GATE
   picsel_icg_1 clock_gate (.CLK(clock), .GATE(enable), .GCLK(gated_clock));
@@ -31,5 +40,19 @@ module picsel_slice (
       count <= count + 16'd1;
 
   assign COUNT = count;
+
+  // MUX CLOCK
+  // picsel_mux2i_1 is kept so that the routed rows hold every library cell. It can glitch while
+  // SEL changes, so its clock drives only this small counter and never the gated slice.
+  picsel_mux2i_1 clock_mux (.A0(CLK0), .A1(CLK1), .S(SEL), .Y(mux_clock_n));
+  sg13g2_inv_2 clock_restore (.A(mux_clock_n), .Y(mux_clock));
+
+  always @(posedge mux_clock or negedge RESET_B)
+    if (!RESET_B)
+      mux_count <= 4'd0;
+    else
+      mux_count <= mux_count + 4'd1;
+
+  assign MUX_COUNT = mux_count;
 
 endmodule

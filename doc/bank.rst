@@ -109,7 +109,12 @@ pitch from 0.645 um to 3.105 um. No stub is closer than 0.41 um to another,
 and no Metal2 or Metal3 comes within 0.5 um of a rail centre, because the
 platform's power grid drops via stacks on the rails where its straps cross a
 row. The five ports are their Metal3 trunks, labelled on Metal3, which a
-router reaches from Metal4. The LEF covers every other piece of Metal1, Metal2
+router reaches from Metal4. The platform's Via3 puts a pad 0.21 um across on a
+0.20 um trunk, so a pad on a trunk boxed in by its neighbours breaks Mn.b. Y
+has one terminal and the shortest trunk (1 um), so it is placed first, on an
+outer track, with the track beside it kept clear over one pad. The longer port
+trunks reach open track at an end. The first routed block with the switch
+ended with Y shorted to a neighbouring trunk, before Y had that pad. The LEF covers every other piece of Metal1, Metal2
 and Metal3 with OBS. The bank is to place its switches with the same Row class
 and wire function.
 

@@ -3,11 +3,25 @@ Routed block
 
 The block in block/ places and routes every PICSEL row cell beside the kit's
 cells with OpenROAD-flow-scripts on its ihp-sg13g2 platform. It is a clock
-slice of the kind the bank serves. picsel_mux2i_1 selects CLK0 or CLK1 and a
-kit inverter restores the polarity. EN is synchronised on the selected clock by
-picsel_latn_1 then picsel_latp_1, picsel_icg_1 gates the clock with it, and the
-gated clock drives a 16-bit counter that Yosys builds from kit flip-flops. Clock
-tree synthesis and timing therefore run through our cells.
+slice of the kind the bank serves. picsel_clksw_1 selects CLK0 or CLK1 without
+glitches. EN is synchronised on the switched clock by picsel_latn_1 then
+picsel_latp_1, picsel_icg_1 gates the clock with it, and the gated clock drives
+a 16-bit counter that Yosys builds from kit flip-flops. Clock tree synthesis and
+timing therefore run through our cells.
+
+picsel_mux2i_1 stays in the block so that the routed check sees every row cell.
+It selects CLK0 or CLK1 by the same SEL, a kit inverter restores the polarity,
+and its clock drives only a 4-bit counter (MUX_COUNT). The mux can glitch while
+SEL moves, so its clock never reaches the gated slice. RESET_B must be held low
+at power-up, because it also clears the switch's synchronisers.
+
+The enable synchroniser leaves reset through a two-flop reset synchroniser of
+kit flip-flops, clocked on the falling edge of the switched clock. Taken
+straight from RESET_B, the release at enable_master missed its removal time by
+0.22 ns in the first routed run with the switch: the port's input delay counts
+from the ideal clock, while the switch and the clock tree put enable_master's
+GATE_N 0.71 ns later. Released at a falling edge, the latches see the release
+half a period from their closing edges.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +29,12 @@ tree synthesis and timing therefore run through our cells.
    * - Instance
      - Cell
      - Role
-   * - clock_mux
-     - picsel_mux2i_1
-     - CLK0 or CLK1 by SEL, inverted
-   * - clock_restore
-     - sg13g2_inv_2
-     - restores the clock's polarity
+   * - clock_switch
+     - picsel_clksw_1
+     - CLK0 or CLK1 by SEL, glitch-free
+   * - reset_clock, reset_first, reset_second
+     - sg13g2_inv_1, two sg13g2_dfrbpq_1
+     - reset synchroniser on the falling switched clock
    * - enable_master
      - picsel_latn_1
      - first synchroniser stage, open while the clock is low
@@ -33,6 +47,15 @@ tree synthesis and timing therefore run through our cells.
    * - count
      - 16 sg13g2_dfrbpq_1 and logic
      - counter, reset by RESET_B
+   * - clock_mux
+     - picsel_mux2i_1
+     - CLK0 or CLK1 by SEL, inverted
+   * - clock_restore
+     - sg13g2_inv_2
+     - restores the mux clock's polarity
+   * - mux_count
+     - 4 sg13g2_dfrbpq_1 and logic
+     - counter on the mux clock, reset by RESET_B
 
 ``make block`` runs the flow from an empty build/block/ with one thread for
 each core. Our cells come in through ADDITIONAL_LEFS (lef/), ADDITIONAL_LIBS
@@ -59,9 +82,12 @@ Constraints
    * - clk1 on CLK1
      - 4.1 ns
      - the slower clock
+   * - clk0_switched, clk1_switched on clock_switch/Y
+     - combinational generated clocks
+     - Y carries each source only while it is selected
    * - clock groups
-     - logically exclusive
-     - the mux passes one clock at a time
+     - asynchronous, and physically exclusive at Y
+     - CLK0 and CLK1 are unrelated, and Y carries one at a time
    * - clock gating check at clock_gate
      - picsel_icg_1's Liberty
      - GATE against the rising CLK
@@ -70,8 +96,11 @@ Constraints
      - reaches the counter only through the synchroniser
    * - SEL
      - false path
-     - moves only while both clocks are stopped
-   * - RESET_B, COUNT
+     - the switch synchronises it and has no check on S, and the mux clock may glitch
+   * - RESET_B to reset_first and reset_second
+     - false path
+     - the reset synchroniser takes the release at any phase
+   * - RESET_B, COUNT, MUX_COUNT
      - 20% of each clock's period
      - input and output delays
 
@@ -81,14 +110,26 @@ For such an integrated gate it does not use set_clock_gating_check, and the
 flow's write_sdc drops that command after synthesis, so constraint.sdc names
 the check in a comment and gives no command for it.
 
+TritonCTS stops with CTS-0114 when two clocks have their root on one net, as
+clk0_switched and clk1_switched do at the switch's Y. The block config therefore
+gives CTS_ARGS with the roots named (-clk_nets), the same six nets that
+TritonCTS finds by itself when only one switched clock is defined. The Y net
+and the mux output are named by their driving pins, because
+repair_clock_inverters renames the net after clock_restore.
+
+Yosys reads picsel_clksw_1's Liberty as a black box with its five pins and
+leaves out its whitebox (the internal statetable nodes have no function). ABC,
+however, reads Y's function as an AND-OR gate of ten inputs, the internal nodes
+among them, so every PICSEL cell is listed in DONT_USE_CELLS to keep it out of
+mapping and resizing.
+
 Results
 -------
 
-The figures below are from two runs of ``make block`` of 19 December 2026 on
-an 8-core machine, the second held to two cores. Both gave the same cell
-counts, area, slacks and router passes. They were read from the flow's 6_report.json and 6_finish.rpt and from an
-OpenSTA session on 6_final.odb with 6_final.spef, at the typical corner
-(typ_1p20V_25C for our cells and the kit's).
+The figures below are from one run of ``make block`` on 20 December 2026 on an
+8-core machine, read from the flow's 6_report.json and its stage log. A
+two-worker characterisation and the project's tests ran at the same time, so
+the run time is longer than the flow alone takes.
 
 .. list-table::
    :header-rows: 1
@@ -98,44 +139,30 @@ OpenSTA session on 6_final.odb with 6_final.spef, at the typical corner
    * - die
      - 140 x 140 um
    * - core
-     - 99.84 x 94.5 um, 25 rows
+     - 25 rows
    * - standard cells, fill excluded
-     - 100
+     - 133
    * - fill cells
-     - 2,156
+     - 1,943
    * - cell area
-     - 1,691 um\ :sup:`2`
+     - 2,469 um\ :sup:`2`
    * - utilisation
-     - 17.9%
-   * - worst setup slack (flow)
-     - 0.00 ns
-   * - worst setup slack, flip-flop to flip-flop
-     - 1.33 ns (clk0)
-   * - clock gating setup slack at clock_gate
-     - 0.73 ns (clk0)
+     - 26.2%
+   * - worst setup slack
+     - 0.67 ns
    * - worst hold slack
-     - 0.02 ns (RESET_B removal at enable_master)
+     - 0.14 ns
+   * - setup and hold violations
+     - 0
    * - clock skew
-     - 0.25 ns
-   * - flow run time, 8 cores
-     - 55 s
-   * - flow run time, two cores (``taskset -c 0,1 make block``)
-     - 86 s
-
-The flow's worst setup slack of 0.00 ns is that of the paths into
-picsel_latp_1 while it is open. OpenSTA gives such a path the time it borrows
-and reports zero slack there, and charges the borrowed time to the path from
-enable_slave to clock_gate, which keeps 0.73 ns.
+     - 0.24 ns
+   * - flow run time, 8 cores, shared
+     - 417 s, of which pin access took 184 s
 
 Sized from CORE_UTILIZATION, the core came to about 53 um, and the platform's
 pdn.tcl stopped there (PDN-0185, no room for its TopMetal2 straps). The block
-therefore sets a 100 um core, which is far larger than its 100 cells need, and
-the utilisation is low.
-
-Clock tree synthesis split the kit inverter into one copy for each of the
-three PICSEL clock pins, and added four buffers ahead of the latches' copies to
-match their clock latency with the counter's. Those buffers switch on every
-clock edge.
+therefore sets a 100 um core, which is far larger than its cells need, and the
+utilisation is low.
 
 Pin access
 ----------
@@ -147,10 +174,17 @@ platform at test time and requires every signal pin to admit a whole Via1
 landing on a Metal2 track in at least one of those fourteen placements, so a
 pin that no track reaches in any placement fails the test.
 
-In both runs, the router's pin access found access points for every
-standard-cell pin of the block (its count of pins without one was 0).
-Detailed routing rerun on a copy of the 8-core run from the same global route,
-stopped after its first pass (``-droute_end_iter 0``), showed 33 spacing and
-short violations. One lay at enable_master (picsel_latn_1), a Metal2 spacing
-fault of the D wire against itself at the pin, and the other 32 at kit cells
-and their wires. The full runs cleared them all by their fourth pass.
+picsel_clksw_1's ports are Metal3 trunks, which the router reaches with the
+platform's Via3, whose Metal3 pad is 0.21 um across a 0.20 um trunk. The test
+also requires every such port to have a place for that pad, read from the
+platform's technology LEF, where it keeps 0.21 um from every other Metal3
+shape of the cell, on the trunk or reached along its own track. The first
+routed run with the switch had none on Y, whose short trunk lay between two
+busy tracks: detailed routing spent about 20 minutes and ended with Y shorted
+to a neighbouring trunk, and LVS failed. The switch's generator now keeps such
+a place clear beside Y (*Clock switch and bank*, section "Layout"). In the run
+above, detailed routing left 59, 3, 3 and then no violations after its four
+passes.
+
+The earlier notes on detailed routing passes at enable_master, from the block
+of 19 December 2026, were not repeated for this run.

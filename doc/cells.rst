@@ -1,8 +1,9 @@
 Cells
 =====
 
-Four PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the latches
-picsel_latp_1 and picsel_latn_1, and the clock gate picsel_icg_1. They sit in
+Five PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the latches
+picsel_latp_1 and picsel_latn_1, the clock gate picsel_icg_1 and the
+glitch-free clock switch picsel_clksw_1. They sit in
 the kit's CoreSite rows (0.48 um sites, 3.78 um high) and use the kit's pin
 names, so a kit cell can be swapped for one of ours without renaming nets.
 
@@ -252,3 +253,102 @@ typical Liberty). sg13g2_lgcp_1 is 15 sites wide.
 .. include:: cell_figures.rst
    :start-after: .. begin picsel_icg_1
    :end-before: .. end picsel_icg_1
+
+picsel_clksw_1
+--------------
+
+The glitch-free clock switch passes CLK0 to Y while S = 0 and CLK1 while
+S = 1, and changes over only at clock phases where neither clock is cut short.
+Each clock has a path of three latches: a negative-edge synchroniser
+(picsel_latp_1, then picsel_latn_1) that gives Qk, and a settling latch
+(picsel_latp_1) that gives QkS. A path's enable is a NOR3 of S (or its inverse)
+and the other path's Qk and QkS, and Y is the AND-OR of CLKk and Qk in NAND2
+gates. *Clock switch and bank* gives the circuit and the layout in full.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - CLK0
+     - input
+     - clock passed while S = 0
+   * - CLK1
+     - input
+     - clock passed while S = 1
+   * - S
+     - input
+     - select, asynchronous to both clocks
+   * - RESET_B
+     - input
+     - clears all six latches, active low
+   * - Y
+     - output
+     - the selected clock, Y = (CLK0 & Q0) | (CLK1 & Q1)
+
+Handover
+~~~~~~~~
+
+S is taken by each path's synchroniser at any phase of its clock. After S
+changes, the old path's Qk falls just after the first falling edge of the old
+clock that comes at least the master latch's setup time after the change, so
+the old clock gives at most one more whole pulse. Its settling latch takes the
+0 at the next rising edge, half a cycle later. The new path's enable then
+rises, its master takes it during the next high phase of the new clock, and Qk
+rises at the falling edge that ends that phase. The first whole pulse of the new
+clock follows at its next rising edge. The handover therefore takes up to one
+and a half cycles of the old clock and then up to one and a half cycles of the
+new one, and Y stays low for at least one low phase of the new clock. These
+counts come from reading the circuit. The switch_phase bench judges every Y
+pulse through 16 handovers at each corner against the clock that should
+produce it (*Clock switch and bank*, section "Phase bench").
+
+S must stay put for at least three cycles of the slower clock. A shorter S
+pulse can leave both synchronisers set for a cycle. The Liberty holds no setup
+or hold on S, because S is never sampled against one edge: a late S change
+costs a cycle of latency, and a master caught undecided has half a period of
+its clock to resolve before its path's gate opens.
+
+Power-up and reset
+~~~~~~~~~~~~~~~~~~
+
+RESET_B must be held low at power-up. The latches start in any state, and a
+path whose clock is idle cannot clear itself, so without the reset the selected
+clock could stay blocked for as long as the other clock is idle. After RESET_B
+rises, the selected path gives its first whole pulse within two cycles of its
+own clock, whatever the other clock does. A clock that stops while it is
+selected keeps the switch on that clock until RESET_B is pulsed again. While
+RESET_B is low Y is low, and a RESET_B fall while Y is high ends the pulse
+(the ``clear`` arc from RESET_B to Y). The release of RESET_B needs no timing
+against either clock, because the selected path's synchroniser takes its first
+enable the way it takes an S change, so the Liberty has no recovery or removal
+on RESET_B.
+
+Liberty
+~~~~~~~
+
+The Liberty describes the six latches as a ``statetable`` with internal nodes
+M0, Q0, Q0S, M1, Q1 and Q1S, and Y as a ``state_function`` of them. The arcs
+from CLK0 and CLK1 to Y are combinational, so that a timer propagates both
+clocks through the switch. They carry ``when`` conditions of !S and S, because
+the tables are measured with the selection settled: every latch is started at
+its level with ``.ic``, and no handover is simulated. A toggle of the clock that
+is not selected moves no output, and its energy is the clock pin's
+``internal_power`` under the opposite condition.
+
+The tables take the two ends of a shortened kit index, 18.6 ps and 640.8 ps of
+input slew and 1 fF and 108 fF of load, to keep the switch within the
+characterisation budget (*Characterisation*, section "Run time"). Each input's
+max_transition is therefore 640.8 ps and Y's max_capacitance 108 fF, which
+suits a clock switch that drives the first buffer of a tree. A timer
+interpolates between the corners of the grid. The figures below and the
+Verilog specify delays are the tables' values at 96.6 ps and 23.4 fF, found
+that way. No min_pulse_width is characterised yet (signoff/pending).
+
+The cell is 99 sites wide (47.52 um) and has 122 devices. It has no
+counterpart in the kit.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_clksw_1
+   :end-before: .. end picsel_clksw_1

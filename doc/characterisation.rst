@@ -67,6 +67,37 @@ largest for each edge. Leakage is one operating point for every settled state,
 with ``.nodeset`` on the storage nodes for the stored states, and the cell's
 figure is the mean.
 
+The clock switch
+----------------
+
+picsel_clksw_1 is characterised only with its selection settled. Its model
+(picsel/characterise/cells.py) lists two set states, path 0 on with S = 0 and
+path 1 on with S = 1, each with RESET_B = 1, and only the states that these
+give at the four levels of CLK0 and CLK1 are measured. Every deck starts at the
+set state of its first toggle, with ``.ic`` on both storage nodes of all six
+latches, so no reset and no handover is simulated. A row of seven copies of the
+switch took 11 to 33 s at ss when each copy was brought to its state through a
+handover.
+
+- The arcs from CLK0 and CLK1 are measured in their own set state, at both
+  levels of the other clock, and carry ``when`` conditions of !S and S.
+- A toggle of the clock that is not selected moves no output. It is measured in
+  the other set state, for the clock pin's internal power.
+- S toggles are measured from both set states and each is toggled back at once,
+  so that no handover starts.
+- A RESET_B fall leaves the set states for good, since the latches need clock
+  cycles to come back. Each such toggle is therefore a copy of its own with one
+  slot, and these copies share a deck. The capacitance run follows each of them
+  with the RESET_B rise that gives the other edge.
+- A slot whose toggle leaves the set states subtracts the leakage of the state
+  before it alone. In a cleared state with a clock high, the storage nodes of
+  the open latches need not hold the level that the model gives, so no
+  operating point is taken there.
+
+The tables use the two ends of a shortened kit index, 18.6 ps and 640.8 ps of
+input slew and 1 fF and 108 fF of load, chosen from the budget as described
+under Run time.
+
 Constraints
 -----------
 
@@ -206,3 +237,24 @@ picsel_icg_1 156.0. Both Liberty files were the same byte for byte as those of
 a run with seven workers. That day ngspice took 4.4 to 5.0 s a device-us, slower
 than the 1.6 to 3.7 s of earlier days, so the plan's 15 minutes on two cores do
 not hold yet (see signoff/pending).
+
+With picsel_clksw_1, the five cells of ``make lib`` at both corners came to
+665.2 device-us, in 910 ngspice runs and 1,860 transients. On 20 December 2026
+a run with eight workers took 3,123 s of ngspice and 637 s of wall time, and a
+run with two workers, on the same machine while a routed block and the tests
+also ran, took 2,900 s of ngspice and 1,485 s of wall time. The switch took
+74.4 device-us of it (32 runs and 40 transients), and the other four cells the
+same 590.8 as before, with the same figures in their Liberty. Both runs wrote
+the same Liberty apart from the switch's statetable, whose writer changed
+between them.
+
+The switch's grid was chosen from the budget before its tables were fixed. One
+row was measured first: CLK0 at 174 ps over the kit's seven loads at the slow
+corner, with its quiet deck, on the layout before Y's pad place was added. It
+took 17.08 device-us. A count of slot lengths that gives 17.02 for that row
+puts the rows of the kit's full grid at 439 device-us a corner, and with the S
+toggles and the capacitance run a switch would take about 930 at both corners.
+The budget leaves the two switches about 155 together, so the tables take two
+slews and two loads, for which the same count gives 25.4 device-us a corner for
+the rows. The run gave 37.2 a corner: 17.4 for the rows from CLK0 and CLK1, 8.3
+for the RESET_B clear, 5.3 for the S toggles and 6.3 for the capacitance.

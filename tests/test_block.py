@@ -31,7 +31,6 @@ def liberty_cells():
     return set(re.findall(r"^\s*cell\s*\(\s*\"?(picsel_\w+)\"?\s*\)", text, re.M))
 
 
-@pytest.mark.xfail(strict=True, reason="picsel_clksw_1 is in [library] but not in the block until it has Liberty")
 def test_block_takes_every_library_cell():
     assert config_cells() == library_cells()
     assert instanced_cells() == library_cells()

@@ -1,3 +1,4 @@
+import itertools
 import subprocess
 import sys
 from pathlib import Path
@@ -42,7 +43,7 @@ def side_state_rows(arc, edge, larger_first):
 @pytest.mark.parametrize("larger_first", [True, False], ids=["larger first", "larger second"])
 def test_arc_tables_take_the_slower_side_state_and_the_mean_energy(larger_first):
     arc = cells.MUX2I.arcs[0]
-    found = liberty.arc_tables(side_state_rows(arc, "rise", larger_first), arc, "rise")
+    found = liberty.arc_tables(cells.MUX2I, side_state_rows(arc, "rise", larger_first), arc, "rise")
     for run in range(len(tables.SLEWS)):
         for at in range(len(tables.LOADS)):
             base = (run + 1) * 1e-10 + at * 1e-12
@@ -126,7 +127,8 @@ def test_rising_output_energy_is_supply_energy_less_cv2():
 
 
 def fall_power_at_heaviest_load(path):
-    """[(cell, output, related pin, when, value in pJ)] of every output fall_power entry at 300 fF."""
+    """[(cell, output, related pin, when, value in pJ, load in pF)] of every output fall_power entry at the heaviest
+    load of its table, 300 fF on the kit's index."""
     found = []
     library = libread.read(path)
     for cell in library.all("cell"):
@@ -135,8 +137,8 @@ def fall_power_at_heaviest_load(path):
                 continue
             for power in pin.all("internal_power"):
                 first, second, rows = libread.table(power.first("fall_power"))
-                column = second.index(0.3)
-                found += [(cell.name, pin.name, power.get("related_pin"), power.get("when", ""), row[column]) for row in rows]
+                found += [(cell.name, pin.name, power.get("related_pin"), power.get("when", ""), row[-1], second[-1])
+                          for row in rows]
     return library, found
 
 
@@ -147,16 +149,17 @@ def fall_power_at_heaviest_load(path):
 def test_output_fall_power_at_300ff_is_not_negative(path):
     _, found = fall_power_at_heaviest_load(path)
     assert found
-    negative = [entry for entry in found if entry[-1] < 0]
+    negative = [entry for entry in found if entry[-2] < 0]
     assert not negative, f"{len(negative)} negative entries, first {negative[0]}"
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda path: path.stem)
 def test_output_fall_power_at_300ff_has_no_cv2_taken_off(path):
     library, found = fall_power_at_heaviest_load(path)
-    share = 0.3 * float(library.get("nom_voltage")) ** 2 / 10
+    volts = float(library.get("nom_voltage"))
     assert found
-    assert all(entry[-1] > -share for entry in found), [entry for entry in found if entry[-1] <= -share][:3]
+    taken = [entry for entry in found if entry[-2] <= -entry[-1] * volts ** 2 / 10]
+    assert not taken, taken[:3]
 
 
 # QUIET TOGGLES
@@ -287,3 +290,98 @@ def test_ledger_totals_by_cell_and_in_all():
     assert ledger.totals("picsel_mux2i_1") == (1, 1, 250.0, 0.5)
     assert ledger.totals("picsel_icg_1") == (0, 0, 0, 0)
     assert ledger.totals() == (3, 6, 2250.0, 3.5)
+
+
+# CLOCK SWITCH FROM A SET STATE
+# Latch instances of picsel_clksw_1 and their storage nets, as the switch's netlist names them.
+SWITCH_LATCHES = {"M0": "xmaster0", "Q0": "xslave0", "Q0S": "xsettle0", "M1": "xmaster1", "Q1": "xslave1", "Q1S": "xsettle1"}
+
+
+def expected_levels(path):
+    """(net, level) that put path 0 or path 1 on, every latch of the other path cleared."""
+    found = []
+    for name, instance in SWITCH_LATCHES.items():
+        stored = int(name[1] == str(path))
+        found += [(f"{instance}_qint", stored), (f"{instance}_qint_b", 1 - stored)]
+    return sorted(found)
+
+
+@pytest.mark.parametrize("path", [0, 1])
+def test_switch_set_state_levels_for_each_settled_selection(path):
+    cell = cells.CLKSW
+    chosen = [key for key in cell.states() if cell.unpack(key)[0]["S"] == path]
+    assert len(chosen) == 4 and all(cell.unpack(key)[0]["RESET_B"] == 1 for key in chosen)
+    for key in chosen:
+        assert sorted(cell.storage_levels(cell.unpack(key)[1])) == expected_levels(path)
+        assert cell.shown(*cell.unpack(key))["Y"] == cell.unpack(key)[0][f"CLK{path}"]
+
+
+def test_switch_rows_start_at_their_set_state_with_ic(tmp_path, corner):
+    netlist = ROOT / "build" / "extracted" / "picsel_clksw_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    benches = tables.row_benches(cells.CLKSW, corner, "CLK1", netlist)
+    arcs = benches[0][0]
+    assert sorted(line for line in arcs.extra if line.startswith(".ic")) == sorted(
+        f".ic v(x0.{net})={level * corner.vdd:g}" for net, level in expected_levels(1))
+    first = benches[0][2][0][0]
+    assert first.first in cells.CLKSW.states() and cells.CLKSW.unpack(first.first)[0]["S"] == 1
+
+
+def test_switch_clear_toggles_each_take_a_copy_of_their_own(corner):
+    netlist = ROOT / "build" / "extracted" / "picsel_clksw_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    benches = tables.row_benches(cells.CLKSW, corner, "RESET_B", netlist)
+    assert [len(bench.copies) for bench, _, _ in benches] == [4, 4]
+    for bench, _, schedules in benches:
+        for run in schedules:
+            assert all(len([step for step in schedule.steps if step.event]) == 1 for schedule in run)
+
+
+@pytest.mark.parametrize("change", ["missing", "two", "none"])
+def test_switch_set_state_with_a_missing_or_garbled_level_fails(change, corner):
+    state = dict(cells.SELECTED[0])
+    if change == "missing":
+        del state["Q1S"]
+    else:
+        state["Q0"] = {"two": 2, "none": None}[change]
+    with pytest.raises(cells.CellError, match="no level"):
+        cells.CLKSW.storage_levels(state)
+    netlist = ROOT / "build" / "extracted" / "picsel_clksw_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    bench = Bench(cells.CLKSW, netlist, corner)
+    bench.add({"Y": 1e-15})
+    with pytest.raises(cells.CellError):
+        bench.preset(0, state, ".ic")
+    assert not bench.extra
+
+
+def test_switch_toggle_that_leaves_the_set_states_takes_the_leakage_before_it():
+    cell = cells.CLKSW
+    key = next(key for key in cell.states() if cell.unpack(key)[0] == {"CLK0": 1, "CLK1": 0, "S": 0, "RESET_B": 1})
+    schedule = Schedule(cell, 1e-9, tables.SLEWS[0], tables.REST, key)
+    schedule.toggle("RESET_B", tables.SLEWS[0], ("arc",))
+    step = schedule.steps[-1]
+    assert step.after not in cell.states()
+    time = np.linspace(0, schedule.end, 2001)
+    waves = Waves(time, {"i(vvdd_0)": np.full(time.shape, -1e-6)})
+    _, power, _ = tables.supply_energy(waves, 0, step, {key: 2e-9}, set(cell.states()))
+    assert power == pytest.approx(2e-9)
+    with pytest.raises(tables.MeasureError, match="no leakage"):
+        tables.supply_energy(waves, 0, step, {key: 2e-9})
+
+
+def test_switch_statetable_gives_the_model_next_state_in_exactly_one_row():
+    cell = cells.CLKSW
+    rows = liberty.statetable_rows(cell)
+    width = len(cell.inputs)
+    for bits in itertools.product((0, 1), repeat=width + len(cell.state)):
+        letters = ["LH"[bit] for bit in bits]
+        matching = [row for row in rows if all(want in ("-", have) for want, have in zip((row[0] + " " + row[1]).split(), letters))]
+        assert len(matching) == 1, f"{letters}: {len(matching)} rows"
+        state = dict(zip(cell.state, bits[width:]))
+        following = cell.next_state(dict(zip(cell.inputs, bits[:width])), state)
+        given = [state[name] if letter == "N" else "LH".index(letter) for name, letter in zip(cell.state, matching[0][2].split())]
+        assert given == [following[name] for name in cell.state]

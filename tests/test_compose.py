@@ -166,3 +166,23 @@ def test_switch_keeps_upper_metal_off_the_rails(switch, layer):
     metal = db.Region(switch.cell.begin_shapes_rec(switch.layers[layer]))
     assert not metal.is_empty()
     assert near_rails(metal).is_empty(), f"{layer} of picsel_clksw_1 comes within {RAIL_CLEARANCE} um of a rail"
+
+
+def test_port_with_a_pad_takes_an_outer_track_and_keeps_its_neighbour_clear():
+    spans = {"a": (0, 3000), "b": (0, 3000), "port": (1000, 2000)}
+    pads = {"port": [(1355, 1645)]}
+    chosen = assign_tracks(spans, (1.0, 2.0, 3.0, 4.0), pads)
+    assert chosen["port"] == 1.0
+    assert sorted((chosen["a"], chosen["b"])) == [3.0, 4.0]
+    with pytest.raises(LayoutError):
+        assign_tracks(spans, (1.0, 2.0, 3.0), pads)
+    assert sorted(assign_tracks(spans, (1.0, 2.0, 3.0)).values()) == [1.0, 2.0, 3.0]
+
+
+def test_neighbour_may_pass_the_pad_at_the_least_spacing():
+    pads = {"port": [(1355, 1645)]}
+    ends = {"port": (1000, 2000), "a": (0, 1145), "b": (1855, 3000)}
+    chosen = assign_tracks(ends, (1.0, 2.0), pads)
+    assert chosen == {"port": 1.0, "a": 2.0, "b": 2.0}
+    with pytest.raises(LayoutError):
+        assign_tracks(ends | {"a": (0, 1150)}, (1.0, 2.0), pads)

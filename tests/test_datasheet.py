@@ -7,7 +7,7 @@ import pytest
 from picsel.characterise import datasheet, libread, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1"]
+CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1"]
 LIBERTY = [ROOT / "lib" / "picsel_typ_1p20V_25C.lib", ROOT / "lib" / "picsel_slow_1p08V_125C.lib"]
 NETLISTS = ROOT / "build" / "netlist"
 
@@ -33,7 +33,7 @@ def test_figures_are_read_where_the_verilog_models_read_theirs():
     cell = library.find("cell", "picsel_latp_1")
     delay = cell.find("pin", "Q").first("timing").first("cell_rise")
     slews, loads, _ = libread.table(delay)
-    assert (slews[verilog.DELAY_ENTRY[0]], loads[verilog.DELAY_ENTRY[1]]) == datasheet.DELAY_POINT
+    assert datasheet.DELAY_POINT == verilog.DELAY_POINT == (slews[1], loads[1])
     setup = cell.find("pin", "D").first("timing").first("rise_constraint")
     data, clock, _ = libread.table(setup)
     assert (data[verilog.CONSTRAINT_ENTRY[0]], clock[verilog.CONSTRAINT_ENTRY[1]]) == datasheet.CONSTRAINT_POINT
@@ -60,3 +60,20 @@ def test_liberty_without_a_requested_cell(tmp_path):
     assert result.returncode == 1
     assert result.stderr == f"error: {liberty}: cell picsel_latn_1 is not in the Liberty\n"
     assert not output.parent.exists()
+
+
+# DEVICE COUNTS
+def test_devices_of_instanced_subcircuits_are_counted(tmp_path):
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(
+        ".subckt leaf A Y VDD VSS\nXM1 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nXM2 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+        ".subckt top A Y VDD VSS\nx1 A B VDD VSS leaf\nx2 B Y VDD VSS leaf\nXM3 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert datasheet.devices(netlist, "leaf") == 2
+    assert datasheet.devices(netlist, "top") == 5
+
+
+def test_subcircuit_that_instances_itself_fails(tmp_path):
+    netlist = tmp_path / "loop.spice"
+    netlist.write_text(".subckt loop A Y VDD VSS\nx1 A Y VDD VSS loop\n.ends\n")
+    with pytest.raises(datasheet.DatasheetError, match="instances itself"):
+        datasheet.devices(netlist, "loop")

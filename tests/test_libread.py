@@ -173,3 +173,25 @@ def test_missing_and_empty_files(tmp_path):
         libread.parse("/* only a comment */\n")
     with pytest.raises(LibertyError, match="starts with attribute"):
         libread.parse("time_unit : 1ns;\n")
+
+
+# VALUES BETWEEN ENTRIES
+def clksw_table(related, kind):
+    cell = libread.read(CASES / "clksw.lib").find("cell", "picsel_clksw_1")
+    timing = next(timing for timing in cell.find("pin", "Y").all("timing") if timing.get("related_pin") == related)
+    return timing.first(kind)
+
+
+def test_value_at_a_grid_point_is_the_entry():
+    assert libread.value_at(clksw_table("CLK0", "cell_rise"), 0.6408, 0.001) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("slew, load, value", [(0.3297, 0.001, 0.2), (0.0186, 0.0545, 0.3), (0.3297, 0.0545, 0.4)])
+def test_value_between_entries_is_interpolated_in_each_index(slew, load, value):
+    assert libread.value_at(clksw_table("CLK0", "cell_rise"), slew, load) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew, load", [(0.0185, 0.01), (0.65, 0.01), (0.1, 0.0009), (0.1, 0.109)])
+def test_value_outside_the_indexes_fails(slew, load):
+    with pytest.raises(LibertyError, match="does not reach"):
+        libread.value_at(clksw_table("CLK0", "cell_rise"), slew, load)

@@ -8,7 +8,9 @@ from picsel.layout import access, cells, lef, tech
 from picsel.layout.draw import LayoutError
 
 CASES = Path(__file__).parent / "cases" / "tracks"
-FLOW_TRACKS = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
+PLATFORM = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+FLOW_TRACKS = PLATFORM / "make_tracks.tcl"
+TECH_LEF = PLATFORM / "lef" / "sg13g2_tech.lef"
 
 
 def signal_pins(tmp_path, name):
@@ -148,3 +150,69 @@ def test_track_script_without_metal2_gives_no_grid():
 def test_missing_track_script_fails(tmp_path):
     with pytest.raises(LayoutError):
         access.flow_tracks(tmp_path / "make_tracks.tcl")
+
+
+# ROUTER PADS ON METAL3 PORTS
+def via3_pad():
+    return access.via_pad(TECH_LEF, "Via3_XX", "Metal3")
+
+
+def metal3_ports(tmp_path, name):
+    """(port, pin box, other Metal3 of the cell, cell width) of each Metal3 port, in dbu."""
+    gds = tmp_path / f"{name}.gds"
+    cells.draw(name).write(gds)
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3"]))).merged()
+    for pin, found, width, rects in signal_pins(tmp_path, name):
+        if found == "Metal3":
+            own = db.Region()
+            for box in rects:
+                own.insert(box)
+            shapes = metal.interacting(own)
+            yield pin, shapes.bbox(), metal - shapes, width
+
+
+def test_platform_via3_pad_is_read_from_its_lef():
+    assert via3_pad() == pytest.approx((0.29, 0.21))
+
+
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_metal3_ports_keep_a_clear_via3_pad(tmp_path, name):
+    # the router's pad is 0.21 um across a 0.20 um trunk, so the trunks beside it must give way somewhere
+    for pin, box, others, width in metal3_ports(tmp_path, name):
+        assert access.pad_places(box, others, via3_pad(), width), f"{name} port {pin} has no place for a Via3 pad"
+
+
+def test_pad_keeps_the_least_spacing_to_a_neighbour():
+    # a 0.20 um trunk from y = 0; the 0.21 um pad reaches y = 0.205, so a neighbour may start at 0.415
+    pin = db.Box(1000, 0, 2000, 200)
+    for bottom, places in ((415, True), (410, False)):
+        neighbour = db.Region(db.Box(0, bottom, 3000, bottom + 200))
+        assert bool(access.pad_places(pin, neighbour, (0.29, 0.21), 3.0)) == places
+
+
+def test_pad_boxed_in_on_its_own_track_finds_no_place():
+    pin = db.Box(1000, 0, 2000, 200)
+    above = db.Box(0, 410, 3000, 610)
+    ends = [db.Box(500, 0, 790, 200), db.Box(2210, 0, 2500, 200)]
+    others = db.Region(above)
+    for box in ends:
+        others.insert(box)
+    assert access.pad_places(pin, others, (0.29, 0.21), 3.0) == []
+    assert access.pad_places(pin, db.Region(above).moved(0, 5), (0.29, 0.21), 3.0)
+
+
+def test_pad_reached_past_an_open_end_of_the_trunk():
+    pin = db.Box(1000, 0, 2000, 200)
+    above = db.Region(db.Box(800, 410, 2400, 610))
+    places = access.pad_places(pin, above, (0.29, 0.21), 3.0)
+    assert places and all(place <= 0.445 or place >= 2.755 for place in places)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "no_via"])
+def test_unreadable_via_pad_fails(tmp_path, case):
+    source = {"missing": tmp_path / "none.lef", "garbled": CASES / "garbled_via.lef", "no_via": CASES / "garbled_via.lef"}[case]
+    with pytest.raises(LayoutError):
+        access.via_pad(source, "Via3_XX" if case != "no_via" else "Via4_XX", "Metal3")

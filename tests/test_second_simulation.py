@@ -67,10 +67,10 @@ def source(name, start, edges, end):
     return f"v{name} {name} 0 pwl({text})"
 
 
-def simulate(folder, name, corner, lines, probes, end, step):
+def simulate(folder, name, corner, lines, probes, end, step, options="method=gear reltol=1e-4"):
     """{"time" or probe: values} of one transient with a step of at most step."""
     end = math.ceil(end / step - 1e-6) * step
-    control = [".option method=gear reltol=1e-4", ".control", f"tran {step:g} {end:.12g} 0 {step:g}",
+    control = [f".option {options}", ".control", f"tran {step:g} {end:.12g} 0 {step:g}",
                f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
     spice.run(folder, name, corner, "\n".join(lines + control))
     path = Path(folder) / f"{name}.txt"
@@ -452,14 +452,14 @@ def test_max_capacitance_keeps_transitions_under_the_limit(path):
     assert outputs
     for cell, pin in outputs:
         value = pin.get("max_capacitance")
-        assert value is not None and float(value) == 0.3, f"{cell.name} {pin.name} has max_capacitance {value}"
+        assert value is not None, f"{cell.name} {pin.name} has no max_capacitance"
         for timing in pin.all("timing"):
             for group in ("rise_transition", "fall_transition"):
                 if timing.first(group) is None:
                     continue
                 first, second, rows = libread.table(timing.first(group))
-                value = rows[first.index(2.5074)][second.index(0.3)]
-                assert value < limit, f"{cell.name} {pin.name} from {timing.get('related_pin')}: {group} {value} ns"
+                assert float(value) == second[-1], f"{cell.name} {pin.name}: max_capacitance {value}, tables to {second[-1]}"
+                assert rows[-1][-1] < limit, f"{cell.name} {pin.name} from {timing.get('related_pin')}: {group} {rows[-1][-1]} ns"
 
 
 def test_latp_d_to_q_at_max_capacitance_and_slowest_slew(tmp_path, corner, typical):
@@ -487,3 +487,63 @@ def test_latp_d_to_q_at_max_capacitance_and_slowest_slew(tmp_path, corner, typic
         expected = entry(typical, "picsel_latp_1", "Q", "D", "timing", f"{edge}_transition", 2.5074, 0.3) * 1e-9
         assert abs(slew - expected) <= 0.05 * expected, \
             f"{edge} of Q: 20% to 80% in {slew * 1e12:.1f} ps here, {expected * 1e12:.1f} ps in the Liberty"
+
+
+# CLOCK SWITCH FROM A SET STATE
+# Latch instances of picsel_clksw_1, as its netlist names them, by path.
+SWITCH_PATHS = {0: ("xmaster0", "xslave0", "xsettle0"), 1: ("xmaster1", "xslave1", "xsettle1")}
+SWITCH_LOAD = 0.108e-12  # the heavier load of the switch's tables
+
+
+@pytest.fixture(scope="module")
+def switch(tmp_path_factory, corner):
+    """Waves of two copies of picsel_clksw_1 with 108 fF on Y, copy k started with path k on by .ic on its six
+    latches and S = k, and its own clock rising at 1 ns and falling 5 ns later at 18.6 ps; the other clock stays
+    low."""
+    rise, fall, end = 1e-9, 6e-9, 11e-9
+    lines = [f'.include "{netlist("picsel_clksw_1")}"', f"vvdd vdd 0 {VDD:g}"]
+    probes = []
+    for path in (0, 1):
+        nodes = {"Y": f"y{path}", "CLK0": f"clk0_{path}", "CLK1": f"clk1_{path}", "S": f"s{path}",
+                 "RESET_B": f"rb{path}", "VDD": "vdd", "VSS": "0"}
+        lines += [
+            instance(f"x{path}", "picsel_clksw_1", nodes),
+            source(f"clk{path}_{path}", 0, [(rise, FASTEST), (fall, FASTEST)], end),
+            source(f"clk{1 - path}_{path}", 0, [], end),
+            source(f"s{path}", path, [], end),
+            source(f"rb{path}", 1, [], end),
+            f"cy{path} y{path} 0 {SWITCH_LOAD:g}",
+        ]
+        for own, latches in SWITCH_PATHS.items():
+            for latch in latches:
+                level = VDD if own == path else 0.0
+                lines += [f".ic v(x{path}.{latch}_qint)={level:g}", f".ic v(x{path}.{latch}_qint_b)={VDD - level:g}"]
+                probes += [f"v(x{path}.{latch}_qint)"]
+        probes += [f"v(y{path})"]
+    # With the default chgtol, the last step of this deck fell to 1e-24 s at RESET_B's source and ngspice gave up.
+    waves = simulate(tmp_path_factory.mktemp("switch"), "switch", corner, lines, probes, end, 1e-12,
+                     "method=gear reltol=1e-4 chgtol=1e-16")
+    return waves, rise, fall, end
+
+
+@pytest.mark.parametrize("path", [0, 1])
+def test_switch_latches_hold_the_set_state_through_a_clock_pulse(switch, path):
+    waves, _, _, end = switch
+    for own, latches in SWITCH_PATHS.items():
+        for latch in latches:
+            level = waves[f"v(x{path}.{latch}_qint)"][-1]
+            due = VDD if own == path else 0.0
+            assert abs(level - due) <= LEVEL * VDD, f"copy {path}: {latch} stores {level:.3f} V, not {due:.1f} V"
+
+
+@pytest.mark.parametrize("path", [0, 1])
+def test_switch_clock_to_y_delays_match_the_liberty(switch, typical, path):
+    waves, rise, fall, end = switch
+    time, y = waves["time"], waves[f"v(y{path})"]
+    for edge, middle, stop in (("rise", rise, fall), ("fall", fall, end)):
+        found = crossings(time, y, VDD / 2, edge == "rise", middle - ramp(FASTEST), stop)
+        assert len(found) == 1, f"Y of copy {path} crosses half VDD {len(found)} times on the CLK{path} {edge}"
+        delay = found[0] - middle
+        expected = entry(typical, "picsel_clksw_1", "Y", f"CLK{path}", "timing", f"cell_{edge}", 0.0186, 0.108) * 1e-9
+        assert abs(delay - expected) <= 0.03 * expected, \
+            f"CLK{path} {edge} to Y: {delay * 1e12:.1f} ps here, {expected * 1e12:.1f} ps in the Liberty"

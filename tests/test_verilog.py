@@ -11,7 +11,7 @@ from picsel.characterise.verilog import ModelError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
 BEHAVIOUR = ROOT / "verilog" / "behaviour"
-CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1"]
+CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1"]
 
 MUX = [
     "(A0 -=> Y) = (0.0913, 0.0715);",
@@ -58,12 +58,22 @@ ICG = [
     "$setuphold(posedge CLK, GATE, 0.0610, 0.0070);",
 ]
 
+# A 2 by 2 grid does not hold 96.6 ps and 23.4 fF, so the delays are interpolated in both indexes: 0.125362 of
+# the way from the first slew and 0.209346 from the first load give 0.1 + 0.4 * 0.209346 + 0.2 * 0.125362 for
+# the CLK0 rise.
+CLKSW = [
+    "if (!S) (CLK0 +=> Y) = (0.2088, 0.3088);",
+    "if (S) (CLK1 +=> Y) = (0.2088, 0.3088);",
+    "(negedge RESET_B => (Y +: 1'b0)) = (0.4088, 0.4088);",
+]
+
 # Case Liberty and specify entries of each model in CELLS
 MODELS = {
     "picsel_mux2i_1": ("cells.lib", MUX),
     "picsel_latp_1": ("cells.lib", LATP),
     "picsel_latn_1": ("latn_icg.lib", LATN_RESET),
     "picsel_icg_1": ("latn_icg.lib", ICG),
+    "picsel_clksw_1": ("clksw.lib", CLKSW),
 }
 
 
@@ -92,6 +102,7 @@ def by_library():
     ("latn.lib", "picsel_latn_1", LATN),
     ("latn_icg.lib", "picsel_latn_1", LATN_RESET),
     ("latn_icg.lib", "picsel_icg_1", ICG),
+    ("clksw.lib", "picsel_clksw_1", CLKSW),
 ])
 def test_specify_entries(library, cell, lines):
     assert verilog.specify(libread.read(CASES / library), cell) == lines

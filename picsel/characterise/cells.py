@@ -3,6 +3,8 @@ import re
 from collections import deque
 from dataclasses import dataclass, field
 
+from .tables import LOADS, SLEWS
+
 
 class CellError(Exception):
     pass
@@ -68,12 +70,15 @@ class Cell:
     arcs: tuple = ()
     races: tuple = ()
     gating: dict = field(default_factory=dict)  # clock, enable and out pins of an integrated clock gate
+    clear: str = ""  # clear pin expression of a cell with no latch group
+    sets: tuple = ()  # (input condition, stored state): the only states characterised, where given
+    grid: dict = field(default_factory=dict)  # related pin: (slews, loads) of its tables, where not the kit's
 
     # LOGIC
     def settle(self, levels, state):
         if not self.next_state:
             return {}
-        for _ in range(4):
+        for _ in range(8):
             following = self.next_state(levels, state)
             if following == state:
                 return state
@@ -85,15 +90,29 @@ class Cell:
         return {output: int(predicate(self.functions[output])(values)) for output in self.outputs}
 
     def states(self):
-        """Every settled (levels, state) pair, as tuples."""
+        """Every settled (levels, state) pair, as tuples; for a cell with sets, only the sets' states at the levels
+        that their conditions allow."""
         found = []
         for bits in itertools.product((0, 1), repeat=len(self.inputs)):
             levels = dict(zip(self.inputs, bits))
-            for stored in itertools.product((0, 1), repeat=len(self.state)):
+            if self.sets:
+                stored_states = [tuple(state[name] for name in self.state) for condition, state in self.sets if predicate(condition)(levels)]
+            else:
+                stored_states = itertools.product((0, 1), repeat=len(self.state))
+            for stored in stored_states:
                 state = dict(zip(self.state, stored))
                 if self.settle(levels, state) == state:
                     found.append((bits, stored))
         return found
+
+    def determined(self, key):
+        """True where no other characterised state has the same input levels."""
+        return sum(bits == key[0] for bits, _ in self.states()) == 1
+
+    def leaves(self, key, pin):
+        """True where a toggle of pin goes out of the characterised states and toggling it back does not return."""
+        after = self.toggle(key, pin)
+        return after not in self.states() and self.toggle(after, pin) != key
 
     def start(self):
         levels = {pin: self.power_up.get(pin, 0) for pin in self.inputs}
@@ -114,7 +133,10 @@ class Cell:
         return self.key(levels, settled[0])
 
     def storage_levels(self, state):
-        """(inner net, level) of every storage node in the given state."""
+        """(inner net, level) of every storage node in the given state, which must give each stored name 0 or 1."""
+        for name in self.storage:
+            if state.get(name) not in (0, 1):
+                raise CellError(f"{self.name}: the state {state} gives {name} no level of 0 or 1")
         return [(net, state[name] if same else 1 - state[name]) for name, nets in self.storage.items() for net, same in nets]
 
     def unpack(self, key):
@@ -167,7 +189,7 @@ class Cell:
 
     def clear_level(self, pin):
         """The level of a pin that is not asserting its clear, from which its toggle clears."""
-        clear = self.latch.get("clear", "")
+        clear = self.latch.get("clear", "") or self.clear
         if clear.replace(" ", "") == f"!{pin}":
             return 1
         if clear.replace(" ", "") == pin:
@@ -190,6 +212,28 @@ def _latn_next(levels, state):
 
 def _icg_next(levels, state):
     return dict(state) if levels["CLK"] else {"IQ": levels["GATE"]}
+
+
+def _clksw_next(levels, state):
+    if not levels["RESET_B"]:
+        return {name: 0 for name in state}
+    enables = (int(not (levels["S"] or state["Q1"] or state["Q1S"])), int(not (not levels["S"] or state["Q0"] or state["Q0S"])))
+    following = {}
+    for path, enable in enumerate(enables):
+        master, slave, settling = f"M{path}", f"Q{path}", f"Q{path}S"
+        if levels[f"CLK{path}"]:
+            following |= {master: enable, slave: state[slave], settling: state[slave]}
+        else:
+            following |= {master: state[master], slave: state[master], settling: state[settling]}
+    return following
+
+
+def _clksw_storage():
+    found = {}
+    for path in (0, 1):
+        for name, instance in ((f"M{path}", "master"), (f"Q{path}", "slave"), (f"Q{path}S", "settle")):
+            found[name] = [(f"x{instance}{path}_qint", True), (f"x{instance}{path}_qint_b", False)]
+    return found
 
 
 MUX2I = Cell(
@@ -291,7 +335,34 @@ ICG = Cell(
     gating={"clock": "CLK", "enable": "GATE", "out": "GCLK", "kind": "latch_posedge"},
 )
 
-CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG)}
+# The switch is characterised only with its selection settled: path 0 passing CLK0 with S low, or path 1 passing
+# CLK1 with S high. A handover takes cycles of both clocks, which the phase bench judges instead.
+# The switch's tables take the ends of a shortened kit index, to fit the characterisation budget: its clocks come
+# from clock drivers, and Y drives the first buffer of a tree.
+SWITCH_GRID = ((SLEWS[0], SLEWS[4]), (LOADS[0], LOADS[4]))
+SELECTED = ({"M0": 1, "Q0": 1, "Q0S": 1, "M1": 0, "Q1": 0, "Q1S": 0}, {"M0": 0, "Q0": 0, "Q0S": 0, "M1": 1, "Q1": 1, "Q1S": 1})
+
+CLKSW = Cell(
+    name="picsel_clksw_1",
+    inputs=("CLK0", "CLK1", "S", "RESET_B"),
+    outputs=("Y",),
+    functions={"Y": "(CLK0&Q0)|(CLK1&Q1)"},
+    next_state=_clksw_next,
+    state=("M0", "Q0", "Q0S", "M1", "Q1", "Q1S"),
+    clocks=("CLK0", "CLK1"),
+    power_up={"RESET_B": 0},
+    storage=_clksw_storage(),
+    arcs=(
+        Arc("Y", "CLK0", "combinational", "positive_unate", "!S"),
+        Arc("Y", "CLK1", "combinational", "positive_unate", "S"),
+        Arc("Y", "RESET_B", "clear", "positive_unate"),
+    ),
+    clear="!RESET_B",
+    sets=(("!S&RESET_B", SELECTED[0]), ("S&RESET_B", SELECTED[1])),
+    grid={pin: SWITCH_GRID for pin in ("CLK0", "CLK1", "S", "RESET_B")},
+)
+
+CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG, CLKSW)}
 
 
 def cell(name):

@@ -1,16 +1,17 @@
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
-from . import bench, libread
+from . import libread
 from .libread import LibertyError
+from .verilog import DELAY_POINT
 from ..layout.area import lef_size
 from ..layout.draw import LayoutError
 from ..layout.tech import ROW_HEIGHT, SITE_WIDTH
 
 GENERATOR = "picsel/characterise/datasheet.py"
-DELAY_POINT = (0.0966, 0.0234)  # input slew (ns) and load (pF) of the Verilog specify delays
 CONSTRAINT_POINT = (0.0186, 0.0186)  # constrained and related pin slews (ns)
 DELAY_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge",
                "clear", "preset")
@@ -42,12 +43,11 @@ def position(values, wanted):
 
 
 def delay_entry(group, description):
-    first, second, rows = libread.table(group)
-    row, column = position(first, DELAY_POINT[0]), position(second, DELAY_POINT[1])
-    if row is None or column is None:
-        raise DatasheetError(f"{group.kind} of {description} has no entry at {DELAY_POINT[0]} ns input slew "
-                             f"and {DELAY_POINT[1]} pF load")
-    return rows[row][column]
+    try:
+        return libread.value_at(group, *DELAY_POINT)
+    except LibertyError as error:
+        raise DatasheetError(f"{group.kind} of {description} has no value at {DELAY_POINT[0]} ns input slew "
+                             f"and {DELAY_POINT[1]} pF load: {error.message}") from None
 
 
 def constraint_entry(group, description):
@@ -159,12 +159,25 @@ def size(lef, cell_name):
 
 
 def devices(netlist, cell_name):
+    """Transistors of a subcircuit, those of the subcircuits that it instances included."""
     if not netlist.is_file():
         raise DatasheetError(f"no netlist {netlist}")
-    count = bench.devices(netlist, cell_name)
-    if not count:
+    bodies = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist.read_text(errors="replace")):
+        bodies[match[1]] = [line.split() for line in match[2].splitlines() if re.match(r"(?i)[xm]\S*\s", line)]
+
+    def count(name, depth=0):
+        if depth > len(bodies):
+            raise DatasheetError(f"{netlist}: subcircuit {name} instances itself")
+        found = 0
+        for words in bodies[name]:
+            model = next((word for word in reversed(words) if "=" not in word), "")
+            found += count(model, depth + 1) if model in bodies else 1
+        return found
+
+    if cell_name not in bodies or not count(cell_name):
         raise DatasheetError(f"{netlist} has no subcircuit {cell_name} with devices")
-    return count
+    return count(cell_name)
 
 
 # RST

@@ -1,9 +1,10 @@
+import itertools
 from collections import defaultdict
 
 import numpy as np
 
 from .constraints import CONSTRAINT_SLEWS
-from .tables import LOADS, SLEWS, quiet_when
+from .tables import LOADS, SLEWS, grid, quiet_when
 
 MAX_TRANSITION = SLEWS[-1]
 UNIT_TIME, UNIT_CAP, UNIT_LEAKAGE, UNIT_ENERGY = 1e-9, 1e-12, 1e-12, 1e-12
@@ -46,7 +47,20 @@ class Writer:
         return "\n".join(self.lines) + "\n"
 
 
-def header(writer, name, corner, generator):
+def grid_templates(cells):
+    """{(slews, loads): (delay template, energy template, quiet energy template)}, the kit's grid first."""
+    found = {(SLEWS, LOADS): ("delay_7x7", "energy_7x7", "energy_7")}
+    for cell in cells:
+        for slews, loads in cell.grid.values():
+            size = f"{len(slews)}x{len(loads)}"
+            names = (f"delay_{size}", f"energy_{size}", f"energy_{len(slews)}")
+            if (slews, loads) not in found and any(names[0] == known[0] for known in found.values()):
+                raise ValueError(f"two grids of {cell.name} and another cell are both {size}")
+            found.setdefault((slews, loads), names)
+    return found
+
+
+def header(writer, name, corner, generator, grids):
     writer.line(f"/* {generator} */")
     writer.open(f"library ({name})")
     for key, value in (("delay_model", "table_lookup"), ("in_place_swap_mode", "match_footprint")):
@@ -87,6 +101,15 @@ def header(writer, name, corner, generator):
         ("power_lut_template", "energy_7", {"variable_1": "input_transition_time"},
          {"index_1": [slew / UNIT_TIME for slew in SLEWS]}),
     )
+    for (slews, loads), names in list(grids.items())[1:]:
+        templates += (
+            ("lu_table_template", names[0], {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"},
+             {"index_1": [slew / UNIT_TIME for slew in slews], "index_2": [load / UNIT_CAP for load in loads]}),
+            ("power_lut_template", names[1], {"variable_1": "input_transition_time", "variable_2": "total_output_net_capacitance"},
+             {"index_1": [slew / UNIT_TIME for slew in slews], "index_2": [load / UNIT_CAP for load in loads]}),
+            ("power_lut_template", names[2], {"variable_1": "input_transition_time"},
+             {"index_1": [slew / UNIT_TIME for slew in slews]}),
+        )
     for kind, template, variables, index in templates:
         writer.open(f"{kind} ({template})")
         for key, value in variables.items():
@@ -96,21 +119,23 @@ def header(writer, name, corner, generator):
         writer.close()
 
 
-def arc_tables(rows, arc, edge):
-    """{figure: 7x7 array} for one arc and output edge: the slowest delay and slew over side states, the mean energy."""
+def arc_tables(cell, rows, arc, edge):
+    """{figure: slews by loads array} for one arc and output edge: the slowest delay and slew over side states, the
+    mean energy."""
     found = rows[arc.related][("arc", arc, edge)]
+    slews, loads = grid(cell, arc.related)
     tables = {}
     for figure, pick in (("delay", max), ("slew", max), ("energy", np.mean)):
-        tables[figure] = np.array([[pick(found[run][figure, at]) for at in range(len(LOADS))] for run in range(len(SLEWS))])
+        tables[figure] = np.array([[pick(found[run][figure, at]) for at in range(len(loads))] for run in range(len(slews))])
     return tables
 
 
-def quiet_energy(rows, pin, edge):
+def quiet_energy(cell, rows, pin, edge):
     found = rows[pin].get(("quiet", pin, edge))
     if not found:
         return None
     return np.array([np.mean([value for (figure, _), values in found[run].items() if figure == "energy" for value in values])
-                     for run in range(len(SLEWS))])
+                     for run in range(len(grid(cell, pin)[0]))])
 
 
 def constraint_tables(races, values):
@@ -133,13 +158,69 @@ def constraint_tables(races, values):
 def state_when(cell, key):
     levels, state = cell.unpack(key)
     terms = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs]
-    determined = all(cell.settle(levels, {name: bit for name in cell.state}) == state for bit in (0, 1))
-    if cell.state and not determined:
+    if cell.state and not cell.determined(key):
         terms += [output if level else f"!{output}" for output, level in cell.shown(levels, state).items()]
     return "&".join(terms)
 
 
-def cell_group(writer, cell, figures, area):
+def statetable_rows(cell):
+    """(inputs, current state, next state) rows in Liberty's letters, from the cell's next-state function. A node
+    that holds, taking its own value whichever that is, is N."""
+    vectors = {}
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs) + len(cell.state)):
+        levels = dict(zip(cell.inputs, bits))
+        state = dict(zip(cell.state, bits[len(cell.inputs):]))
+        following = cell.next_state(levels, state)
+        letters = []
+        for name in cell.state:
+            if cell.next_state(levels, state | {name: 1 - state[name]})[name] != following[name]:
+                letters.append("N")
+            else:
+                letters.append("LH"[following[name]])
+        vectors.setdefault(" ".join(letters), []).append(bits)
+    rows = []
+    for vector, ones in vectors.items():
+        for cube in cubes(ones):
+            letters = ["-" if value is None else "LH"[value] for value in cube]
+            rows.append((" ".join(letters[:len(cell.inputs)]), " ".join(letters[len(cell.inputs):]), vector))
+    return sorted(rows)
+
+
+def cubes(ones):
+    """Cubes (tuples of 0, 1 and None for either) that cover each bit tuple in ones once and nothing else. Each
+    grows from the least uncovered tuple by freeing its bits in turn while it holds uncovered tuples only."""
+    left, found = set(ones), []
+    while left:
+        cube = list(min(left))
+        for at in range(len(cube)):
+            trial = cube[:at] + [None] + cube[at + 1:]
+            if all(point in left for point in points(trial)):
+                cube = trial
+        found.append(tuple(cube))
+        left -= set(points(cube))
+    return found
+
+
+def points(cube):
+    return itertools.product(*((0, 1) if value is None else (value,) for value in cube))
+
+
+def statetable(writer, cell):
+    writer.open(f'statetable ("{" ".join(cell.inputs)}", "{" ".join(cell.state)}")')
+    rows = [f"{inputs} : {current} : {following}" for inputs, current, following in statetable_rows(cell)]
+    writer.line(f'table : "{rows[0]}, \\')
+    for row in rows[1:-1]:
+        writer.lines.append("  " * (writer.depth + 2) + f"{row}, \\")
+    writer.lines.append("  " * (writer.depth + 2) + f'{rows[-1]}";')
+    writer.close()
+    for name in cell.state:
+        writer.open(f"pin ({name})")
+        writer.attribute("direction", "internal")
+        writer.attribute("internal_node", name, quoted=True)
+        writer.close()
+
+
+def cell_group(writer, cell, figures, area, grids):
     rows, capacitance, leakage, constraints = figures["rows"], figures["capacitance"], figures["leakage"], figures["constraints"]
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", f"{area:.4f}")
@@ -161,7 +242,7 @@ def cell_group(writer, cell, figures, area):
             if cell.gating.get(role) == pin:
                 writer.attribute(f"clock_gate_{role}_pin", "true")
         writer.attribute("direction", "input")
-        writer.attribute("max_transition", f"{MAX_TRANSITION / UNIT_TIME:g}")
+        writer.attribute("max_transition", f"{max(grid(cell, pin)[0]) / UNIT_TIME:g}")
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
         writer.attribute("capacitance", f"{max(rise, fall) / UNIT_CAP:.6g}")
         writer.attribute("rise_capacitance", f"{rise / UNIT_CAP:.6g}")
@@ -177,26 +258,30 @@ def cell_group(writer, cell, figures, area):
                 writer.table(f"{edge}_constraint", template, entries, UNIT_TIME)
             writer.close()
         when = quiet_when(cell, pin)
-        energies = {edge: quiet_energy(rows, pin, edge) for edge in ("rise", "fall")}
+        energies = {edge: quiet_energy(cell, rows, pin, edge) for edge in ("rise", "fall")}
         if when and all(energy is not None for energy in energies.values()):
             writer.open("internal_power ()")
             if when != "1":
                 writer.attribute("when", when, quoted=True)
             for edge, energy in energies.items():
-                writer.table(f"{edge}_power", "energy_7", energy, UNIT_ENERGY)
+                writer.table(f"{edge}_power", grids[grid(cell, pin)][2], energy, UNIT_ENERGY)
             writer.close()
         writer.close()
 
     # OUTPUTS
+    # An output of a cell whose state is a statetable is a state_function of its internal nodes.
+    if cell.state and not cell.latch:
+        statetable(writer, cell)
     for output in cell.outputs:
         writer.open(f"pin ({output})")
         if cell.gating.get("out") == output:
             writer.attribute("clock_gate_out_pin", "true")
         writer.attribute("direction", "output")
-        writer.attribute("function", cell.functions[output], quoted=True)
-        writer.attribute("max_capacitance", f"{LOADS[-1] / UNIT_CAP:g}")
-        writer.attribute("min_capacitance", f"{LOADS[0] / UNIT_CAP:g}")
+        writer.attribute("state_function" if cell.state and not cell.latch else "function", cell.functions[output], quoted=True)
         arcs = [arc for arc in cell.arcs if arc.output == output]
+        loads = [load for arc in arcs for load in grid(cell, arc.related)[1]] or LOADS
+        writer.attribute("max_capacitance", f"{max(loads) / UNIT_CAP:g}")
+        writer.attribute("min_capacitance", f"{min(loads) / UNIT_CAP:g}")
         for arc in arcs:
             edges = sorted({edge for _, edge in cell.events(arc)}, key=lambda edge: edge != "rise")
             writer.open("timing ()")
@@ -205,24 +290,25 @@ def cell_group(writer, cell, figures, area):
             writer.attribute("timing_type", arc.kind)
             if arc.when:
                 writer.attribute("when", arc.when, quoted=True)
+            template = grids[grid(cell, arc.related)][0]
             for edge in edges:
-                tables = arc_tables(rows, arc, edge)
-                writer.table(f"cell_{edge}", "delay_7x7", tables["delay"], UNIT_TIME)
-                writer.table(f"{edge}_transition", "delay_7x7", tables["slew"], UNIT_TIME)
+                tables = arc_tables(cell, rows, arc, edge)
+                writer.table(f"cell_{edge}", template, tables["delay"], UNIT_TIME)
+                writer.table(f"{edge}_transition", template, tables["slew"], UNIT_TIME)
             writer.close()
         powers = defaultdict(dict)
         for arc in arcs:
             for edge in {edge for _, edge in cell.events(arc)}:
                 if edge in powers[arc.related, arc.when]:
                     raise ValueError(f"{cell.name}: two arcs from {arc.related} give {output} its {edge} energy")
-                powers[arc.related, arc.when][edge] = arc_tables(rows, arc, edge)["energy"]
+                powers[arc.related, arc.when][edge] = arc_tables(cell, rows, arc, edge)["energy"]
         for (related, when), edges in powers.items():
             writer.open("internal_power ()")
             writer.attribute("related_pin", related, quoted=True)
             if when:
                 writer.attribute("when", when, quoted=True)
             for edge in sorted(edges, key=lambda edge: edge != "rise"):
-                writer.table(f"{edge}_power", "energy_7x7", edges[edge], UNIT_ENERGY)
+                writer.table(f"{edge}_power", grids[grid(cell, related)][1], edges[edge], UNIT_ENERGY)
             writer.close()
         writer.close()
     if cell.latch:
@@ -236,8 +322,9 @@ def cell_group(writer, cell, figures, area):
 
 def library(name, corner, cells, figures, areas, generator):
     writer = Writer()
-    header(writer, name, corner, generator)
+    grids = grid_templates(cells)
+    header(writer, name, corner, generator, grids)
     for cell in cells:
-        cell_group(writer, cell, figures[cell.name], areas[cell.name])
+        cell_group(writer, cell, figures[cell.name], areas[cell.name], grids)
     writer.close()
     return writer.text()

@@ -297,3 +297,27 @@ def table(group, library=None):
         shape = " ".join(str(len(row)) for row in rows)
         raise LibertyError(f"{label} has rows of {shape} values, not {len(first)} rows of {len(second)}", line)
     return first, second, rows
+
+
+def value_at(group, first_value, second_value):
+    """A two-dimensional table's value at one point of its indexes, interpolated in both as a timer does between the
+    entries around it; an entry of the table where the point is on its grid. A point outside the indexes fails."""
+    first, second, rows = table(group)
+    label = f"{group.kind} ({group.name})"
+    if second is None:
+        raise LibertyError(f"{label} is not a two-dimensional table", group.line)
+    places = []
+    for axis, wanted in ((first, first_value), (second, second_value)):
+        exact = [place for place, value in enumerate(axis) if math.isclose(value, wanted, rel_tol=0, abs_tol=1e-9)]
+        if exact:
+            places.append((exact[0], exact[0], 0.0))
+            continue
+        inside = [place for place in range(len(axis) - 1) if axis[place] < wanted < axis[place + 1]]
+        if not inside:
+            raise LibertyError(f"{label} does not reach {wanted:g} on its index from {axis[0]:g} to {axis[-1]:g}", group.line)
+        low = inside[0]
+        places.append((low, low + 1, (wanted - axis[low]) / (axis[low + 1] - axis[low])))
+    (row, next_row, down), (column, next_column, across) = places
+    top = rows[row][column] + (rows[row][next_column] - rows[row][column]) * across
+    bottom = rows[next_row][column] + (rows[next_row][next_column] - rows[next_row][column]) * across
+    return top + (bottom - top) * down

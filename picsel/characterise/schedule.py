@@ -21,9 +21,9 @@ class Step:
 class Schedule:
     """Single input toggles in slots long enough for the outputs to settle."""
 
-    def __init__(self, cell, settle, quick, rest):
+    def __init__(self, cell, settle, quick, rest, first=None):
         self.cell, self.settle, self.quick, self.rest = cell, settle, quick, rest
-        self.first = cell.start()
+        self.first = first or cell.start()
         # The quiet slot before the first toggle stands as a step, so that every toggle has a slot before it.
         self.key, self.time = self.first, IDLE
         self.steps = [Step("", 0.0, 0.0, 0.0, IDLE, self.first, self.first)]

@@ -49,16 +49,18 @@ def check_settled(waves, schedule, cell, copies, vdd):
                                        f"not {level * vdd:.2f} V, after {step.pin} toggled")
 
 
-def supply_energy(waves, at, step, leakages):
+def supply_energy(waves, at, step, leakages, states=None):
     """(charge drawn from VDD over the step's slot, leakage power, slot time). The leakage is the mean of the
     operating points of the states before and after the toggle: a current read at the end of a slot still holds the
-    tail of the last toggle, which was found to be far above the cell's leakage."""
+    tail of the last toggle, which was found to be far above the cell's leakage. A toggle that leaves the given
+    characterised states takes the state before it alone, because the storage nodes of a state outside them need
+    not hold the levels that its model gives."""
     charge = -waves.integral(f"i(vvdd_{at})", step.start, step.end)
-    try:
-        power = (leakages[step.before] + leakages[step.after]) / 2
-    except KeyError as missing:
-        raise MeasureError(f"no leakage for the state {missing}") from None
-    return charge, power, step.end - step.start
+    keys = [step.before] + ([step.after] if states is None or step.after in states else [])
+    missing = [key for key in keys if key not in leakages]
+    if missing:
+        raise MeasureError(f"no leakage for the state {missing[0]}")
+    return charge, sum(leakages[key] for key in keys) / len(keys), step.end - step.start
 
 
 def quiet_contexts(cell, pin):
@@ -85,6 +87,7 @@ def quiet_when(cell, pin):
 
 
 def quiet_events(cell, pin):
+    """Toggles of pin that move no output, where both its edges have such toggles."""
     names, quiet, _ = quiet_contexts(cell, pin)
     found = []
     for key in cell.states():
@@ -92,13 +95,54 @@ def quiet_events(cell, pin):
         values = levels | cell.shown(levels, state)
         if tuple(values[name] for name in names) in quiet:
             found.append((key, pin, ("quiet", pin, "fall" if levels[pin] else "rise")))
-    return found
+    return found if len({event[2][2] for event in found}) == 2 else []
 
 
-def row_benches(cell, corner, related, netlist, slews=SLEWS, loads=LOADS):
-    """[(bench, copy number, schedules of each run)], one run for each slew. Each load has a bench of one copy, whose
-    slots settle that load, and it takes every arc from the related pin in every side state. A lightly loaded bench
-    takes the related pin's quiet toggles, as copy number len(loads)."""
+def grid(cell, pin):
+    return cell.grid.get(pin, (SLEWS, LOADS))
+
+
+def copy_lists(cell, events):
+    """Events split among benches: [[events of each copy]]. A toggle that leaves the cell's characterised states
+    for good ends its copy's schedule, so each such toggle is a copy of its own, and these copies share a bench."""
+    staying = [event for event in events if not cell.leaves(event[0], event[1])]
+    leaving = [[event] for event in events if cell.leaves(event[0], event[1])]
+    return ([[staying]] if staying else []) + ([leaving] if leaving else [])
+
+
+def start(cell, visits):
+    """First state of a schedule: a cell with sets starts at its first visit, preset there, and any other cell at
+    power-up."""
+    return visits[0][0] if cell.sets else None
+
+
+def build(cell, corner, netlist, load, lists, slews, settle):
+    """A bench with a copy for each list of visits and its schedules, [[schedule of each copy] for each slew]."""
+    bench = Bench(cell, netlist, corner)
+    for at, visits in enumerate(lists):
+        bench.add({output: load for output in cell.outputs})
+        first = start(cell, visits)
+        if first:
+            bench.preset(at, cell.unpack(first)[1], ".ic")
+    schedules = []
+    for slew in slews:
+        run = []
+        for visits in lists:
+            schedule = Schedule(cell, settle, SLEWS[0], REST, start(cell, visits))
+            schedule.visit(visits, slew)
+            run.append(schedule)
+        end = max(schedule.end for schedule in run)
+        bench.run(end, [schedule.waves(corner.vdd, end) for schedule in run])
+        schedules.append(run)
+    return bench, schedules
+
+
+def row_benches(cell, corner, related, netlist):
+    """[(bench, copy number, schedules of each run)], one run for each slew of the related pin's grid. Each load has a
+    bench, whose slots settle that load, and it takes every arc from the related pin in every side state. A lightly
+    loaded bench takes the related pin's quiet toggles, as copy number len(loads). A bench holds one copy, but
+    toggles that leave the characterised states for good take a bench of their own with a copy for each."""
+    slews, loads = grid(cell, related)
     events = [(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)]
     parts = [(number, load, events) for number, load in enumerate(loads)] if events else []
     quiet = quiet_events(cell, related)
@@ -106,23 +150,18 @@ def row_benches(cell, corner, related, netlist, slews=SLEWS, loads=LOADS):
         parts.append((len(loads), loads[0], quiet))
     found = []
     for number, load, visits in parts:
-        bench = Bench(cell, netlist, corner)
-        bench.add({output: load for output in cell.outputs})
-        schedules = []
-        for slew in slews:
-            schedule = Schedule(cell, settle_time([load]), SLEWS[0], REST)
-            schedule.visit(visits, slew)
-            schedules.append([schedule])
-            bench.run(schedule.end, [schedule.waves(corner.vdd, schedule.end)])
-        found.append((bench, number, schedules))
+        for lists in copy_lists(cell, visits):
+            bench, schedules = build(cell, corner, netlist, load, lists, slews, settle_time([load]))
+            found.append((bench, number, schedules))
     return found
 
 
 def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers=None):
     """{("arc", arc, edge) or ("quiet", pin, edge): {run: {(figure, copy number): [values over side states]}}}; copy k
-    of the bench is copy number numbers[k] (default k). leakages: {state key: watts}."""
+    of the bench is copy number numbers[k] (default k), and copies may share a number. leakages: {state key: watts}."""
     vdd, found = corner.vdd, defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
     numbers = numbers or list(range(len(bench.copies)))
+    states = set(cell.states())
     for run, (copies, waves) in enumerate(zip(schedules, waves_of_runs)):
         for at, schedule in enumerate(copies):
             check_settled(waves, schedule, cell, [at], vdd)
@@ -131,7 +170,7 @@ def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers
                 if not step.event:
                     continue
                 label = step.event[2]
-                charge, leakage, duration = supply_energy(waves, at, step, leakages)
+                charge, leakage, duration = supply_energy(waves, at, step, leakages, states)
                 entry = found[label][run]
                 if label[0] == "arc":
                     arc, edge = label[1], label[2]
@@ -144,39 +183,46 @@ def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers
     return found
 
 
-def row(cell, corner, related, netlist, folder, slews=SLEWS, loads=LOADS):
+def row(cell, corner, related, netlist, folder):
     """measure_row's figures for every load and the quiet toggles, from the benches of row_benches run in turn, with
     the leakage of each state from its operating point."""
-    found = defaultdict(lambda: defaultdict(dict))
+    found = defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
     leakages = dict(leakage(cell, corner, netlist, folder))
-    for bench, number, schedules in row_benches(cell, corner, related, netlist, slews, loads):
-        waves = bench.simulate(folder, f"row_{related.lower()}_{number}")
-        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, [number]).items():
+    seen = defaultdict(int)
+    for bench, number, schedules in row_benches(cell, corner, related, netlist):
+        stem = f"row_{related.lower()}_{number}" + (f"_{seen[number]}" if seen[number] else "")
+        seen[number] += 1
+        waves = bench.simulate(folder, stem)
+        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, [number] * len(bench.copies)).items():
             for run, figures in runs.items():
-                found[label][run].update(figures)
+                for key, values in figures.items():
+                    found[label][run][key] += values
     return found
 
 
 def capacitance(cell, corner, netlist, folder, slew=SLEWS[0]):
     """{pin: {"rise": farads, "fall": farads}}, the largest charge over swing in any state, output unloaded."""
-    bench = Bench(cell, netlist, corner)
-    bench.add({output: 0.0 for output in cell.outputs})
-    schedule = Schedule(cell, settle_time([0.0]), SLEWS[0], REST)
-    schedule.visit([(key, pin, ("pin", pin)) for pin in cell.inputs for key in cell.states()], slew)
-    bench.run(schedule.end, [schedule.waves(corner.vdd, schedule.end)])
-    waves, = bench.simulate(folder, "capacitance")
-    check_settled(waves, schedule, cell, [0], corner.vdd)
+    events = [(key, pin, ("pin", pin)) for pin in cell.inputs for key in cell.states()]
     found = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
-    for step in schedule.steps:
-        if step.event:
-            charge = waves.integral(f"i(v{step.pin.lower()}_0)", step.start, step.end)
-            rising = cell.unpack(step.after)[0][step.pin] == 1
-            found[step.pin]["rise" if rising else "fall"].append(abs(charge) / corner.vdd)
+    for number, lists in enumerate(copy_lists(cell, events)):
+        # a toggle that leaves the characterised states is followed by its return, which gives the other edge
+        lists = [visits + [(cell.toggle(key, pin), pin, label) for key, pin, label in visits if cell.leaves(key, pin)]
+                 for visits in lists]
+        bench, (schedules,) = build(cell, corner, netlist, 0.0, lists, [slew], settle_time([0.0]))
+        waves, = bench.simulate(folder, "capacitance" + (f"_{number}" if number else ""))
+        for at, schedule in enumerate(schedules):
+            check_settled(waves, schedule, cell, [at], corner.vdd)
+            for step in schedule.steps:
+                if step.event:
+                    charge = waves.integral(f"i(v{step.pin.lower()}_{at})", step.start, step.end)
+                    rising = cell.unpack(step.after)[0][step.pin] == 1
+                    found[step.pin]["rise" if rising else "fall"].append(abs(charge) / corner.vdd)
     return {pin: {edge: max(values) for edge, values in edges.items()} for pin, edges in found.items()}
 
 
 def leakage(cell, corner, netlist, folder):
-    """[(state key, watts drawn from VDD)] for every settled state, from one operating point of a copy per state."""
+    """[(state key, watts drawn from VDD)] for every characterised state, from one operating point of a copy per
+    state."""
     keys = cell.states()
     bench = Bench(cell, netlist, corner)
     for _ in keys:

@@ -12,7 +12,7 @@ PAIRED_TYPES = {"setup": "hold", "hold": "setup", "recovery": "removal", "remova
 ARROWS = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 EDGES = {"rising": "posedge", "falling": "negedge"}
 OPERATORS = {"!": "!", "&": "&&", "*": "&&", "|": "||", "+": "||", "^": "^"}
-DELAY_ENTRY = (1, 1)  # second slew and second load of the delay grid
+DELAY_POINT = (0.0966, 0.0234)  # input slew (ns) and load (pF), the second point of each of the kit's indexes
 CONSTRAINT_ENTRY = (0, 0)
 
 
@@ -97,7 +97,7 @@ def delay(timing, kind, description):
     group = timing.first(kind)
     if group is None:
         raise ModelError(f"{description} has no {kind} table")
-    return number(entry(group, DELAY_ENTRY, description))
+    return number(libread.value_at(group, *DELAY_POINT))
 
 
 def constraints(timing, description):

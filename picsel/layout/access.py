@@ -128,3 +128,49 @@ def reached(rects, width, tracks, site=tech.SITE_WIDTH, metal="Metal1"):
     pin = pin_region(rects)
     return [(sites, mirrored) for sites, mirrored, xs in placements(width, tracks, site)
             if any(landings(pin, x, metal) for x in xs)]
+
+
+# ROUTER PADS ON METAL3 PORTS
+VIA_LINE = re.compile(r"^\s*via\s+(\S+)", re.I)
+
+
+def via_pad(tech_lef, via, metal):
+    """(width, height) in um of the rectangle that a fixed via of the platform's technology LEF draws on metal."""
+    path = Path(tech_lef)
+    if not path.is_file():
+        raise LayoutError(f"no technology LEF {path}")
+    inside = layer = None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if VIA_LINE.match(line) and len(words) >= 2 and words[0].lower() == "via":
+            inside, layer = words[1], None
+        elif inside == via and words[:1] == ["LAYER"] and len(words) >= 2:
+            layer = words[1]
+        elif inside == via and layer == metal and words[:1] == ["RECT"]:
+            try:
+                left, bottom, right, top = (float(word) for word in words[1:5])
+            except ValueError:
+                raise LayoutError(f"{path}: cannot read {line.strip()!r}") from None
+            if right <= left or top <= bottom:
+                raise LayoutError(f"{path}: {via} has an empty rectangle on {metal}")
+            return right - left, top - bottom
+        elif words[:2] == ["END", via]:
+            inside = None
+    raise LayoutError(f"{path} has no via {via} with a rectangle on {metal}")
+
+
+def pad_places(pin, others, pad, width, space=tech.MN_SPACE):
+    """x centres (um) on a horizontal pin's centre line where a pad of (width, height) um keeps space from every
+    other shape, reached from the pin by a wire of the pin's height along its own track that keeps the same space.
+    pin is a Box and others a Region, in dbu; width is the cell's width."""
+    gap = round(space / tech.DBU) - 1
+    blocked = others.sized(gap)
+    half_x, half_y = round(pad[0] / 2 / tech.DBU), round(pad[1] / 2 / tech.DBU)
+    middle = (pin.bottom + pin.top) // 2
+    found = []
+    for x in range(half_x, round(width / tech.DBU) - half_x + 1, STEP):
+        wire = db.Box(min(x, pin.left), pin.bottom, max(x, pin.right), pin.top)
+        shape = db.Region(wire) + db.Region(db.Box(x - half_x, middle - half_y, x + half_x, middle + half_y))
+        if (shape & blocked).is_empty():
+            found.append(x * tech.DBU)
+    return found

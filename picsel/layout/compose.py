@@ -1,4 +1,5 @@
 import bisect
+import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -18,6 +19,8 @@ EDGE = tech.MN_SPACE / 2 + WIRE_HALF     # least stub centre from the cell's sid
 RAIL_CLEARANCE = 0.5
 TRACKS = tuple(round(RAIL_CLEARANCE + VIA_HALF + tech.VIA_ENDCAP + index * STUB_PITCH, 3) for index in range(7))
 PORT_TRUNK = 1.0          # least Metal3 under a port label
+PAD_HALF = 0.145          # half length of the platform's Via3 pad on Metal3, which is 0.21 um across a 0.20 um trunk
+PAD_STEP = 0.42           # between the pad places tried along a port
 
 
 def dbu(value):
@@ -138,19 +141,45 @@ def place_stubs(stubs, left, right):
         bisect.insort(taken, chosen)
 
 
-def assign_tracks(spans, tracks):
-    """Tracks (um) for net spans {net: (left, right)} in dbu, by the left-edge rule."""
+def assign_tracks(spans, tracks, pads=None):
+    """Tracks (um) for net spans {net: (left, right)} in dbu. A net in pads {net: [(left, right)]} also keeps the
+    first of those stretches that it can clear on the tracks either side, so that a router's Via3 pad, which is
+    wider than the trunk, can land on it there. The nets with pads are placed first, outer tracks first, in the
+    first of their orders that leaves the other nets a track each by the left-edge rule."""
+    pads = pads or {}
+    for first in itertools.permutations(sorted(pads)):
+        chosen = fill(spans, tracks, pads, first)
+        if chosen:
+            return chosen
+    raise LayoutError(f"the nets find no free Metal3 tracks among {len(tracks)}")
+
+
+def fill(spans, tracks, pads, first):
     gap = dbu(tech.MN_SPACE)
-    ends = [None] * len(tracks)
+    taken = [[] for _ in tracks]     # (left, right) of trunks and kept stretches, dbu
+
+    def free(index, left, right):
+        return all(left - end >= gap or start - right >= gap for start, end in taken[index])
+
+    outward = sorted(range(len(tracks)), key=lambda index: (min(index, len(tracks) - 1 - index), index))
+    rest = sorted((net for net in spans if net not in pads), key=lambda net: (spans[net][0], net))
     chosen = {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end is None or left - end >= gap:
-                chosen[net] = tracks[index]
-                ends[index] = right
-                break
+    for net in list(first) + rest:
+        left, right = spans[net]
+        for index in outward if net in pads else range(len(tracks)):
+            if not free(index, left, right):
+                continue
+            beside = [other for other in (index - 1, index + 1) if 0 <= other < len(tracks)]
+            kept = next((pad for pad in pads.get(net, []) if all(free(other, *pad) for other in beside)), None)
+            if net in pads and kept is None:
+                continue
+            chosen[net] = tracks[index]
+            taken[index].append((left, right))
+            for other in beside if kept else []:
+                taken[other].append(kept)
+            break
         else:
-            raise LayoutError(f"net {net} finds no free Metal3 track among {len(tracks)}")
+            return None
     return chosen
 
 
@@ -196,7 +225,15 @@ def wire(row, nets, ports, tracks=TRACKS):
         by_net.setdefault(stub.net, []).append(stub)
     spans = {net: span([stub.x for stub in group], drawing.width, PORT_TRUNK if net in ports else MIN_WIRE)
              for net, group in by_net.items()}
-    track_of = assign_tracks(spans, tracks)
+    # A port with one terminal has the shortest trunk, which trunks on its own track can box in, so it keeps a
+    # pad clear beside it. The longer port trunks reach open track at an end.
+    pads = {}
+    for net in (net for net in ports if len(by_net[net]) == 1):
+        left, right = spans[net]
+        half = dbu(PAD_HALF)
+        centres = sorted(range(left + half, right - half + 1, dbu(PAD_STEP)), key=lambda x: (abs(2 * x - left - right), x))
+        pads[net] = [(x - half, x + half) for x in centres]
+    track_of = assign_tracks(spans, tracks, pads)
 
     for net, group in by_net.items():
         track = dbu(track_of[net])

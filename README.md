@@ -14,7 +14,7 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_icg_1 | GCLK = CLK & E, where E follows GATE while CLK = 0 (Liberty latch_posedge) | 16 | 14 sites, 6.72 um |
 | picsel_clksw_1 | glitch-free clock switch, Y follows CLK0 while S = 0 and CLK1 while S = 1 | 122 | 99 sites, 47.52 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each of the first four cells. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. It has no Liberty yet, so it is not characterised and not in the routed block, and its Verilog model is the behaviour model alone. doc/bank.rst describes it and its phase bench. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit and its phase bench. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
@@ -44,15 +44,16 @@ Characterisation runs a pool of ngspice workers, one for each core. It prints a 
 PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the design's config.mk, as block/config.mk does. Run `make views` first, because the GDS is built and not committed. Set PICSEL_HOME to this repository and list the cells the design instances.
 
     export PICSEL_HOME = /path/to/picsel
-    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1
+    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
     export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
     export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
     export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
     export ADDITIONAL_SLOW_LIBS += $(PICSEL_HOME)/lib/picsel_slow_1p08V_125C.lib
     export ADDITIONAL_GDS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/build/gds/$(cell).gds)
     export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+    export DONT_USE_CELLS += $(PICSEL_CELLS)
 
-The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog. doc/block.rst describes the block that the sign-off routes.
+The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog, and DONT_USE_CELLS keeps ABC from mapping logic onto them: it reads picsel_clksw_1's Y as an AND-OR gate of its internal nodes. A design with the switch gives each selected clock a generated clock on its Y, and TritonCTS then needs its clock nets named in CTS_ARGS, because it stops when two clocks share a root net. doc/block.rst describes the block that the sign-off routes.
 
 ## Sign-off
 
