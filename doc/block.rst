@@ -159,6 +159,11 @@ the run time is longer than the flow alone takes.
    * - flow run time, 8 cores, shared
      - 417 s, of which pin access took 184 s
 
+In the clean-clone ``.ci/run`` of the same day the flow took 394 s on eight
+cores, with nothing else running. Most of it goes to the router's pin access,
+once in global and once in detailed routing, and signoff/pending holds the
+stage budget with what was found.
+
 Sized from CORE_UTILIZATION, the core came to about 53 um, and the platform's
 pdn.tcl stopped there (PDN-0185, no room for its TopMetal2 straps). The block
 therefore sets a 100 um core, which is far larger than its cells need, and the

@@ -301,8 +301,9 @@ clock follows at its next rising edge. The handover therefore takes up to one
 and a half cycles of the old clock and then up to one and a half cycles of the
 new one, and Y stays low for at least one low phase of the new clock. These
 counts come from reading the circuit. The switch_phase bench judges every Y
-pulse through 16 handovers at each corner against the clock that should
-produce it (*Clock switch and bank*, section "Phase bench").
+pulse of its main run, in which S changes 16 times at phases spread over both
+clocks, against the clock that should produce it, at both corners (*Clock
+switch and bank*, section "Phase bench").
 
 S must stay put for at least three cycles of the slower clock. A shorter S
 pulse can leave both synchronisers set for a cycle. The Liberty holds no setup

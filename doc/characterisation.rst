@@ -39,7 +39,7 @@ Delay, slew and energy
 ----------------------
 
 The delay and slew tables are 7 by 7, on the kit's slew index (18.6 ps to
-2.5074 ns) and its load index (1 fF to 300 fF). Each load has a deck of its
+2.5074 ns) and its load index (1 fF to 300 fF), except the switch's (below). Each load has a deck of its
 own, with one copy of the cell, and one ngspice run sweeps the seven slews as
 seven transients, with a step of at most 10 ps. In each transient the related
 pin toggles from every side state that the arc allows, in both directions, and
@@ -63,9 +63,9 @@ every state from which its toggle moves no output.
 
 Pin capacitance is the charge delivered by the input source over the swing,
 with the output unloaded, in every state of the cell. The Liberty takes the
-largest for each edge. Leakage is one operating point for every settled state,
-with ``.nodeset`` on the storage nodes for the stored states, and the cell's
-figure is the mean.
+largest for each edge. Leakage is one operating point for every settled state
+(for the switch, every state of its set states), with ``.nodeset`` on the
+storage nodes for the stored states, and the cell's figure is the mean.
 
 The clock switch
 ----------------
@@ -184,7 +184,9 @@ Verilog models
 
 picsel/characterise/verilog.py writes verilog/CELL.v from the hand-written
 behaviour in verilog/behaviour/CELL.v and the typical Liberty. A path delay is
-the Liberty entry at 96.6 ps input slew and 23.4 fF load. Setup, hold,
+the Liberty entry at 96.6 ps input slew and 23.4 fF load, or, in a table whose
+grid does not hold that point (the switch's), the value that a timer
+interpolates there. Setup, hold,
 recovery, removal and width are the entries at 18.6 ps on both pins, and a
 check with a rising and a falling table takes the larger.
 
