@@ -114,7 +114,16 @@ router reaches from Metal4. The platform's Via3 puts a pad 0.21 um across on a
 has one terminal and the shortest trunk (1 um), so it is placed first, on an
 outer track, with the track beside it kept clear over one pad. The longer port
 trunks reach open track at an end. The first routed block with the switch
-ended with Y shorted to a neighbouring trunk, before Y had that pad. The LEF covers every other piece of Metal1, Metal2
+ended with Y shorted to a neighbouring trunk, before Y had that pad.
+
+Each port's LEF pin is a 1 um window of its trunk, drawn on Metal3.pin, and the
+rest of the trunk is an obstruction. The window sits on the place nearest the
+trunk's middle where the platform's Via3 pad keeps 0.21 um from every other
+trunk, or at the trunk's end where the trunk holds no such place and its own
+track leads to one. With whole trunks of up to 39 um as pins, the router's pin
+access took 163 s of the block's global routing and again most of its detailed
+routing. With the windows it took 26 s, on a machine that was running a
+characterisation at the same time. The LEF covers every other piece of Metal1, Metal2
 and Metal3 with OBS. The bank is to place its switches with the same Row class
 and wire function.
 

@@ -160,9 +160,14 @@ the run time is longer than the flow alone takes.
      - 417 s, of which pin access took 184 s
 
 In the clean-clone ``.ci/run`` of the same day the flow took 394 s on eight
-cores, with nothing else running. Most of it goes to the router's pin access,
-once in global and once in detailed routing, and signoff/pending holds the
-stage budget with what was found.
+cores, with nothing else running, and 163 s of its global routing went to the
+router's pin access on the switch's long Metal3 pins. The switch's LEF now
+gives each port a 1 um window of its trunk as the pin (*Clock switch and bank*,
+section "Layout"), and the next run of the flow took 144 s with 26 s of pin
+access, on eight cores shared with a characterisation, with the same cell
+count, area and slacks to within 5 ps. Held to two cores
+(``taskset -c 0,1 make block``), ``make block`` then took 173 s, with 39 s of
+pin access.
 
 Sized from CORE_UTILIZATION, the core came to about 53 um, and the platform's
 pdn.tcl stopped there (PDN-0185, no room for its TopMetal2 straps). The block

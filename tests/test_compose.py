@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from picsel.layout import cells, gates, tech
-from picsel.layout.compose import Row, Stub, assign_tracks, dbu, landings, place_stubs, span, wire
+from picsel.layout.compose import Row, Stub, assign_tracks, dbu, landings, place_stubs, span, window, wire
 from picsel.layout.draw import LayoutError
 
 RAIL_CLEARANCE = 0.5
@@ -186,3 +186,25 @@ def test_neighbour_may_pass_the_pad_at_the_least_spacing():
     assert chosen == {"port": 1.0, "a": 2.0, "b": 2.0}
     with pytest.raises(LayoutError):
         assign_tracks(ends | {"a": (0, 1150)}, (1.0, 2.0), pads)
+
+
+# PORT WINDOWS
+def test_port_window_sits_on_a_clear_pad_place_nearest_the_middle():
+    trunks = {"port": db.Box(1000, 0, 9000, 200), "below": db.Box(0, -410, 4800, -210)}
+    left, right = window(trunks, "port", 10.0)
+    assert right - left == dbu(1.0)
+    assert 5000 <= (left + right) // 2 <= 5300
+
+
+def test_boxed_port_window_takes_the_end_that_leads_to_a_pad_place():
+    # the track above is busy over the whole trunk, and the port's own track is open to the right
+    trunks = {"port": db.Box(3000, 0, 7000, 200), "above": db.Box(0, 410, 8000, 610),
+              "left": db.Box(1000, 0, 2790, 200)}
+    assert window(trunks, "port", 10.0) == (6000, 7000)
+
+
+def test_port_with_no_pad_place_fails():
+    trunks = {"port": db.Box(3000, 0, 7000, 200), "above": db.Box(0, 410, 8000, 610),
+              "left": db.Box(1000, 0, 2790, 200), "right": db.Box(7210, 0, 10000, 200)}
+    with pytest.raises(LayoutError, match="no place for a Via3 pad"):
+        window(trunks, "port", 10.0)

@@ -73,6 +73,9 @@ def test_every_pin_has_its_own_shapes(tmp_path, name):
         for pin, data in pins.items():
             drawn = shapes.interacting(db.Region(db.Box(labels[pin], labels[pin]).enlarged(1, 1))) \
                 if pin in labels else db.Region()
+            if metal == "Metal3":
+                # a composed cell's port is the window of its trunk under the pin shapes, the rest an obstruction
+                drawn &= db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3.pin"]))).merged()
             written = region_of(data["rects"].get(metal, []))
             assert (drawn ^ written).is_empty(), f"{pin} in the LEF differs from its drawn {metal}"
             assert (written & covered).is_empty(), f"{pin} shares {metal} with another pin"

@@ -158,7 +158,8 @@ def via3_pad():
 
 
 def metal3_ports(tmp_path, name):
-    """(port, pin box, other Metal3 of the cell, cell width) of each Metal3 port, in dbu."""
+    """(port, LEF pin box, the rest of the cell's Metal3, cell width) of each Metal3 port, in dbu. The rest takes in
+    the port's own trunk beyond its pin, which the LEF gives as an obstruction."""
     gds = tmp_path / f"{name}.gds"
     cells.draw(name).write(gds)
     layout = db.Layout()
@@ -167,11 +168,8 @@ def metal3_ports(tmp_path, name):
     metal = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3"]))).merged()
     for pin, found, width, rects in signal_pins(tmp_path, name):
         if found == "Metal3":
-            own = db.Region()
-            for box in rects:
-                own.insert(box)
-            shapes = metal.interacting(own)
-            yield pin, shapes.bbox(), metal - shapes, width
+            assert len(rects) == 1, f"{name} port {pin} has {len(rects)} rectangles"
+            yield pin, rects[0], metal - db.Region(rects[0]), width
 
 
 def test_platform_via3_pad_is_read_from_its_lef():

@@ -162,15 +162,19 @@ def via_pad(tech_lef, via, metal):
 def pad_places(pin, others, pad, width, space=tech.MN_SPACE):
     """x centres (um) on a horizontal pin's centre line where a pad of (width, height) um keeps space from every
     other shape, reached from the pin by a wire of the pin's height along its own track that keeps the same space.
-    pin is a Box and others a Region, in dbu; width is the cell's width."""
+    pin is a Box and others a Region, in dbu, which may take in metal of the pin's own net beyond the pin; width is
+    the cell's width."""
     gap = round(space / tech.DBU) - 1
     blocked = others.sized(gap)
     half_x, half_y = round(pad[0] / 2 / tech.DBU), round(pad[1] / 2 / tech.DBU)
     middle = (pin.bottom + pin.top) // 2
     found = []
     for x in range(half_x, round(width / tech.DBU) - half_x + 1, STEP):
-        wire = db.Box(min(x, pin.left), pin.bottom, max(x, pin.right), pin.top)
-        shape = db.Region(wire) + db.Region(db.Box(x - half_x, middle - half_y, x + half_x, middle + half_y))
+        shape = db.Region(db.Box(x - half_x, middle - half_y, x + half_x, middle + half_y))
+        if x > pin.right:
+            shape.insert(db.Box(pin.right, pin.bottom, x, pin.top))
+        elif x < pin.left:
+            shape.insert(db.Box(x, pin.bottom, pin.left, pin.top))
         if (shape & blocked).is_empty():
             found.append(x * tech.DBU)
     return found

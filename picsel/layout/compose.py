@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from . import tech
+from . import access, tech
 from .draw import Drawing, LayoutError
 
 STUB_PITCH = 0.41         # Mn.a + Mn.b, between any two stubs
@@ -20,6 +20,7 @@ RAIL_CLEARANCE = 0.5
 TRACKS = tuple(round(RAIL_CLEARANCE + VIA_HALF + tech.VIA_ENDCAP + index * STUB_PITCH, 3) for index in range(7))
 PORT_TRUNK = 1.0          # least Metal3 under a port label
 PAD_HALF = 0.145          # half length of the platform's Via3 pad on Metal3, which is 0.21 um across a 0.20 um trunk
+PAD_ACROSS = 0.21         # the pad's width across the trunk
 PAD_STEP = 0.42           # between the pad places tried along a port
 
 
@@ -235,17 +236,47 @@ def wire(row, nets, ports, tracks=TRACKS):
         pads[net] = [(x - half, x + half) for x in centres]
     track_of = assign_tracks(spans, tracks, pads)
 
+    trunks = {}
     for net, group in by_net.items():
         track = dbu(track_of[net])
         for stub in group:
             stub.y = min(stub.landings[stub.x], key=lambda y: (abs(y - track), y))
             draw_stub(drawing, stub.x, stub.y, track)
         left, right = spans[net]
+        trunks[net] = db.Box(left, track - dbu(WIRE_HALF), right, track + dbu(WIRE_HALF))
         drawing.rect("Metal3", um(left), um(track - dbu(WIRE_HALF)), um(right), um(track + dbu(WIRE_HALF)))
-        if net in ports:
-            drawing.rect("Metal3.pin", um(left), um(track - dbu(WIRE_HALF)), um(right), um(track + dbu(WIRE_HALF)))
-            drawing.text("Metal3.text", net, um((left + right) // 2 // 5 * 5), um(track))
+
+    # PORT WINDOWS
+    for net in ports:
+        left, right = window(trunks, net, drawing.width)
+        box = trunks[net]
+        drawing.rect("Metal3.pin", um(left), um(box.bottom), um(right), um(box.top))
+        drawing.text("Metal3.text", net, um((left + right) // 2 // 5 * 5), um(box.center().y))
     return {net: track_of[net] for net in nets}, stubs
+
+
+def window(trunks, net, width):
+    """Ends (dbu) of the PORT_TRUNK of a port's trunk that its LEF pin keeps: centred on the place nearest the trunk's
+    middle where a router's Via3 pad keeps Mn.b from every other trunk, or, where the trunk holds no such place, at
+    the end from which its own track leads to one."""
+    box = trunks[net]
+    others = db.Region()
+    for other, trunk in trunks.items():
+        if other != net:
+            others.insert(trunk)
+    places = [dbu(x) for x in access.pad_places(box, others, (2 * PAD_HALF, PAD_ACROSS), width)]
+    if not places:
+        raise LayoutError(f"port {net} has no place for a Via3 pad")
+    half, length = dbu(PAD_HALF), dbu(PORT_TRUNK)
+    inside = [x for x in places if box.left + half <= x <= box.right - half]
+    if inside:
+        middle = min(inside, key=lambda x: (abs(2 * x - box.left - box.right), x))
+        left = min(max(box.left, (middle - length // 2) // 5 * 5), box.right - length)
+        return max(left, box.left), min(left + length, box.right)
+    nearest = min(places, key=lambda x: (min(abs(x - box.left), abs(x - box.right)), x))
+    if abs(nearest - box.left) < abs(nearest - box.right):
+        return box.left, min(box.left + length, box.right)
+    return max(box.right - length, box.left), box.right
 
 
 def draw_stub(drawing, x, y, track):

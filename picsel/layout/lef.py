@@ -8,6 +8,7 @@ from .draw import LayoutError
 PIN_LAYERS = {"Metal1": ("Metal1.pin", "Metal1.text"), "Metal2": ("Metal2.pin", "Metal2.text"),
               "Metal3": ("Metal3.pin", "Metal3.text")}
 SUPPLY_USE = {"VDD": "POWER", "VSS": "GROUND"}
+WINDOWED = "Metal3"
 
 
 def read(gds_path):
@@ -86,7 +87,11 @@ def abstract(gds_path, ports):
             point = db.Box(x - 1, y - 1, x + 1, y + 1)
             if pin_shapes.interacting(db.Region(point)).is_empty():
                 raise LayoutError(f"label {text} of {cell.name} is not on a {pin_layer} shape")
+            # A Metal3 port is a composed cell's trunk, and only its part under the pin shapes is the pin: the rest
+            # is an obstruction, so that a long trunk offers the router a short window rather than many access points.
             net = shapes.interacting(db.Region(point))
+            if metal == WINDOWED:
+                net &= pin_shapes
             pins[text].append((metal, rectangles(net)))
             taken += net
         rest = shapes - taken
