@@ -1,5 +1,4 @@
 import bisect
-import itertools
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -145,17 +144,9 @@ def place_stubs(stubs, left, right):
 def assign_tracks(spans, tracks, pads=None):
     """Tracks (um) for net spans {net: (left, right)} in dbu. A net in pads {net: [(left, right)]} also keeps the
     first of those stretches that it can clear on the tracks either side, so that a router's Via3 pad, which is
-    wider than the trunk, can land on it there. The nets with pads are placed first, outer tracks first, in the
-    first of their orders that leaves the other nets a track each by the left-edge rule."""
+    wider than the trunk, can land on it there. Such nets are placed first, outer tracks first, and the others then
+    by the left-edge rule."""
     pads = pads or {}
-    for first in itertools.permutations(sorted(pads)):
-        chosen = fill(spans, tracks, pads, first)
-        if chosen:
-            return chosen
-    raise LayoutError(f"the nets find no free Metal3 tracks among {len(tracks)}")
-
-
-def fill(spans, tracks, pads, first):
     gap = dbu(tech.MN_SPACE)
     taken = [[] for _ in tracks]     # (left, right) of trunks and kept stretches, dbu
 
@@ -163,9 +154,9 @@ def fill(spans, tracks, pads, first):
         return all(left - end >= gap or start - right >= gap for start, end in taken[index])
 
     outward = sorted(range(len(tracks)), key=lambda index: (min(index, len(tracks) - 1 - index), index))
-    rest = sorted((net for net in spans if net not in pads), key=lambda net: (spans[net][0], net))
+    order = sorted(pads) + sorted((net for net in spans if net not in pads), key=lambda net: (spans[net][0], net))
     chosen = {}
-    for net in list(first) + rest:
+    for net in order:
         left, right = spans[net]
         for index in outward if net in pads else range(len(tracks)):
             if not free(index, left, right):
@@ -180,7 +171,7 @@ def fill(spans, tracks, pads, first):
                 taken[other].append(kept)
             break
         else:
-            return None
+            raise LayoutError(f"net {net} finds no free Metal3 track among {len(tracks)}")
     return chosen
 
 
