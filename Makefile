@@ -1,4 +1,4 @@
-CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
+CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -9,7 +9,7 @@ export SDC_FILE      = $(PICSEL_HOME)/block/constraint.sdc
 # PICSEL VIEWS
 # ADDITIONAL_LIBS only marks the cells as black boxes in synthesis. The platform reads Liberty
 # from TYP_LIB_FILES (and SLOW_LIB_FILES with CORNERS), so the same files go there as well.
-PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
+PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
 export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
 export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib

@@ -40,5 +40,5 @@ set_input_delay [expr 0.2 * $clk0_period] -clock clk0 [get_ports RESET_B]
 set_input_delay [expr 0.2 * $clk1_period] -clock clk1 -add_delay [get_ports RESET_B]
 
 # OUTPUTS
-set_output_delay [expr 0.2 * $clk0_period] -clock clk0 [get_ports {COUNT* MUX_COUNT*}]
-set_output_delay [expr 0.2 * $clk1_period] -clock clk1 -add_delay [get_ports {COUNT* MUX_COUNT*}]
+set_output_delay [expr 0.2 * $clk0_period] -clock clk0 [get_ports {COUNT* MUX_COUNT* CPL_Q*}]
+set_output_delay [expr 0.2 * $clk1_period] -clock clk1 -add_delay [get_ports {COUNT* MUX_COUNT* CPL_Q*}]

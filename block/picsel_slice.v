@@ -6,11 +6,14 @@ module picsel_slice (
   input  wire        EN,
   input  wire        RESET_B,
   output wire [15:0] COUNT,
-  output wire [3:0]  MUX_COUNT
+  output wire [3:0]  MUX_COUNT,
+  output wire        CPL_Q,
+  output wire        CPL_Q_N
 );
 
   wire clock, clock_n, reset_early, reset_n, enable_low, enable, gated_clock;
   wire mux_clock_n, mux_clock;
+  wire data0_n, data1_n, select_n, mux_data, mux_data_n;
   reg [15:0] count;
   reg [3:0] mux_count;
 
@@ -40,6 +43,20 @@ module picsel_slice (
       count <= count + 16'd1;
 
   assign COUNT = count;
+
+  // DUAL-RAIL MUX
+  // Every input of data_mux must carry its complement and switch with it. Each complement comes
+  // from its own kit inverter on the true bit, instanced by name so that synthesis keeps it, and
+  // the two rails of a pair then differ by one inverter delay, never by the counter's logic.
+  sg13g2_inv_1 data0_invert (.A(count[0]), .Y(data0_n));
+  sg13g2_inv_1 data1_invert (.A(count[1]), .Y(data1_n));
+  sg13g2_inv_1 select_invert (.A(count[2]), .Y(select_n));
+
+  picsel_cplmux2_1 data_mux (.A0(count[0]), .A0_N(data0_n), .A1(count[1]), .A1_N(data1_n),
+                             .S(count[2]), .S_N(select_n), .X(mux_data), .X_N(mux_data_n));
+
+  sg13g2_dfrbpq_1 mux_capture (.CLK(gated_clock), .D(mux_data), .RESET_B(RESET_B), .Q(CPL_Q));
+  sg13g2_dfrbpq_1 mux_capture_n (.CLK(gated_clock), .D(mux_data_n), .RESET_B(RESET_B), .Q(CPL_Q_N));
 
   // MUX CLOCK
   // picsel_mux2i_1 is kept so that the routed rows hold every library cell. It can glitch while

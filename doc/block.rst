@@ -9,6 +9,13 @@ picsel_latp_1, picsel_icg_1 gates the clock with it, and the gated clock drives
 a 16-bit counter that Yosys builds from kit flip-flops. Clock tree synthesis and
 timing therefore run through our cells.
 
+picsel_cplmux2_1 selects count[0] or count[1] by count[2] on the gated clock,
+and two kit flip-flops capture X and X_N for the outputs CPL_Q and CPL_Q_N.
+Every input of the dual-rail mux must carry its complement and switch with it,
+so each complement is made from the true bit by its own sg13g2_inv_1, instanced
+by name. Yosys keeps the three inverters as they are, and the two rails of a
+pair then differ by one inverter delay.
+
 picsel_mux2i_1 stays in the block so that the routed check sees every row cell.
 It selects CLK0 or CLK1 by the same SEL, a kit inverter restores the polarity,
 and its clock drives only a 4-bit counter (MUX_COUNT). The mux can glitch while
@@ -47,6 +54,15 @@ half a period from their closing edges.
    * - count
      - 16 sg13g2_dfrbpq_1 and logic
      - counter, reset by RESET_B
+   * - data0_invert, data1_invert, select_invert
+     - three sg13g2_inv_1
+     - complements of count[0], count[1] and count[2]
+   * - data_mux
+     - picsel_cplmux2_1
+     - count[1] if count[2] is high, else count[0], on both rails
+   * - mux_capture, mux_capture_n
+     - two sg13g2_dfrbpq_1
+     - capture X and X_N on the gated clock, reset by RESET_B
    * - clock_mux
      - picsel_mux2i_1
      - CLK0 or CLK1 by SEL, inverted
@@ -56,6 +72,36 @@ half a period from their closing edges.
    * - mux_count
      - 4 sg13g2_dfrbpq_1 and logic
      - counter on the mux clock, reset by RESET_B
+
+The block has these ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK0, CLK1
+     - input
+     - the two source clocks
+   * - SEL
+     - input
+     - selects CLK1 when high
+   * - EN
+     - input
+     - enables the gated clock, synchronised inside
+   * - RESET_B
+     - input
+     - asynchronous reset, active low
+   * - COUNT[15:0]
+     - output
+     - counter on the gated clock
+   * - MUX_COUNT[3:0]
+     - output
+     - counter on the mux clock
+   * - CPL_Q, CPL_Q_N
+     - output
+     - the captured X and X_N of data_mux
 
 ``make block`` runs the flow from an empty build/block/ with one thread for
 each core. Our cells come in through ADDITIONAL_LEFS (lef/), ADDITIONAL_LIBS
@@ -100,12 +146,12 @@ Constraints
    * - RESET_B to reset_first and reset_second
      - false path
      - the reset synchroniser takes the release at any phase
-   * - RESET_B, COUNT, MUX_COUNT
+   * - RESET_B, COUNT, MUX_COUNT, CPL_Q, CPL_Q_N
      - 20% of each clock's period
      - input and output delays
 
 OpenSTA takes clock_gate as a clock gating end point and checks GATE with the
-setup and hold of picsel_icg_1's Liberty (0.08 ns of setup in the run below).
+setup and hold of picsel_icg_1's Liberty (0.09 ns of setup in the run below).
 For such an integrated gate it does not use set_clock_gating_check, and the
 flow's write_sdc drops that command after synthesis, so constraint.sdc names
 the check in a comment and gives no command for it.
@@ -126,10 +172,12 @@ mapping and resizing.
 Results
 -------
 
-The figures below are from one run of ``make block`` on 20 December 2026 on an
-8-core machine, read from the flow's 6_report.json and its stage log. A
-two-worker characterisation and the project's tests ran at the same time, so
-the run time is longer than the flow alone takes.
+The figures below are from one run of ``taskset -c 4-7 make block`` on
+20 December 2026, on four of the machine's eight cores (NUM_CORES=4), with
+picsel_cplmux2_1 in the block. They are read from the flow's 6_report.json,
+6_finish.rpt and stage logs. The block config sets no CORNERS, so the flow
+times the typical corner only. Another sign-off run shared the machine when the
+flow started.
 
 .. list-table::
    :header-rows: 1
@@ -141,27 +189,62 @@ the run time is longer than the flow alone takes.
    * - core
      - 25 rows
    * - standard cells, fill excluded
-     - 133
+     - 144
    * - fill cells
-     - 1,943
+     - 1,907
    * - cell area
-     - 2,469 um\ :sup:`2`
+     - 2,636 um\ :sup:`2`
    * - utilisation
-     - 26.2%
-   * - worst setup slack
-     - 0.67 ns
-   * - worst hold slack
-     - 0.14 ns
+     - 27.9%
+   * - worst setup slack, typical
+     - 0.69 ns, at clock_gate's GATE
+   * - worst hold slack, typical
+     - 0.15 ns
    * - setup and hold violations
      - 0
    * - clock skew
      - 0.24 ns
-   * - flow run time, 8 cores, shared
-     - 417 s, of which pin access took 184 s
+   * - detailed routing violations left
+     - 0
 
-In the clean-clone ``.ci/run`` of the same day the flow took 394 s on eight
-cores, with nothing else running, and 163 s of its global routing went to the
-router's pin access on the switch's long Metal3 pins. The switch's LEF now
+The stage times are the elapsed times in the flow's logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Time
+   * - synthesis
+     - 1.8 s
+   * - floorplan and power grid
+     - 3.2 s
+   * - placement
+     - 4.1 s
+   * - clock tree
+     - 9.4 s
+   * - global routing
+     - 21.4 s, of which pin access took 20 s
+   * - detailed routing
+     - 41.8 s, of which pin access took 20 s
+   * - fill, GDS merge and reports
+     - 8.1 s
+   * - all stages
+     - 89.7 s
+
+The flow ran for about 120 s from the empty folder to its last line. In all,
+``make block`` took 127 s, because it first rebuilt the GDS of the five older
+cells after a change in picsel/layout/. The sign-off's routed check
+(``taskset -c 4-7 signoff run signoff/picsel.toml --only routed -v``) then
+passed 8 of 8 items in 27 s. Every row cell, picsel_cplmux2_1 among them, is
+in the block as now drawn, LVS matched 1,548 devices, KLayout DRC found no
+violation, and the block holds 2,051 instances with fill.
+
+Before picsel_cplmux2_1 was added, the block had 133 cells and 2,469
+um\ :sup:`2`, and one run of ``make block`` on 20 December 2026 took 417 s on
+eight cores shared with a characterisation and the project's tests, 184 s of it
+in pin access. In the clean-clone ``.ci/run`` of the same day the flow took 394 s on
+eight cores, with nothing else running, and 163 s of its global routing went to
+the router's pin access on the switch's long Metal3 pins. The switch's LEF now
 gives each port a 1 um window of its trunk as the pin (*Clock switch and bank*,
 section "Layout"), and the next run of the flow took 144 s with 26 s of pin
 access, on eight cores shared with a characterisation, with the same cell
@@ -193,7 +276,7 @@ routed run with the switch had none on Y, whose short trunk lay between two
 busy tracks: detailed routing spent about 20 minutes and ended with Y shorted
 to a neighbouring trunk, and LVS failed. The switch's generator now keeps such
 a place clear beside Y (*Clock switch and bank*, section "Layout"). In the run
-above, detailed routing left 59, 3, 3 and then no violations after its four
+above, detailed routing left 68, 9, 3 and then no violations after its four
 passes.
 
 The earlier notes on detailed routing passes at enable_master, from the block

@@ -1,9 +1,10 @@
 Cells
 =====
 
-Five PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the latches
-picsel_latp_1 and picsel_latn_1, the clock gate picsel_icg_1 and the
-glitch-free clock switch picsel_clksw_1. They sit in
+Six PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the dual-rail
+CPL MUX2 picsel_cplmux2_1, the latches picsel_latp_1 and picsel_latn_1, the
+clock gate picsel_icg_1 and the glitch-free clock switch picsel_clksw_1. They
+sit in
 the kit's CoreSite rows (0.48 um sites, 3.78 um high) and use the kit's pin
 names, so a kit cell can be swapped for one of ours without renaming nets.
 
@@ -55,6 +56,102 @@ narrower than the kit's sg13g2_mux2_1 (10 sites), which does not invert.
 .. include:: cell_figures.rst
    :start-after: .. begin picsel_mux2i_1
    :end-before: .. end picsel_mux2i_1
+
+picsel_cplmux2_1
+----------------
+
+The CPL MUX2 is the 10-transistor multiplexer in complementary pass-transistor
+logic that the logic-style study compares with picsel_mux2i_1. Four NMOS pass
+devices steer the dual-rail data onto two internal nodes, mid = S ? A1 : A0
+and mid_b = S ? A1_N : A0_N. A cross-coupled PMOS pair restores the high level
+that the pass devices leave a threshold short of VDD, and two output inverters
+give X from mid_b and X_N from mid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Meaning
+   * - A0, A0_N
+     - input
+     - data selected while S = 0, and its complement
+   * - A1, A1_N
+     - input
+     - data selected while S = 1, and its complement
+   * - S, S_N
+     - input
+     - select, and its complement
+   * - X
+     - output
+     - selected data, X = S ? A1 : A0
+   * - X_N
+     - output
+     - its complement
+
+Each input must always carry the inverse of its complement pin, and the two
+switch together. The legal input pairs are (A0, A0_N), (A1, A1_N) and (S,
+S_N), and the sign-off takes them as its ``legal`` key for the cell. The
+Verilog model gives unknown outputs when a pair sits at one level. The Liberty
+has arcs from every pin. An arc from a complement pin repeats the tables of its
+partner's arc with the opposite sense, because both were measured on the same
+pair of opposite ramps. The energy of a toggle is given once, on X and under
+the true input, so that a power tool counts it once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Width (um)
+   * - pass NMOS (four)
+     - 0.64
+   * - restoring PMOS (two)
+     - 0.30
+   * - output inverters, NMOS and PMOS
+     - 0.64 and 0.98
+
+Every device is 0.13 um long. The restoring PMOS fights the pass device that
+pulls its node down, and that fight is hardest with slow NMOS and fast PMOS.
+The pair is therefore sized at mos_sf, 1.08 V and 125 C, where the cpl_sf
+bench holds each node against a fully-on restoring PMOS (its gate, the other
+node, tied to VSS) through each pass device in turn, with the data input at
+VSS. The node must stay at least 200 mV below its output inverter's switching
+threshold, which the rows cplmux2_sf_mid and cplmux2_sf_mid_b of
+signoff/picsel.toml state. The same bench drives the cell from kit inverters
+through every input change from every state, with one rail of each pair an
+inverter ahead of the other, and checks that each falling node crosses its
+threshold by that margin and that X and X_N reach their rails
+(cplmux2_sf_outputs).
+
+.. list-table:: The cpl_sf bench on the extracted cell (python -m picsel.measure.cpl_sf, 20 December 2026)
+   :header-rows: 1
+
+   * - Node
+     - Inverter threshold
+     - Level held against the PMOS
+     - Margin
+   * - mid
+     - 583.2 mV
+     - 101.6 mV
+     - 481.6 mV
+   * - mid_b
+     - 583.2 mV
+     - 101.6 mV
+     - 481.6 mV
+
+The A0 and A1 pass devices give the same level to 0.1 mV. The level is where
+the pass NMOS's current equals the restoring PMOS's, and the tests compute it
+again from each device simulated alone at sf: the currents balance at 101.6 mV,
+and at the threshold the NMOS carries 3.0 times the PMOS's current. The
+transient part had no output errors, and every falling node reached VSS.
+
+The cell is 11 sites wide (5.28 um) and has 10 devices. One site more than
+the devices need gives S a Metal2 track of its own. The kit has no CPL
+multiplexer.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_cplmux2_1
+   :end-before: .. end picsel_cplmux2_1
 
 picsel_latp_1
 -------------

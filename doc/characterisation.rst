@@ -67,6 +67,23 @@ largest for each edge. Leakage is one operating point for every settled state
 (for the switch, every state of its set states), with ``.nodeset`` on the
 storage nodes for the stored states, and the cell's figure is the mean.
 
+Dual-rail inputs
+----------------
+
+picsel_cplmux2_1 takes each input with its complement. Its model lists the
+pairs (A0, A0_N), (A1, A1_N) and (S, S_N), and the benches toggle the three
+inputs only. Each complement pin has a source of its own whose wave is the
+inverse of its partner's, so the two ramps cross at their 50% points and a
+delay from either pin is the same. The Liberty repeats each arc's tables under
+the complement pin with the opposite sense.
+
+One toggle moves both outputs, so it is simulated once and measures an arc on
+each. Its energy, less the C V\ :sup:`2` of whichever output's load it charged,
+is given once, on the first output and under the true input, and the
+complement pins carry no internal power. A complement pin's capacitance is the
+charge through its own source over the swing, taken on the same toggles as its
+partner's.
+
 The clock switch
 ----------------
 
@@ -260,3 +277,11 @@ The budget leaves the two switches about 155 together, so the tables take two
 slews and two loads, for which the same count gives 25.4 device-us a corner for
 the rows. The run gave 37.2 a corner: 17.4 for the rows from CLK0 and CLK1, 8.3
 for the RESET_B clear, 5.3 for the S toggles and 6.3 for the capacitance.
+
+With picsel_cplmux2_1, the six cells came to 742.1 device-us, in 968 ngspice
+runs and 2,198 transients. On 20 December 2026 a run with eight workers took
+2,908 s of ngspice and 384 s of wall time. picsel_cplmux2_1 took 76.8
+device-us of it (58 runs, 338 transients and 216 s of ngspice), which is what
+picsel_mux2i_1's 61.5 scaled by ten devices to eight gave before it was
+drawn. The other five cells' groups in both Liberty files stayed the same byte
+for byte.

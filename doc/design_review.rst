@@ -132,8 +132,11 @@ Limits, errors and mode changes
      - medium
      - The pair is sized at sf, and our own bench runs the cell at mos_sf,
        1.08 V and 125 C in CI.
-     - Not built yet. The CPL bench at sf once picsel_cplmux2_1 and its bench
-       are built.
+     - The cpl_sf bench, run by the sign-off in CI at mos_sf, 1.08 V and
+       125 C, with the rows cplmux2_sf_mid, cplmux2_sf_mid_b and
+       cplmux2_sf_outputs, and its own tests in tests/test_cpl_sf.py,
+       which also compare the margin with the balance of the two devices'
+       currents.
    * - L4
      - The clock gate latched EN on the switched clock, which is no pin. An EN
        launched from a CLK0 flop lands within 50 ps of the switched clock's

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "cases" / "verilog"
 BEHAVIOUR = ROOT / "verilog" / "behaviour"
 COMMITTED = ROOT / "verilog"
-CELLS = ["picsel_latn_1", "picsel_icg_1", "picsel_clksw_1"]
+CELLS = ["picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1"]
 GENERATED = [cell for cell in CELLS if cell != "picsel_clksw_1"]     # the switch has no Liberty yet
 
 # Deliberate test bugs: each replacement, made in a copy of a behaviour model, must make its bench report the
@@ -39,6 +39,9 @@ MUTANTS = [
     ("picsel_clksw_1", "slave0 = next(slave0, ~clock0, master0, reset_n);", "slave0 = next(slave0, ~clock0, master0, 1'b1);",
      "RESET_B low forces Y low"),
     ("picsel_clksw_1", "assign Y = (clock0 & slave0)", "assign Y = (clock0 & master0)", "Y pulse is one clock's whole pulse"),
+    ("picsel_cplmux2_1", "wire data = S ? A1 : A0;", "wire data = S ? A0 : A1;", "legal inputs give the selected data"),
+    ("picsel_cplmux2_1", "assign X = pairs ? data : 1'bx;", "assign X = data;", "a pair at one level gives unknown outputs"),
+    ("picsel_cplmux2_1", "(S ^ S_N)", "1'b1", "a select pair at one level gives unknown outputs"),
 ]
 
 

@@ -385,3 +385,104 @@ def test_switch_statetable_gives_the_model_next_state_in_exactly_one_row():
         following = cell.next_state(dict(zip(cell.inputs, bits[:width])), state)
         given = [state[name] if letter == "N" else "LH".index(letter) for name, letter in zip(cell.state, matching[0][2].split())]
         assert given == [following[name] for name in cell.state]
+
+
+# DUAL-RAIL INPUTS
+def extracted(name):
+    netlist = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    return netlist
+
+
+def test_dual_rail_cell_lists_each_complement_after_its_input():
+    assert cells.CPLMUX2.pins == ("A0", "A0_N", "A1", "A1_N", "S", "S_N")
+    assert cells.MUX2I.pins == cells.MUX2I.inputs
+    assert cells.CPLMUX2.levels_of_pins({"A0": 1, "A1": 0, "S": 1}) == {"A0": 1, "A0_N": 0, "A1": 0, "A1_N": 1, "S": 1, "S_N": 0}
+
+
+def test_complement_sources_are_the_inverse_of_their_inputs(corner):
+    bench = Bench(cells.CPLMUX2, extracted("picsel_cplmux2_1"), corner)
+    bench.add({"X": 1e-15, "X_N": 1e-15})
+    rising = [(0.0, 0.0), (1e-9, 0.0), (1.1e-9, VDD)]
+    bench.run(2e-9, [{"A0": rising, "A1": [(0.0, VDD)], "S": [(0.0, 0.0)]}])
+    bench.run(2e-9, [{"A0": [(0.0, VDD)], "A1": [(0.0, VDD)], "S": [(0.0, 0.0)]}])
+    lines = bench.circuit()
+    assert "va0_n_0 a0_n_0 0 pwl(0 1.2 1e-09 1.2 1.1e-09 0)" in lines
+    assert "va1_n_0 a1_n_0 0 pwl(0 0)" in lines
+    assert "vs_n_0 s_n_0 0 pwl(0 1.2)" in lines
+    deck = bench.deck("row")
+    assert "alter @va0_n_0[pwl] = [ 0 0 ]" in deck
+    assert "alter @va1_n_0" not in deck
+    assert "i(va0_n_0)" in bench.probes() and "v(x_n_0)" in bench.probes()
+
+
+def test_one_toggle_measures_the_arcs_of_both_outputs(corner):
+    benches = tables.row_benches(cells.CPLMUX2, corner, "A0", extracted("picsel_cplmux2_1"))
+    schedule = benches[0][2][0][0]
+    measured = [step for step in schedule.steps if step.event]
+    assert len(measured) == 4
+    for step in measured:
+        outputs = sorted(label[1].output for label in tables.labels(step.event))
+        assert outputs == ["X", "X_N"]
+
+
+def test_events_of_a_single_output_keep_their_label():
+    events = [("key", "A0", ("arc", "first", "rise")), ("other", "A0", ("arc", "first", "fall"))]
+    assert tables.together(events) == events
+    joined = tables.together(events + [("key", "A0", ("arc", "second", "fall"))])
+    assert joined[0] == ("key", "A0", (("arc", "first", "rise"), ("arc", "second", "fall")))
+    assert tables.labels(joined[0]) == joined[0][2] and tables.labels(joined[1]) == (joined[1][2],)
+
+
+@pytest.mark.parametrize("loads", [{"X": 1e-15, "X_N": 5e-15}, {"X": 5e-15, "X_N": 1e-15}])
+def test_toggle_energy_takes_off_the_load_of_the_output_that_rises(loads):
+    cell = cells.CPLMUX2
+    schedule = Schedule(cell, 1e-9, tables.SLEWS[0], tables.REST)
+    schedule.toggle("A0", tables.SLEWS[0])
+    rise = schedule.steps[-1]
+    schedule.toggle("A0", tables.SLEWS[0])
+    fall = schedule.steps[-1]
+    assert tables.rising_load(cell, loads, rise) == loads["X"]
+    assert tables.rising_load(cell, loads, fall) == loads["X_N"]
+    schedule.toggle("A1", tables.SLEWS[0])
+    assert tables.rising_load(cell, loads, schedule.steps[-1]) == 0
+
+
+def test_leakage_states_name_every_pin():
+    key = cells.CPLMUX2.key({"A0": 1, "A1": 0, "S": 1}, {})
+    assert liberty.state_when(cells.CPLMUX2, key) == "A0&!A0_N&!A1&A1_N&S&!S_N"
+
+
+def timing_groups(library, cell_name, output):
+    cell = library.find("cell", cell_name)
+    return cell.find("pin", output).all("timing")
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=["typ", "slow"])
+def test_complement_arcs_repeat_their_inputs_tables_with_the_opposite_sense(path):
+    library = libread.read(path)
+    flipped = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+    for output in ("X", "X_N"):
+        groups = timing_groups(library, "picsel_cplmux2_1", output)
+        by_pin = {(group.get("related_pin").strip('"'), group.get("when", "")): group for group in groups}
+        assert len(by_pin) == 16 // 2
+        for (pin, when), group in by_pin.items():
+            if pin.endswith("_N"):
+                continue
+            twin = by_pin[pin + "_N", when]
+            assert twin.get("timing_sense") == flipped[group.get("timing_sense")]
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                assert libread.table(twin.first(table)) == libread.table(group.first(table))
+
+
+@pytest.mark.parametrize("path", LIBRARIES, ids=["typ", "slow"])
+def test_toggle_energy_is_given_once_on_the_first_output_and_the_input(path):
+    cell = libread.read(path).find("cell", "picsel_cplmux2_1")
+    related = {output: [group.get("related_pin").strip('"') for group in cell.find("pin", output).all("internal_power")]
+               for output in ("X", "X_N")}
+    assert sorted(related["X"]) == ["A0", "A1", "S", "S"]
+    assert related["X_N"] == []
+    for pin in ("A0_N", "A1_N", "S_N"):
+        assert cell.find("pin", pin).all("internal_power") == []
+        assert float(cell.find("pin", pin).get("capacitance")) > 0

@@ -11,7 +11,7 @@ from picsel.characterise.verilog import ModelError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "liberty"
 BEHAVIOUR = ROOT / "verilog" / "behaviour"
-CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1"]
+CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1"]
 
 MUX = [
     "(A0 -=> Y) = (0.0913, 0.0715);",
@@ -67,6 +67,15 @@ CLKSW = [
     "(negedge RESET_B => (Y +: 1'b0)) = (0.4088, 0.4088);",
 ]
 
+# The same grid again: each complement pin's arc keeps its table and takes the opposite sense.
+CPLMUX2 = [
+    "(A0 +=> X) = (0.2088, 0.3088);",
+    "(A0_N -=> X) = (0.2088, 0.3088);",
+    "if (!A0 && A1) (S +=> X) = (0.3088, 0.4088);",
+    "if (!A0 && A1) (S_N -=> X) = (0.3088, 0.4088);",
+    "(A0 -=> X_N) = (0.4088, 0.2088);",
+]
+
 # Case Liberty and specify entries of each model in CELLS
 MODELS = {
     "picsel_mux2i_1": ("cells.lib", MUX),
@@ -74,6 +83,7 @@ MODELS = {
     "picsel_latn_1": ("latn_icg.lib", LATN_RESET),
     "picsel_icg_1": ("latn_icg.lib", ICG),
     "picsel_clksw_1": ("clksw.lib", CLKSW),
+    "picsel_cplmux2_1": ("cplmux2.lib", CPLMUX2),
 }
 
 
@@ -103,6 +113,7 @@ def by_library():
     ("latn_icg.lib", "picsel_latn_1", LATN_RESET),
     ("latn_icg.lib", "picsel_icg_1", ICG),
     ("clksw.lib", "picsel_clksw_1", CLKSW),
+    ("cplmux2.lib", "picsel_cplmux2_1", CPLMUX2),
 ])
 def test_specify_entries(library, cell, lines):
     assert verilog.specify(libread.read(CASES / library), cell) == lines

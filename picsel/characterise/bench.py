@@ -59,8 +59,8 @@ class Bench:
         if not self.netlist.exists():
             raise spice.SimulationError(f"no extracted netlist {self.netlist}; run signoff extract first")
         self.ports = ports(self.netlist, cell.name)
-        unknown = set(self.ports) - set(cell.inputs) - set(cell.outputs) - {"VDD", "VSS"}
-        if unknown or set(cell.inputs + cell.outputs) - set(self.ports):
+        unknown = set(self.ports) - set(cell.pins) - set(cell.outputs) - {"VDD", "VSS"}
+        if unknown or set(cell.pins + cell.outputs) - set(self.ports):
             raise spice.SimulationError(f"{self.netlist}: ports {' '.join(self.ports)} do not match {cell.name}'s pins")
         self.copies, self.ends, self.extra = [], [], []
         self.devices = devices(self.netlist, cell.name)
@@ -77,6 +77,13 @@ class Bench:
             copy.waves.append(given)
         self.ends.append(end)
 
+    def pin_waves(self, given):
+        """{pin: PWL points} of every input pin, each complement the inverse of its input's wave."""
+        found = dict(given)
+        for name, complement in self.cell.pairs.items():
+            found[complement] = [(time, round(self.corner.vdd - volts, 12)) for time, volts in given[name]]
+        return found
+
     @staticmethod
     def node(pin, at):
         return f"{pin.lower()}_{at}"
@@ -84,8 +91,8 @@ class Bench:
     def probes(self):
         names = []
         for at, copy in enumerate(self.copies):
-            names += [f"v({self.node(pin, at)})" for pin in self.cell.inputs + self.cell.outputs]
-            names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in self.cell.inputs]
+            names += [f"v({self.node(pin, at)})" for pin in self.cell.pins + self.cell.outputs]
+            names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in self.cell.pins]
         return names
 
     def preset(self, at, state, card):
@@ -96,12 +103,13 @@ class Bench:
     def circuit(self):
         lines = [f'.include "{self.netlist.resolve()}"', "vvss vss 0 0"]
         for at, copy in enumerate(self.copies):
-            nodes = {port: self.node(port, at) for port in self.cell.inputs + self.cell.outputs}
+            nodes = {port: self.node(port, at) for port in self.cell.pins + self.cell.outputs}
             nodes |= {"VDD": f"vdd_{at}", "VSS": "vss"}
             lines.append(f"x{at} {' '.join(nodes[port] for port in self.ports)} {self.cell.name}")
             lines.append(f"vvdd_{at} vdd_{at} 0 {self.corner.vdd:g}")
-            for pin in self.cell.inputs:
-                lines.append(f"v{nodes[pin]} {nodes[pin]} 0 pwl({points(copy.waves[0][pin])})")
+            waves = self.pin_waves(copy.waves[0])
+            for pin in self.cell.pins:
+                lines.append(f"v{nodes[pin]} {nodes[pin]} 0 pwl({points(waves[pin])})")
             for pin in self.cell.outputs:
                 lines.append(f"c{nodes[pin]} {nodes[pin]} 0 {copy.loads.get(pin, 0):.6g}")
         return lines + self.extra
@@ -109,10 +117,11 @@ class Bench:
     def deck(self, stem):
         lines = self.circuit() + [spice.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
         for run, end in enumerate(self.ends):
-            for at, copy in enumerate(self.copies):
-                for pin in self.cell.inputs:
-                    if run and copy.waves[run][pin] != copy.waves[run - 1][pin]:
-                        lines.append(f"alter @v{self.node(pin, at)}[pwl] = [ {points(copy.waves[run][pin])} ]")
+            for at, copy in enumerate(self.copies if run else []):
+                waves, before = self.pin_waves(copy.waves[run]), self.pin_waves(copy.waves[run - 1])
+                for pin in self.cell.pins:
+                    if waves[pin] != before[pin]:
+                        lines.append(f"alter @v{self.node(pin, at)}[pwl] = [ {points(waves[pin])} ]")
             lines += [f"tran {spice.STEP:.3g} {end:.12g} 0 {spice.STEP:.3g}", f"wrdata {stem}.{run}.txt {' '.join(self.probes())}", "destroy all"]
         lines += ["quit", ".endc"]
         return "\n".join(lines)

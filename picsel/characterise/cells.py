@@ -73,6 +73,16 @@ class Cell:
     clear: str = ""  # clear pin expression of a cell with no latch group
     sets: tuple = ()  # (input condition, stored state): the only states characterised, where given
     grid: dict = field(default_factory=dict)  # related pin: (slews, loads) of its tables, where not the kit's
+    pairs: dict = field(default_factory=dict)  # input: its complement pin, which always switches with it
+
+    @property
+    def pins(self):
+        """Every input pin, each complement after its input."""
+        return tuple(pin for name in self.inputs for pin in (name, self.pairs.get(name)) if pin)
+
+    def levels_of_pins(self, levels):
+        """Levels of every input pin, complements included, from the levels of the inputs."""
+        return dict(levels) | {complement: 1 - levels[name] for name, complement in self.pairs.items()}
 
     # LOGIC
     def settle(self, levels, state):
@@ -362,7 +372,27 @@ CLKSW = Cell(
     grid={pin: SWITCH_GRID for pin in ("CLK0", "CLK1", "S", "RESET_B")},
 )
 
-CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG, CLKSW)}
+# The CPL multiplexer takes dual-rail inputs. Each complement pin is driven inverted from the same ramp as its input,
+# and its Liberty arcs repeat the input's tables with the opposite sense.
+CPLMUX2 = Cell(
+    name="picsel_cplmux2_1",
+    inputs=("A0", "A1", "S"),
+    outputs=("X", "X_N"),
+    functions={"X": "(A0&!S)|(A1&S)", "X_N": "!((A0&!S)|(A1&S))"},
+    arcs=(
+        Arc("X", "A0", "combinational", "positive_unate"),
+        Arc("X", "A1", "combinational", "positive_unate"),
+        Arc("X", "S", "combinational", "positive_unate", "!A0&A1"),
+        Arc("X", "S", "combinational", "negative_unate", "A0&!A1"),
+        Arc("X_N", "A0", "combinational", "negative_unate"),
+        Arc("X_N", "A1", "combinational", "negative_unate"),
+        Arc("X_N", "S", "combinational", "negative_unate", "!A0&A1"),
+        Arc("X_N", "S", "combinational", "positive_unate", "A0&!A1"),
+    ),
+    pairs={"A0": "A0_N", "A1": "A1_N", "S": "S_N"},
+)
+
+CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG, CLKSW, CPLMUX2)}
 
 
 def cell(name):

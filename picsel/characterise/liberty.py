@@ -3,6 +3,7 @@ from collections import defaultdict
 
 import numpy as np
 
+from .cells import Arc
 from .constraints import CONSTRAINT_SLEWS
 from .tables import LOADS, SLEWS, grid, quiet_when
 
@@ -157,7 +158,8 @@ def constraint_tables(races, values):
 
 def state_when(cell, key):
     levels, state = cell.unpack(key)
-    terms = [pin if levels[pin] else f"!{pin}" for pin in cell.inputs]
+    pins = cell.levels_of_pins(levels)
+    terms = [pin if pins[pin] else f"!{pin}" for pin in cell.pins]
     if cell.state and not cell.determined(key):
         terms += [output if level else f"!{output}" for output, level in cell.shown(levels, state).items()]
     return "&".join(terms)
@@ -234,7 +236,9 @@ def cell_group(writer, cell, figures, area, grids):
         writer.close()
 
     # INPUTS
-    for pin in cell.inputs:
+    inputs = {complement: name for name, complement in cell.pairs.items()}
+    for pin in cell.pins:
+        source = inputs.get(pin, pin)
         writer.open(f"pin ({pin})")
         if pin in cell.clocks:
             writer.attribute("clock", "true")
@@ -242,7 +246,7 @@ def cell_group(writer, cell, figures, area, grids):
             if cell.gating.get(role) == pin:
                 writer.attribute(f"clock_gate_{role}_pin", "true")
         writer.attribute("direction", "input")
-        writer.attribute("max_transition", f"{max(grid(cell, pin)[0]) / UNIT_TIME:g}")
+        writer.attribute("max_transition", f"{max(grid(cell, source)[0]) / UNIT_TIME:g}")
         rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
         writer.attribute("capacitance", f"{max(rise, fall) / UNIT_CAP:.6g}")
         writer.attribute("rise_capacitance", f"{rise / UNIT_CAP:.6g}")
@@ -257,8 +261,8 @@ def cell_group(writer, cell, figures, area, grids):
             for edge, entries in constraint_tables(races, values).items():
                 writer.table(f"{edge}_constraint", template, entries, UNIT_TIME)
             writer.close()
-        when = quiet_when(cell, pin)
-        energies = {edge: quiet_energy(cell, rows, pin, edge) for edge in ("rise", "fall")}
+        when = quiet_when(cell, pin) if pin in cell.inputs else None
+        energies = {edge: quiet_energy(cell, rows, pin, edge) for edge in ("rise", "fall")} if when else {}
         if when and all(energy is not None for energy in energies.values()):
             writer.open("internal_power ()")
             if when != "1":
@@ -272,6 +276,7 @@ def cell_group(writer, cell, figures, area, grids):
     # An output of a cell whose state is a statetable is a state_function of its internal nodes.
     if cell.state and not cell.latch:
         statetable(writer, cell)
+    powered = set()
     for output in cell.outputs:
         writer.open(f"pin ({output})")
         if cell.gating.get("out") == output:
@@ -280,28 +285,34 @@ def cell_group(writer, cell, figures, area, grids):
         writer.attribute("state_function" if cell.state and not cell.latch else "function", cell.functions[output], quoted=True)
         arcs = [arc for arc in cell.arcs if arc.output == output]
         loads = [load for arc in arcs for load in grid(cell, arc.related)[1]] or LOADS
+        arcs = [(arc, arc) for arc in arcs] + [(complement_arc(cell, arc), arc) for arc in arcs if arc.related in cell.pairs]
         writer.attribute("max_capacitance", f"{max(loads) / UNIT_CAP:g}")
         writer.attribute("min_capacitance", f"{min(loads) / UNIT_CAP:g}")
-        for arc in arcs:
-            edges = sorted({edge for _, edge in cell.events(arc)}, key=lambda edge: edge != "rise")
+        for arc, measured in arcs:
+            edges = sorted({edge for _, edge in cell.events(measured)}, key=lambda edge: edge != "rise")
             writer.open("timing ()")
             writer.attribute("related_pin", arc.related, quoted=True)
             writer.attribute("timing_sense", arc.sense)
             writer.attribute("timing_type", arc.kind)
             if arc.when:
                 writer.attribute("when", arc.when, quoted=True)
-            template = grids[grid(cell, arc.related)][0]
+            template = grids[grid(cell, measured.related)][0]
             for edge in edges:
-                tables = arc_tables(cell, rows, arc, edge)
+                tables = arc_tables(cell, rows, measured, edge)
                 writer.table(f"cell_{edge}", template, tables["delay"], UNIT_TIME)
                 writer.table(f"{edge}_transition", template, tables["slew"], UNIT_TIME)
             writer.close()
+        # A toggle's energy is given once, on the first output that it moves, and on the input rather than its
+        # complement, so that a power tool counts it once.
         powers = defaultdict(dict)
-        for arc in arcs:
+        for arc, measured in arcs:
+            if arc is not measured or (arc.related, arc.when) in powered:
+                continue
             for edge in {edge for _, edge in cell.events(arc)}:
                 if edge in powers[arc.related, arc.when]:
                     raise ValueError(f"{cell.name}: two arcs from {arc.related} give {output} its {edge} energy")
                 powers[arc.related, arc.when][edge] = arc_tables(cell, rows, arc, edge)["energy"]
+        powered |= set(powers)
         for (related, when), edges in powers.items():
             writer.open("internal_power ()")
             writer.attribute("related_pin", related, quoted=True)
@@ -318,6 +329,12 @@ def cell_group(writer, cell, figures, area, grids):
                 writer.attribute(key, cell.latch[key], quoted=True)
         writer.close()
     writer.close()
+
+
+def complement_arc(cell, arc):
+    """The arc from the complement of arc's related pin, which switches with it the other way."""
+    sense = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}.get(arc.sense, arc.sense)
+    return Arc(arc.output, cell.pairs[arc.related], arc.kind, sense, arc.when)
 
 
 def library(name, corner, cells, figures, areas, generator):

@@ -27,6 +27,12 @@ def internal_energy(supply_charge, vdd, leakage, duration, load, output_rises):
     return supply_charge * vdd - leakage * duration - (load * vdd ** 2 if output_rises else 0.0)
 
 
+def rising_load(cell, loads, step):
+    """Load that the step's toggle charges: that of every output that rises."""
+    before, after = (cell.shown(*cell.unpack(key)) for key in (step.before, step.after))
+    return sum(loads.get(output, 0.0) for output in cell.outputs if after[output] > before[output])
+
+
 def edge_times(waves, pin, start, end, rising, vdd):
     """(last 50% crossing, 20% to 80% time) of the output's final edge within a slot."""
     found = {}
@@ -102,6 +108,21 @@ def grid(cell, pin):
     return cell.grid.get(pin, (SLEWS, LOADS))
 
 
+def together(events):
+    """One event for each toggle. Where a toggle measures several arcs (one on each output), their labels go into
+    its event as a tuple."""
+    found = {}
+    for key, pin, label in events:
+        found.setdefault((key, pin), []).append(label)
+    return [(key, pin, labels[0] if len(labels) == 1 else tuple(labels)) for (key, pin), labels in found.items()]
+
+
+def labels(event):
+    """The labels that an event measures."""
+    label = event[2]
+    return label if isinstance(label[0], tuple) else (label,)
+
+
 def copy_lists(cell, events):
     """Events split among benches: [[events of each copy]]. A toggle that leaves the cell's characterised states
     for good ends its copy's schedule, so each such toggle is a copy of its own, and these copies share a bench."""
@@ -143,7 +164,7 @@ def row_benches(cell, corner, related, netlist):
     loaded bench takes the related pin's quiet toggles, as copy number len(loads). A bench holds one copy, but
     toggles that leave the characterised states for good take a bench of their own with a copy for each."""
     slews, loads = grid(cell, related)
-    events = [(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)]
+    events = together([(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)])
     parts = [(number, load, events) for number, load in enumerate(loads)] if events else []
     quiet = quiet_events(cell, related)
     if quiet:
@@ -165,21 +186,22 @@ def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers
     for run, (copies, waves) in enumerate(zip(schedules, waves_of_runs)):
         for at, schedule in enumerate(copies):
             check_settled(waves, schedule, cell, [at], vdd)
-            load = bench.copies[at].loads[cell.outputs[0]]
+            loads = bench.copies[at].loads
             for step in schedule.steps:
                 if not step.event:
                     continue
-                label = step.event[2]
                 charge, leakage, duration = supply_energy(waves, at, step, leakages, states)
-                entry = found[label][run]
-                if label[0] == "arc":
-                    arc, edge = label[1], label[2]
-                    middle, slew = edge_times(waves, f"v({arc.output.lower()}_{at})", step.start, step.end, edge == "rise", vdd)
-                    entry["delay", numbers[at]].append(middle - step.middle)
-                    entry["slew", numbers[at]].append(slew)
-                    entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, load, edge == "rise"))
-                else:
-                    entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, load, False))
+                for label in labels(step.event):
+                    entry = found[label][run]
+                    if label[0] == "arc":
+                        arc, edge = label[1], label[2]
+                        middle, slew = edge_times(waves, f"v({arc.output.lower()}_{at})", step.start, step.end, edge == "rise", vdd)
+                        entry["delay", numbers[at]].append(middle - step.middle)
+                        entry["slew", numbers[at]].append(slew)
+                        load = rising_load(cell, loads, step)
+                        entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, load, load > 0))
+                    else:
+                        entry["energy", numbers[at]].append(internal_energy(charge, vdd, leakage, duration, 0.0, False))
     return found
 
 
@@ -203,7 +225,7 @@ def row(cell, corner, related, netlist, folder):
 def capacitance(cell, corner, netlist, folder, slew=SLEWS[0]):
     """{pin: {"rise": farads, "fall": farads}}, the largest charge over swing in any state, output unloaded."""
     events = [(key, pin, ("pin", pin)) for pin in cell.inputs for key in cell.states()]
-    found = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    found = {pin: {"rise": [], "fall": []} for pin in cell.pins}
     for number, lists in enumerate(copy_lists(cell, events)):
         # a toggle that leaves the characterised states is followed by its return, which gives the other edge
         lists = [visits + [(cell.toggle(key, pin), pin, label) for key, pin, label in visits if cell.leaves(key, pin)]
@@ -214,9 +236,11 @@ def capacitance(cell, corner, netlist, folder, slew=SLEWS[0]):
             check_settled(waves, schedule, cell, [at], corner.vdd)
             for step in schedule.steps:
                 if step.event:
-                    charge = waves.integral(f"i(v{step.pin.lower()}_{at})", step.start, step.end)
                     rising = cell.unpack(step.after)[0][step.pin] == 1
-                    found[step.pin]["rise" if rising else "fall"].append(abs(charge) / corner.vdd)
+                    for pin, rises in ((step.pin, rising), (cell.pairs.get(step.pin), not rising)):
+                        if pin:
+                            charge = waves.integral(f"i(v{pin.lower()}_{at})", step.start, step.end)
+                            found[pin]["rise" if rises else "fall"].append(abs(charge) / corner.vdd)
     return {pin: {edge: max(values) for edge, values in edges.items()} for pin, edges in found.items()}
 
 

@@ -1,4 +1,4 @@
-from . import clksw, icg, latn, latp, mux2i
+from . import clksw, cplmux2, icg, latn, latp, mux2i
 from .draw import LayoutError
 
 GENERATORS = {
@@ -7,6 +7,7 @@ GENERATORS = {
     "picsel_latn_1": latn,
     "picsel_icg_1": icg,
     "picsel_clksw_1": clksw,
+    "picsel_cplmux2_1": cplmux2,
 }
 
 

@@ -13,8 +13,9 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_latn_1 | Q follows D while GATE_N = 0, Q = 0 while RESET_B = 0 | 16 | 13 sites, 6.24 um |
 | picsel_icg_1 | GCLK = CLK & E, where E follows GATE while CLK = 0 (Liberty latch_posedge) | 16 | 14 sites, 6.72 um |
 | picsel_clksw_1 | glitch-free clock switch, Y follows CLK0 while S = 0 and CLK1 while S = 1 | 122 | 99 sites, 47.52 um |
+| picsel_cplmux2_1 | X = S ? A1 : A0 and X_N = !X, CPL multiplexer with dual-rail inputs | 10 | 11 sites, 5.28 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit and its phase bench. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap, the CPL MUX2 and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit and its phase bench. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap and the four-channel bank) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
@@ -27,6 +28,8 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. pi
 | GCLK | picsel_icg_1 | output |
 | CLK0, CLK1, S, RESET_B | picsel_clksw_1 | input, on Metal3 |
 | Y | picsel_clksw_1 | output, on Metal3 |
+| A0, A0_N, A1, A1_N, S, S_N | picsel_cplmux2_1 | input, in complementary pairs |
+| X, X_N | picsel_cplmux2_1 | output |
 | VDD, VSS | every cell | supply, on the Metal1 rails |
 
 ## Build and test
@@ -44,7 +47,7 @@ Characterisation runs a pool of ngspice workers, one for each core. It prints a 
 PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the design's config.mk, as block/config.mk does. Run `make views` first, because the GDS is built and not committed. Set PICSEL_HOME to this repository and list the cells the design instances.
 
     export PICSEL_HOME = /path/to/picsel
-    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1
+    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
     export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
     export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
     export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
@@ -53,7 +56,7 @@ PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the d
     export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
     export DONT_USE_CELLS += $(PICSEL_CELLS)
 
-The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog, and DONT_USE_CELLS keeps ABC from mapping logic onto them: it reads picsel_clksw_1's Y as an AND-OR gate of its internal nodes. A design with the switch gives each selected clock a generated clock on its Y, and TritonCTS then needs its clock nets named in CTS_ARGS, because it stops when two clocks share a root net. doc/block.rst describes the block that the sign-off routes.
+The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog, and DONT_USE_CELLS keeps ABC from mapping logic onto them: it reads picsel_clksw_1's Y as an AND-OR gate of its internal nodes. A design with the switch gives each selected clock a generated clock on its Y, and TritonCTS then needs its clock nets named in CTS_ARGS, because it stops when two clocks share a root net. picsel_cplmux2_1 takes each complement from the design, as block/picsel_slice.v makes each one with a kit inverter of its own, and its cpl_sf bench drives the cell with one rail of each pair an inverter ahead of the other. doc/block.rst describes the block that the sign-off routes.
 
 ## Sign-off
 
@@ -66,7 +69,7 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 | schematics/ | xschem schematics and symbols, and the netlisting script |
 | picsel/layout/ | row frame, cell generators, row composition and wiring, and LEF writer |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
-| picsel/measure/ | the clock switch's phase bench and its pulse judge |
+| picsel/measure/ | the clock switch's phase bench and its pulse judge, and the CPL MUX2's bench at sf |
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
 | verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
