@@ -237,7 +237,9 @@ cells after a change in picsel/layout/. The sign-off's routed check
 (``taskset -c 4-7 signoff run signoff/picsel.toml --only routed -v``) then
 passed 8 of 8 items in 27 s. Every row cell, picsel_cplmux2_1 among them, is
 in the block as now drawn, LVS matched 1,548 devices, KLayout DRC found no
-violation, and the block holds 2,051 instances with fill.
+violation, and the block holds 2,051 instances with fill. In the clean-clone
+``.ci/run`` of commit b43e0d4 under ``taskset -c 0,1`` the block stage took
+129 s, and the sign-off's routed check passed there too.
 
 Before picsel_cplmux2_1 was added, the block had 133 cells and 2,469
 um\ :sup:`2`, and one run of ``make block`` on 20 December 2026 took 417 s on

@@ -284,4 +284,7 @@ runs and 2,198 transients. On 20 December 2026 a run with eight workers took
 device-us of it (58 runs, 338 transients and 216 s of ngspice), which is what
 picsel_mux2i_1's 61.5 scaled by ten devices to eight gave before it was
 drawn. The other five cells' groups in both Liberty files stayed the same byte
-for byte.
+for byte. In the clean-clone ``.ci/run`` of the same day under
+``taskset -c 0,1``, with two workers, the stage took 1,540 s and 2,987 s of
+ngspice, 4.0 s a device-us, so the plan's 15 minutes on two cores do not hold
+(see signoff/pending).

@@ -51,17 +51,15 @@ def instance(name, ports, nodes):
 # FIGHT
 
 def fight_cases():
-    """(node, pass path, input levels): the node's selected data input low, the other data input high, so that
-    the unselected pass device leaks against the pull-down."""
+    """(node, pass path, input levels): the rail that the select passes to the node is low and the other rail into
+    the node is high, so that the unselected pass device leaks against the pull-down. mid takes the true rails and
+    mid_b the complements."""
     found = []
     for node in NODES:
         for select in (0, 1):
-            data = {"A0": 1, "A1": 1, "S": select}
-            chosen = "A1" if select else "A0"
-            data[chosen] = 0 if node == "mid" else 1
-            other = "A0" if select else "A1"
-            data[other] = 1 - data[chosen]
-            found.append((node, chosen, data))
+            chosen, other = ("A1", "A0") if select else ("A0", "A1")
+            low = 0 if node == "mid" else 1
+            found.append((node, chosen, {"S": select, chosen: low, other: 1 - low}))
     return found
 
 
@@ -77,7 +75,7 @@ def dc_deck(netlist, vdd):
     """Copies f0..f3 hold each node against its restoring PMOS, whose gate (the other node) is forced to VSS; copies
     t0 and t1 sweep mid and mid_b through the output inverters."""
     ports, subcircuit = probed(netlist)
-    lines = [subcircuit, "vvss vss 0 0", f"vvdd vdd 0 {vdd:g}", f"vsweep sweep 0 0"]
+    lines = [subcircuit, "vvss vss 0 0", f"vvdd vdd 0 {vdd:g}", "vsweep sweep 0 0"]
     for number, (node, _, levels) in enumerate(fight_cases()):
         other = "mid_b" if node == "mid" else "mid"
         nodes = {port: f"f{number}_{port.lower()}" for port in ports} | {"VDD": "vdd", "VSS": "vss"}
