@@ -236,9 +236,9 @@ def cell_group(writer, cell, figures, area, grids):
         writer.close()
 
     # INPUTS
-    inputs = {complement: name for name, complement in cell.pairs.items()}
+    partners = {complement: name for name, complement in cell.pairs.items()}
     for pin in cell.pins:
-        source = inputs.get(pin, pin)
+        source = partners.get(pin, pin)
         writer.open(f"pin ({pin})")
         if pin in cell.clocks:
             writer.attribute("clock", "true")
