@@ -10,15 +10,15 @@ import numpy as np
 
 from ..characterise import corners, spice
 from ..characterise.bench import devices
+from ..characterise.cells import CPLMUX2
 from .switch_phase import DRIVER, BenchError, driver_subckt
 
-CELL = "picsel_cplmux2_1"
+CELL = CPLMUX2.name
 CORNER = corners.Corner("sf_1p08V_125C", "sf", 1.08, 125.0)
 CONFIG = Path("signoff/picsel.toml")
 NODES = {"mid": "X_N", "mid_b": "X"}  # internal node: the output of its inverter
 ROWS = {"mid": "cplmux2_sf_mid", "mid_b": "cplmux2_sf_mid_b"}
-INPUTS = ("A0", "A1", "S")
-COMPLEMENTS = {"A0": "A0_N", "A1": "A1_N", "S": "S_N"}
+INPUTS = CPLMUX2.inputs
 LEADING = {"A0": "A0_N", "A1": "A1", "S": "S_N"}  # rail of each pair one kit inverter ahead of the other
 SWEEP_STEP = 1e-3
 SLOT = 1.5e-9  # per input change; the slowest output edge at sf is about 0.3 ns
@@ -63,14 +63,6 @@ def fight_cases():
     return found
 
 
-def pin_levels(levels, vdd):
-    found = {}
-    for name in INPUTS:
-        found[name] = levels[name] * vdd
-        found[COMPLEMENTS[name]] = (1 - levels[name]) * vdd
-    return found
-
-
 def dc_deck(netlist, vdd):
     """Copies f0..f3 hold each node against its restoring PMOS, whose gate (the other node) is forced to VSS; copies
     t0 and t1 sweep mid and mid_b through the output inverters."""
@@ -81,14 +73,14 @@ def dc_deck(netlist, vdd):
         nodes = {port: f"f{number}_{port.lower()}" for port in ports} | {"VDD": "vdd", "VSS": "vss"}
         nodes |= {node: f"f{number}_{node}", other: "vss"}
         lines.append(instance(f"xf{number}", ports, nodes))
-        for pin, volts in pin_levels(levels, vdd).items():
-            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {volts:g}")
+        for pin, level in CPLMUX2.levels_of_pins(levels).items():
+            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {level * vdd:g}")
     for number, node in enumerate(NODES):
         nodes = {port: f"t{number}_{port.lower()}" for port in ports} | {"VDD": "vdd", "VSS": "vss"}
         nodes |= {node: "sweep", ("mid_b" if node == "mid" else "mid"): f"t{number}_other"}
         lines.append(instance(f"xt{number}", ports, nodes))
-        for pin, volts in pin_levels({"A0": 0, "A1": 1, "S": 0}, vdd).items():
-            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {volts:g}")
+        for pin, level in CPLMUX2.levels_of_pins({"A0": 0, "A1": 1, "S": 0}).items():
+            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {level * vdd:g}")
     names = fight_names()
     lines += [spice.OPTIONS, ".control", "op", *(f"print {name}" for name in names)]
     lines += [f"dc vsweep 0 {vdd:g} {SWEEP_STEP:g}"]
@@ -186,8 +178,9 @@ def read_transient(folder, end):
 
 
 def expected(levels):
-    data = levels["A1"] if levels["S"] else levels["A0"]
-    return {"mid": data, "mid_b": 1 - data, "X": data, "X_N": 1 - data}
+    """Due levels of the outputs, from the cell's model, and of the nodes whose inverters drive them."""
+    shown = CPLMUX2.shown(levels, {})
+    return shown | {node: 1 - shown[output] for node, output in NODES.items()}
 
 
 def judge_transient(waves, levels, thresholds, stated, vdd):
