@@ -1,5 +1,6 @@
 CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
+STUDY_KIT_CELLS := sg13g2_mux2_1 sg13g2_lgcp_1
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
@@ -10,7 +11,7 @@ CONFIG := signoff/picsel.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(STUDY_KIT_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
@@ -68,6 +69,10 @@ build/lef/%.lef: build/gds/%.gds picsel/layout/lef.py | $(VENV)/.installed
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
+# the kit's cells on the study's bench, from the kit's layout
+build/extracted/sg13g2_%.spice:
+	$(SIGNOFF) extract $(CONFIG) sg13g2_$*
+
 # CHARACTERISATION
 lib: $(LIBS)
 
@@ -99,7 +104,7 @@ $(BLOCK_RESULTS)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(CELLS:%=lef/%.lef) $(COR
 	tail -25 $(BLOCK_DIR)/flow.log
 
 # SIGN-OFF
-signoff: views lib verilog datasheet block
+signoff: views extract lib verilog datasheet block
 	$(SIGNOFF) run $(CONFIG)
 
 test: views extract

@@ -430,11 +430,13 @@ characterisation rows are built. No quiet output stage is drawn yet.
        sweep against delay at ss within 1.2 times the kit's, starting from
        picsel_mux2i_1's form, and the study reports each cell's duty-cycle
        change at ss with a light load.
-     - Not built yet. The quiet stages come with the double output stage
-       cells and the study, pending as ``unbuilt:cell:picsel_icg_2``,
-       ``unbuilt:cell:picsel_clksw_2``, ``unbuilt:cell:picsel_mux2i_2`` and
-       the ``unbuilt:spec:study_*`` rows. switch_phase already bounds the
-       switch's high and low pulses at 0.95 of their phases.
+     - In part. The study bench reports each cell's duty-cycle change at
+       slow_1p08V_125C with 5 fF (*Supply current per clock edge*). The
+       quiet stages and their sweep come with the double output stage
+       cells, pending as ``unbuilt:cell:picsel_icg_2``,
+       ``unbuilt:cell:picsel_clksw_2`` and ``unbuilt:cell:picsel_mux2i_2``.
+       switch_phase already bounds the switch's high and low pulses at 0.95
+       of their phases.
    * - Q2
      - The plan said a quiet stage removes crowbar charge, but in
        sg13g2_lgcp_1 at typ the output PMOS drew 78.9 fC of 98.6 fC a cycle
@@ -443,9 +445,8 @@ characterisation rows are built. No quiet output stage is drawn yet.
      - The text of *PICSEL architecture* is corrected: the stage shapes the
        current, and charge per cycle falls only with fewer or smaller clocked
        devices.
-     - Not built yet. The study's charge rows, pending as
-       ``unbuilt:spec:study_mux_charge``, ``unbuilt:spec:study_icg_charge``
-       and ``unbuilt:spec:study_cpl_charge``.
+     - The study's charge rows study_mux_charge, study_icg_charge and
+       study_cpl_charge, measured at both corners by the study bench.
    * - Q3
      - The budget counted single-copy runs while every table row held seven
        copies, so ten cells would overrun the 15 minutes of characterisation
