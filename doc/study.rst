@@ -179,8 +179,9 @@ settles, a glitching input, an input edge ahead of its source ramp, and
 garbled, cut and missing ngspice output, which must fail. The duty-cycle
 change, the ratios and the tables are checked against hand calculations.
 
-Three checks simulate sg13g2_lgcp_1 at typ on the study's bench (figures of
-20 December 2026, from the test's own runs):
+Three checks simulate sg13g2_lgcp_1 at typ on the study's bench. The figures
+below come from the same two simulations run on their own on 20 December
+2026, which the test repeats.
 
 - The rising edge's charge, 81.97 fC, lies between C V and 2 C V. C is the
   extracted GCLK net (0.53 fF), the 50 fF and two CLK pins of 4.94 fF from the
@@ -202,4 +203,7 @@ sign-off run named above, typ_1p20V_25C took 17.2 device-us and
 slow_1p08V_125C 27.7 device-us with its 5 fF runs, 44.9 device-us in all.
 picsel_clksw_1, with 122 devices a copy and the longest period, takes 30.2
 of them. The bench prints each cell's devices, runs, device-us and ngspice
-time.
+time. Run alone with one worker, each corner on a core of its own
+(``python -m picsel.measure.study --workers 1``, 20 December 2026), typ took
+96 s of ngspice and slow 155 s, 5.6 s a device-us, 64 s and 104 s of it for
+picsel_clksw_1.
