@@ -179,9 +179,9 @@ settles, a glitching input, an input edge ahead of its source ramp, and
 garbled, cut and missing ngspice output, which must fail. The duty-cycle
 change, the ratios and the tables are checked against hand calculations.
 
-Three checks simulate sg13g2_lgcp_1 at typ on the study's bench. The figures
-below come from the same two simulations run on their own on 20 December
-2026, which the test repeats.
+Four checks simulate sg13g2_lgcp_1 at typ, three of them on the study's
+bench. The figures below come from the same simulations run on their own on
+20 December 2026, which the test repeats.
 
 - The rising edge's charge, 81.97 fC, lies between C V and 2 C V. C is the
   extracted GCLK net (0.53 fF), the 50 fF and two CLK pins of 4.94 fF from the
@@ -194,6 +194,8 @@ below come from the same two simulations run on their own on 20 December
   (20% to 80%) and load: 299.4 ps against 317.6 ps rising and 250.1 ps
   against 264.9 ps falling. The two edges differ by 18%, so a swapped edge
   fails.
+- The leakage, 0.268 nA, lies within 10% of an operating point of one
+  sg13g2_lgcp_1 with CLK low and GATE high on sources, 0.285 nA.
 
 Cost
 ----

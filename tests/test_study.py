@@ -437,3 +437,18 @@ def test_figures_without_a_cell_fail(figure_files, tmp_path):
     figure_files[1].write_text(json.dumps(found))
     with pytest.raises(study.StudyError, match="lacks kit_lgcp"):
         study_doc.write(figure_files, "a test", tmp_path / "out.rst")
+
+
+def test_leakage_against_an_operating_point_of_one_cell(lgcp_runs, tmp_path):
+    # one sg13g2_lgcp_1 with CLK low and GATE high on sources, as the DUT sits before the first edge
+    netlist = built(EXTRACTED / "sg13g2_lgcp_1.spice")
+    ports = study.subcircuit_ports(netlist, LGCP.cell)
+    nodes = {"GCLK": "gclk", "CLK": "vss", "GATE": "vdd", "VDD": "vdd", "VSS": "vss"}
+    body = "\n".join([f'.include "{netlist.resolve()}"', "vvss vss 0 0", f"vvdd vdd 0 {VDD:g}",
+                      f"x1 {' '.join(nodes[port] for port in ports)} {LGCP.cell}", spice.OPTIONS,
+                      ".control", "op", "print i(vvdd)", "quit", ".endc"])
+    text = spice.run(tmp_path, "leakage", TYPICAL, body)
+    alone = -spice.values(text, ["i(vvdd)"])["i(vvdd)"]
+    bench = lgcp_runs[spice.STEP][1]["leakage"]
+    assert 1e-11 < alone < 1e-8
+    assert bench == pytest.approx(alone, rel=0.10)
