@@ -1,13 +1,14 @@
 import json
 import re
 from pathlib import Path
+from xml.etree import ElementTree
 
 import numpy as np
 import pytest
 
 from picsel.characterise import corners, libread, spice
 from picsel.characterise.waves import Waves
-from picsel.measure import study, study_doc
+from picsel.measure import plot, study, study_doc
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -452,3 +453,22 @@ def test_leakage_against_an_operating_point_of_one_cell(lgcp_runs, tmp_path):
     bench = lgcp_runs[spice.STEP][1]["leakage"]
     assert 1e-11 < alone < 1e-8
     assert bench == pytest.approx(alone, rel=0.10)
+
+
+# PLOT
+
+def test_current_plot_holds_both_windows(tmp_path):
+    waves = chain_waves(LGCP, (0.9e-9, 3.1e-9), (1.2e-9, 3.35e-9), two_pulses)
+    found = study.measure(waves, LGCP, VDD, TIMES)
+    path = tmp_path / "current.svg"
+    plot.current(path, waves, LGCP.cell, "typ", found)
+    root = ElementTree.parse(path).getroot()
+    lines = root.findall("{http://www.w3.org/2000/svg}polyline")
+    assert len(lines) == 2
+    # both panels on one scale, 1.1 times the larger peak
+    height = plot.HEIGHT - 2 * plot.MARGIN
+    for line, edge in zip(lines, study.EDGES):
+        points = [tuple(map(float, point.split(","))) for point in line.get("points").split()]
+        assert all(0 <= x <= 2 * plot.WIDTH and 0 <= y <= plot.HEIGHT for x, y in points)
+        top = plot.MARGIN + height * (1 - found[edge]["peak"] / (1.1 * found["rise"]["peak"]))
+        assert min(y for _, y in points) == pytest.approx(top, abs=0.1)
