@@ -187,9 +187,9 @@ bench. The figures below come from the same simulations run on their own on
   extracted GCLK net (0.53 fF), the 50 fF and two CLK pins of 4.94 fF from the
   kit's typical Liberty, 60.40 fF, so C V is 72.48 fC and the charge is
   1.13 C V. The falling edge's 14.8 fC must stay under half of C V.
-- A second simulation with a 1 ps step gives the peaks and slopes within
-  0.6% (272.05 against 271.90 uA and 3.138 against 3.151 mA/ns on the rising
-  edge). The test holds them within 5%.
+- A second simulation of the rising edge with a 1 ps step, which ends 0.1 ns
+  after the second source ramp, gives 271.90 uA and 3.151 mA/ns against
+  272.05 uA and 3.138 mA/ns, within 0.5%. The test holds them within 5%.
 - The delays lie within 10% of the kit's Liberty at the bench's input slew
   (20% to 80%) and load: 299.4 ps against 317.6 ps rising and 250.1 ps
   against 264.9 ps falling. The two edges differ by 18%, so a swapped edge

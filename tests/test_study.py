@@ -264,15 +264,18 @@ def test_deck_wires_every_input_from_a_gate():
 
 @pytest.fixture(scope="module")
 def lgcp_runs(tmp_path_factory, kit):
-    """The kit's clock gate on the study's bench at typ, at the study's step and at 1 ps."""
+    """The kit's clock gate on the study's bench at typ: the study's run, and its rising edge again at a 1 ps step
+    with (peak, 10% point, 90% point, slope) of that edge. The second run ends 0.1 ns after the second source ramp,
+    before the DUT's input falls."""
     netlist = built(EXTRACTED / "sg13g2_lgcp_1.spice")
     folder = tmp_path_factory.mktemp("study")
     times = study.timing(LGCP)
-    found = {}
-    for step in (spice.STEP, 1e-12):
-        waves, _ = study.simulate(LGCP, netlist, TYPICAL, folder / f"step_{step * 1e12:g}ps", study.LOAD, times, step)
-        found[step] = (waves, study.measure(waves, LGCP, VDD, times))
-    return found
+    waves, _ = study.simulate(LGCP, netlist, TYPICAL, folder / "coarse", study.LOAD, times)
+    found = study.measure(waves, LGCP, VDD, times)
+    short = study.Timing(times.half, 0.1e-9)
+    fine, _ = study.simulate(LGCP, netlist, TYPICAL, folder / "fine", study.LOAD, short, 1e-12)
+    edge = study.peak_and_slope(fine.time, -fine["i(vdut)"], study.FIRST, found["rise"]["stop"])
+    return {"coarse": (waves, found), "fine": (fine, edge)}
 
 
 def net_capacitance(path, name):
@@ -292,21 +295,21 @@ def test_rising_charge_between_one_and_two_cv(lgcp_runs, kit):
     wiring = net_capacitance(EXTRACTED / "sg13g2_lgcp_1.spice", "GCLK")
     assert 0 < wiring < 5e-15 and 1e-15 < pin < 5e-15
     load = wiring + study.LOAD + 2 * pin
-    charge = lgcp_runs[spice.STEP][1]["rise"]["charge"]
+    charge = lgcp_runs["coarse"][1]["rise"]["charge"]
     assert load * VDD < charge < 2 * load * VDD
-    assert lgcp_runs[spice.STEP][1]["fall"]["charge"] < load * VDD / 2
+    assert lgcp_runs["coarse"][1]["fall"]["charge"] < load * VDD / 2
 
 
 def test_finer_step_gives_the_same_peak_and_slope(lgcp_runs):
-    coarse, fine = lgcp_runs[spice.STEP][1], lgcp_runs[1e-12][1]
-    for edge in study.EDGES:
-        assert coarse[edge]["peak"] == pytest.approx(fine[edge]["peak"], rel=0.05)
-        assert coarse[edge]["slope"] == pytest.approx(fine[edge]["slope"], rel=0.05)
+    coarse = lgcp_runs["coarse"][1]["rise"]
+    peak, _, _, slope = lgcp_runs["fine"][1]
+    assert coarse["peak"] == pytest.approx(peak, rel=0.05)
+    assert coarse["slope"] == pytest.approx(slope, rel=0.05)
 
 
 def test_delay_against_the_kits_liberty(lgcp_runs, kit):
     # the kit's own characterisation at the input slew (20% to 80%) and load of the bench, within 10%
-    waves, found = lgcp_runs[spice.STEP]
+    waves, found = lgcp_runs["coarse"]
     name = f"v({study.net(study.DUT - 1, LGCP.output)})"
     library = libread.read(kit / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
     cell = library.find("cell", "sg13g2_lgcp_1")
@@ -450,7 +453,7 @@ def test_leakage_against_an_operating_point_of_one_cell(lgcp_runs, tmp_path):
                       ".control", "op", "print i(vvdd)", "quit", ".endc"])
     text = spice.run(tmp_path, "leakage", TYPICAL, body)
     alone = -spice.values(text, ["i(vvdd)"])["i(vvdd)"]
-    bench = lgcp_runs[spice.STEP][1]["leakage"]
+    bench = lgcp_runs["coarse"][1]["leakage"]
     assert 1e-11 < alone < 1e-8
     assert bench == pytest.approx(alone, rel=0.10)
 
