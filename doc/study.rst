@@ -62,12 +62,13 @@ in ``make extract`` (Magic, capacitance only), for the kit's cells from the
 kit's layout. Under the sign-off the bench also checks that
 picsel_mux2i_1's netlist equals the sign-off's own extraction.
 
-One clock period is simulated. The source falls at 0.2 ns, so that the chain
-input rises, and rises again 2.8 ns later (3.6 ns for the switch). The run
-ends 2.9 ns after that (4.4 ns for the switch). These times let every output
-settle within 2% at slow_1p08V_125C before the next edge. The runs with 5 fF
-take 0.6 of them. The step is capped at 10 ps, with the characteriser's
-options. The deck adds ``noopiter``, because sg13g2_lgcp_1 at ss gives a
+One clock period is simulated. At slow_1p08V_125C the source falls at 0.2 ns,
+so that the chain input rises, and rises again 2.7 ns later (3.4 ns for the
+switch). The run ends 2.8 ns after that (4.3 ns for the switch). Every output
+settles within 2% at least 0.3 ns before the next edge or the end. The times
+are 0.7 of these at typ_1p20V_25C and 0.55 of them in the runs with 5 fF,
+which leaves at least 0.18 ns. The step is capped at 10 ps, with the
+characteriser's options. The deck adds ``noopiter``, because sg13g2_lgcp_1 at ss gives a
 singular matrix on ngspice's direct operating-point attempt, which gmin
 stepping then solves.
 
@@ -119,9 +120,10 @@ cell's larger peak or slope of its two edges against the kit cell's larger
 one, and the charge per cycle against the kit cell's.
 
 The high state's leakage is not measured. Over the 100 ps before the second
-source ramp the first edge's output is still in its last 2% and draws 0.1 to
-0.7 uA at slow_1p08V_125C, far more than any leakage at the operating point
-(7.8 nA at most).
+source ramp the first edge's output is still in its last 2%. At
+slow_1p08V_125C, in a run with half periods 0.1 ns longer, five of the six
+DUTs drew 78 nA to 0.7 uA there, far more than any leakage at the operating
+point (7.8 nA at most).
 
 Results
 -------
@@ -163,7 +165,7 @@ Findings
   shorten it by 35 and 38 ps.
 - The charge window begins 100 ps before the input's 50% point, as the
   specification defines it, and some current flows before it. Measured from
-  the source ramp, picsel_clksw_1 draws another 2.3 fC (typ) and 2.8 fC (slow)
+  the source ramp, picsel_clksw_1 draws another 2.4 fC (typ) and 3.0 fC (slow)
   before its falling window, and -2.8 and -3.0 fC before its rising one. For
   the other cells it is under 1.2 fC in size. These figures stay in the
   bench's study.json as ``ahead`` and are not in the tables.
@@ -201,11 +203,8 @@ Cost
 ----
 
 A transient's cost is its copies times devices times simulated time. In the
-sign-off run named above, typ_1p20V_25C took 17.2 device-us and
-slow_1p08V_125C 27.7 device-us with its 5 fF runs, 44.9 device-us in all.
-picsel_clksw_1, with 122 devices a copy and the longest period, takes 30.2
+sign-off run named above, typ_1p20V_25C took 11.8 device-us and
+slow_1p08V_125C 25.9 device-us with its 5 fF runs, 37.7 device-us in all.
+picsel_clksw_1, with 122 devices a copy and the longest period, takes 25.3
 of them. The bench prints each cell's devices, runs, device-us and ngspice
-time. Run alone with one worker, each corner on a core of its own
-(``python -m picsel.measure.study --workers 1``, 20 December 2026), typ took
-96 s of ngspice and slow 155 s, 5.6 s a device-us, 64 s and 104 s of it for
-picsel_clksw_1.
+time, and ``.ci/run`` shows those lines after the sign-off.

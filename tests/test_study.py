@@ -225,14 +225,14 @@ def test_schematic_netlist_is_refused(tmp_path):
     path = tmp_path / "sg13g2_lgcp_1.spice"
     path.write_text(".subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS\n.ends\n")
     with pytest.raises(study.StudyError, match="not the Magic extraction"):
-        study.deck(LGCP, path, TYPICAL, study.LOAD, study.timing(LGCP))
+        study.deck(LGCP, path, TYPICAL, study.LOAD, study.timing(LGCP, "tt"))
 
 
 def test_netlist_with_other_ports_is_refused(tmp_path):
     path = tmp_path / "sg13g2_lgcp_1.spice"
     path.write_text("* sg13g2_lgcp_1, extracted by Magic\n.subckt sg13g2_lgcp_1 GCLK CLK GATE SCE VDD VSS\n.ends\n")
     with pytest.raises(study.StudyError, match="SCE"):
-        study.deck(LGCP, path, TYPICAL, study.LOAD, study.timing(LGCP))
+        study.deck(LGCP, path, TYPICAL, study.LOAD, study.timing(LGCP, "tt"))
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -249,7 +249,7 @@ def test_missing_corner_fails(monkeypatch, capsys):
 
 def test_deck_wires_every_input_from_a_gate():
     text, end, count = study.deck(CPL, built(EXTRACTED / "picsel_cplmux2_1.spice"), TYPICAL, study.LOAD,
-                                  study.timing(CPL))
+                                  study.timing(CPL, "tt"))
     instances = [line.split() for line in text.splitlines() if re.match(r"x\w+ .* picsel_cplmux2_1$", line)]
     assert len(instances) == 11
     sources = {line.split()[1] for line in text.splitlines() if line.startswith("v")}
@@ -269,7 +269,7 @@ def lgcp_runs(tmp_path_factory, kit):
     before the DUT's input falls."""
     netlist = built(EXTRACTED / "sg13g2_lgcp_1.spice")
     folder = tmp_path_factory.mktemp("study")
-    times = study.timing(LGCP)
+    times = study.timing(LGCP, "tt")
     waves, _ = study.simulate(LGCP, netlist, TYPICAL, folder / "coarse", study.LOAD, times)
     found = study.measure(waves, LGCP, VDD, times)
     short = study.Timing(times.half, 0.1e-9)

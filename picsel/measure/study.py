@@ -42,16 +42,17 @@ class Member:
         return tuple(self.chained.values())
 
 
-# Each output settles within 2% by 2.5 ns after its source edge at ss with 50 fF, the switch's by 4.0 ns.
+# The times are set at ss with 50 fF, where every output settles within 2% by 2.3 ns after its rising source ramp
+# and 2.5 ns after its falling one, the switch's by 3.0 and 4.0 ns.
 MEMBERS = (
-    Member("mux2i", "picsel_mux2i_1", {"A0": "Y"}, {"A1": 0, "S": 0}, True, 2.8e-9, 2.9e-9),
+    Member("mux2i", "picsel_mux2i_1", {"A0": "Y"}, {"A1": 0, "S": 0}, True, 2.7e-9, 2.8e-9),
     Member("cplmux2", "picsel_cplmux2_1", {"A0": "X", "A0_N": "X_N"},
-           {"A1": 0, "A1_N": 1, "S": 0, "S_N": 1}, False, 2.8e-9, 2.9e-9),
-    Member("icg", "picsel_icg_1", {"CLK": "GCLK"}, {"GATE": 1}, False, 2.8e-9, 2.9e-9),
-    Member("clksw", "picsel_clksw_1", {"CLK0": "Y"}, {"CLK1": 0, "S": 0, "RESET_B": 1}, False, 3.6e-9, 4.4e-9,
+           {"A1": 0, "A1_N": 1, "S": 0, "S_N": 1}, False, 2.7e-9, 2.8e-9),
+    Member("icg", "picsel_icg_1", {"CLK": "GCLK"}, {"GATE": 1}, False, 2.7e-9, 2.8e-9),
+    Member("clksw", "picsel_clksw_1", {"CLK0": "Y"}, {"CLK1": 0, "S": 0, "RESET_B": 1}, False, 3.4e-9, 4.3e-9,
            dict(CLKSW.storage_levels(SELECTED[0]))),
-    Member("kit_mux2", "sg13g2_mux2_1", {"A0": "X"}, {"A1": 0, "S": 0}, False, 2.8e-9, 2.9e-9),
-    Member("kit_lgcp", "sg13g2_lgcp_1", {"CLK": "GCLK"}, {"GATE": 1}, False, 2.8e-9, 2.9e-9),
+    Member("kit_mux2", "sg13g2_mux2_1", {"A0": "X"}, {"A1": 0, "S": 0}, False, 2.7e-9, 2.8e-9),
+    Member("kit_lgcp", "sg13g2_lgcp_1", {"CLK": "GCLK"}, {"GATE": 1}, False, 2.7e-9, 2.8e-9),
 )
 RATIOS = {  # figure: (ours, theirs)
     "mux2i_vs_kit": ("mux2i", "kit_mux2"),
@@ -63,7 +64,9 @@ DUT = 3
 LOAD = 50e-15
 LIGHT_LOAD = 5e-15
 FIRST = 0.2e-9        # source edge into the chain
-LIGHT_TIME = 0.6      # of the times, with the light load
+# At tt the outputs settle by 1.6 ns and the switch's by 2.4 ns, and with 5 fF at ss by 1.1 and 2.0 ns.
+TYPICAL_TIME = 0.7    # of the times, at tt
+LIGHT_TIME = 0.55     # of the times, with the light load
 RAMP = 50e-12
 AHEAD = 100e-12       # charge starts this long before the input's 50% point
 QUIET = 100e-12       # leakage is the mean current over this long before the first source edge
@@ -140,8 +143,8 @@ class Timing:
         return FIRST + self.half + self.tail
 
 
-def timing(member, light=False):
-    scale = LIGHT_TIME if light else 1.0
+def timing(member, process, light=False):
+    scale = (LIGHT_TIME if light else 1.0) * (TYPICAL_TIME if process == "tt" else 1.0)
     return Timing(member.half * scale, member.tail * scale)
 
 
@@ -269,7 +272,7 @@ def measure(waves, member, vdd, times):
     peak and flank are looked for from its source edge on, and its charge is taken from AHEAD before the input's 50%
     point. The leakage is the mean current at the operating point, before the first source edge, with the input
     low, and it is taken for both edges. Before the second source edge the first edge's output is still settling
-    (0.1 to 0.7 uA at ss), so the high state's leakage is not measured."""
+    (up to 0.7 uA at ss), so the high state's leakage is not measured."""
     time = waves.time
     current = -waves["i(vdut)"]
     rise, fall = input_edges(time, waves[f"v({net(DUT - 1, member.output)})"], vdd)
@@ -356,7 +359,7 @@ def study_cell(member, netlist, corner, folder, light):
 
 
 def measured_cell(member, netlist, corner, folder, light):
-    times = timing(member)
+    times = timing(member, corner.process)
     waves, count = simulate(member, netlist, corner, folder / member.key, LOAD, times)
     figures = measure(waves, member, corner.vdd, times)
     figures["devices"] = count
@@ -364,7 +367,7 @@ def measured_cell(member, netlist, corner, folder, light):
     figures["device_us"] = count * times.end * 1e6
     plot.current(folder / f"current_{member.cell}.svg", waves, member.cell, corner.name, figures)
     if light:
-        times = timing(member, light=True)
+        times = timing(member, corner.process, light=True)
         waves, count = simulate(member, netlist, corner, folder / f"{member.key}_light", LIGHT_LOAD, times)
         figures["duty"] = duty_change(waves, member, corner.vdd, measure(waves, member, corner.vdd, times))
         figures["device_us"] += count * times.end * 1e6
