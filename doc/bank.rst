@@ -181,6 +181,187 @@ own. The rows are the project's own, in signoff/picsel.toml.
      - switch_phase.straddled_flips
      - min 2
 
+Settled-turn-off bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+A phase sweep cannot show that the settling latch works: a master left
+undecided by S gives a dip of Qk only if S lands within a small fraction of a
+picosecond of the flip, and the flip moves by about 1.6 ps from deck to deck.
+The planted case that feeds path 1's NOR3 from Q0 in place of Q0S passes
+switch_phase at both corners. switch_held (picsel/measure/switch_held.py)
+therefore forces what an undecided master does and looks at Y. It runs at both
+corners on the netlist that ``signoff extract`` writes, with the drivers, load
+and time step of switch_phase and its simulator options. Every copy starts
+from the set state of the old path (``.ic`` on the six latches, as the
+characteriser starts the switch), with RESET_B high. Each copy has its own
+clock sources, the old clock falling at 1.0 ns, and Y is judged from 0.6 ns to
+the end by the rules under Bench against the clock that S selects.
+
+- **Dip cases.** S changes 0.1 ns after the old clock's fall, so the old
+  master has closed on the old value and the path turns off one period later.
+  An ngspice switch element (5 ohm) pulls Qk of the old path to VSS from 0.2 ns
+  after the fall to the end of a window and lets it go. The windows end at
+  four times spread up to half the low phase (0.306, 0.413, 0.519 and
+  0.625 ns for path 0, 0.406 to 1.025 ns for path 1), and the other clock falls
+  0.5 or 0.9 of the way through the window, a copy each: 16 copies, one to a
+  deck, since each has its own clock phases and a deck's time step follows
+  every edge in it. A dip window that starts before 0.2 ns or ends past half
+  the low phase is refused. Y must be clean to the end of the other clock's
+  next high phase, into which a pulse of the old clock would merge.
+  switch_held.runt_pulses counts every runt and every missing, extra, merged
+  or wrong-clock pulse.
+- **Held masters.** S changes 0.3 ns before the old clock's fall, so D is the
+  new value 0 when the master closes. From 0.2 ns before the fall a switch
+  element (5 ohm) in series with a 40 mV source joins the master's qint to
+  qint_b, with qint the lower, and it opens at a release time: 0.35 of the low
+  phase, then 0.6, 0.4, 0.32, 0.28, 0.24, 0.2, 0.16, 0.12, 0.08 and 0.04 ns
+  before the clock's next rise at its source. D drags the held node away from
+  balance for about 0.2 ns after the fall, so the first release comes later
+  than that. The balance level is the held node's level in the latest release
+  just before it, which must have moved by at most 10 mV over the 0.3 ns
+  before; every copy must be released within 20 mV of it, and qint - qint_b
+  must reach half of VDD in the offset's sense (0) within 0.5 ns of its
+  release. A copy released off balance, resolving the other way or still
+  undecided fails the bench. Each path's eleven copies share one deck.
+- **Allowance.** switch_held.allowance is the latest release, as a share of
+  the low phase, at which Y stays clean with every earlier release clean too,
+  the lesser of the two paths. Clean means no error and no pulse under 0.95 of
+  its phase.
+- **Time constant.** The regeneration time constant is read from the growth
+  of qint - qint_b after each release before the clock's next rise, from three
+  readings equally spaced in time between 0.1 V and 0.4 V of it:
+  (d3 - d2) / (d2 - d1) = exp(h / tau), which cancels the level about which
+  the difference grows. The bench gives the median of a path's copies.
+- **Mean time between failures.** MTBF = exp(t / tau) / (T_w f_clock f_S),
+  with t the allowance times the low phase, f_clock the path's clock, f_S the
+  fastest S changes that the datasheet allows (one in three cycles of the
+  slower clock, every 12.3 ns), and T_w the aperture: picsel_latp_1's setup
+  plus hold for D falling against GATE falling, read from the corner's
+  Liberty at the enable's and the clock's 20% to 80% slews seen in the held
+  copy. t leaves out the time that a master released 40 mV off balance still
+  takes to resolve (115 ps at typ, 215 ps at slow, 2.6 tau), so the figure
+  errs low by up to about exp(2.6), 13 times. failureK_log10_per_change is the
+  chance that one S change makes path K fail, T_w f_clock exp(-t / tau).
+
+The figures below come from ``signoff sim signoff/picsel.toml switch_held``
+on 21 December 2026 (sources of this change). The planted case's figures come
+from the same bench run on a copy of the project with
+tests/faults/clksw_settled_turnoff.patch applied and the switch rebuilt and
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - runt_pulses, design as drawn
+     - 0
+     - 0
+   * - runt_pulses, planted case
+     - 4
+     - 2
+   * - shortest high pulse over its phase in the dip cases
+     - 0.985
+     - 0.977
+   * - allowance, path 0 (CLK0, 2.5 ns)
+     - 0.904
+     - 0.808
+   * - allowance, path 1 (CLK1, 4.1 ns)
+     - 0.942
+     - 0.902
+   * - regeneration time constant, path 0 / path 1
+     - 45.0 / 45.3 ps
+     - 79.8 / 81.0 ps
+   * - aperture T_w, path 0 / path 1
+     - 12.9 / 12.9 ps
+     - 22.0 / 21.7 ps
+   * - MTBF at S every 12.3 ns, path 0 / path 1
+     - 10^5.3 s / 10^13.1 s
+     - 10^-0.36 s / 10^4.3 s
+   * - chance of a failure per S change, path 0 / path 1
+     - 10^-13.2 / 10^-21.0
+     - 10^-7.6 / 10^-12.2
+
+On the planted case the dip cases fail as the review found (finding H1 of
+*Design review table*): at typ three windows with CLK1 falling 0.39 to 0.49 ns
+after CLK0 gave a high pulse of Y that runs from CLK0's rise into CLK1's high
+phase (wrong-clock pulses at 2.42 ns), and at slow the longest window with CLK1
+falling 0.58 ns after CLK0 did the same, with a runt after it. The design as
+drawn stayed clean in all 16 dip cases at both corners. On the planted case
+the held masters give the same figures as on the design, since the planted
+fault only touches E1's inputs.
+
+Findings:
+
+- Y suffers in a band of releases, not beyond a point. A master that
+  resolves just as the slave closes at the clock's rise clips the next pulse
+  of the old clock (a runt, or a pulse of 0.13 to 0.18 of its phase). One that
+  resolves later still leaves Y clean, because the slave has closed on a
+  master that reads as 1 at its balance point and the master opens to D at the
+  rise. At slow, path 0's band takes in the releases at 0.84 of the low phase,
+  and path 1's those at 0.922 and 0.941.
+- The allowance sits about a resolution time short of the whole low phase:
+  the master has the low phase, less the time it takes to resolve and pass
+  through the slave, before the gate opens.
+- At slow, path 0 is weak as a synchroniser. With tau = 79.8 ps and 1.01 ns
+  to resolve, one S change in 10^7.6 could clip a pulse of CLK0. Changing S
+  once a millisecond gives an MTBF of about 10^4.55 s (10 hours) at 125 C and
+  1.08 V. Path 1 and typ are far better. A stronger master latch (its
+  feedback devices are 0.48 um and 0.42 um) or a slower CLK0 would raise it.
+
+Why the settling latch stays. Held at its balance point, the drawn master
+reads as a solid 1 downstream (the review measured its output at 1.047 V at tt
+and 0.924 V at ss), so on this extracted cell a master that resolves late
+towards 1 makes no dip of Qk. The held masters above show the same: while
+the master was held, Qk stayed at or above 1.146 V at typ and 1.029 V at slow
+in every copy of both paths. That
+margin is a property of the nominal devices. Over 30 mismatch samples at tt
+the review found the master's output at balance anywhere from 0.652 V to
+1.101 V, so in a real chip a slave can pass a dip, and coupling from the clock
+wires beside Qk can make one too. The dip cases make that dip directly, and
+only the settling latch keeps E1 from taking it: without it the switch gives
+Y the OR of two unrelated clocks.
+
+Checks of the bench's own code are in tests/test_switch_held.py: a merged
+pulse of both clocks counts, a dip window just inside half the low phase is
+built and one just past it is refused, a copy released off balance (25 mV),
+one resolving the wrong way and one never resolving fail, allowances from
+clean and unclean releases in both orders, the growth reading on a wave with
+a known time constant, the mean time between failures against a hand
+calculation, the aperture against the Liberty read on its own with the slews
+swapped, and missing or broken ngspice output. The time constant is checked
+against a second simulation: path 0's master held and released at 0.52 of the
+low phase at typ gave 44.3 ps at the bench's 10 ps step and 45.5 ps at a 1 ps
+step with reltol 1e-4 (at slow 79.3 and 80.1 ps), within the 20% the test
+allows. Because the MTBF goes as exp(t / tau), that 2.7% in tau moves the
+typ MTBF of path 0 by about a factor of two, so the MTBF is given in decades.
+
+Cost: 16 dip decks of one copy and two held decks of eleven, 18 transients and
+27.18 device-us a corner as planned and as simulated; the bench refuses a plan
+over 30. On one core of this machine a corner took 138 s (slow) and 143 s
+(typ). The planted fault clksw_settled_turnoff is aimed at switch_held_runt,
+so the sign-off's faults check simulates this bench alone, on the clean and
+on the planted design. In ``signoff run signoff/picsel.toml --only faults`` of
+21 December 2026 it was caught with 4 runt pulses at typ and 2 at slow, and
+the whole check took 378 s on eight cores. It had run switch_phase, 68.1
+device-us a corner, and did not catch the planted case there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 15
+
+   * - Row
+     - Figure
+     - Bound
+   * - switch_held_runt
+     - switch_held.runt_pulses
+     - max 0
+   * - switch_held_allowance
+     - switch_held.allowance
+     - min 0.5, stretch (recorded)
+
 Bank
 ----
 

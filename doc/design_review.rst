@@ -477,3 +477,80 @@ characterisation rows are built. No quiet output stage is drawn yet.
        hold, recovery, removal and both pulse width entries of picsel_latp_1
        at typ at a 1 ps step. The sign-off's arcs check passed every
        constraint of the four cells at both corners on the new Liberty.
+
+Review of the held masters and the bank's bench
+-----------------------------------------------
+
+These are the findings of *Design review of the first plan*, section "Review
+of the held masters and the bank's bench". The switch's bench switch_held is
+built (*Clock switch and bank*, section "Settled-turn-off bench"). The bank is
+not built yet, so H3 to H5 stand as rows of the bank's cases on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A master held at its balance point reads as a solid 1 downstream, so
+       Q0 never dips and the held-master bench cannot catch the planted case
+       that feeds path 1's NOR3 from Q0; pulling Q0 low across a fall of CLK1
+       does.
+     - high
+     - switch_held's gating part is the dip case, whose runt count takes
+       merged, extra, missing and wrong-clock pulses against the clock that S
+       selects. The fault is aimed at that row, and the held master stays as
+       a recorded allowance.
+     - switch_held_runt at both corners (0 on the design as drawn in
+       ``signoff sim`` of 21 December 2026; 4 at typ and 2 at slow on a copy
+       with the planted patch), the sign-off's faults check of
+       clksw_settled_turnoff, which simulates switch_held alone and caught it
+       with 4 at typ and 2 at slow (``signoff run signoff/picsel.toml --only
+       faults``, 21 December 2026), and
+       tests/test_switch_held.py's merged pulse of both clocks. Held, Q0
+       stayed at or above 1.146 V (typ) and 1.029 V (slow), as the review
+       found.
+   * - H2
+     - With the element closed before the closing edge, D drags the held node
+       far from balance for about 0.2 ns, and a copy released then with its
+       offset towards the old value resolved the other way, so a bench that
+       checks every outcome fails a correct switch.
+     - medium
+     - Releases start once the held node is within a stated margin of
+       balance, and the bench checks that margin at release and the outcome.
+     - switch_held releases first at 0.35 of the low phase, reads the
+       balance level from the latest release, and fails a copy released more
+       than 20 mV from it, resolving against its 40 mV offset or undecided
+       0.5 ns after its release. tests/test_switch_held.py has a copy 25 mV
+       off balance, one 15 mV off (passes), one resolving the wrong way and
+       one never resolving. At both corners every copy was within 3 mV.
+   * - H3
+     - Eight S changes a direction on each channel, held 12.3 ns, need a
+       main run of 184.5 ns, about 202 device-us a corner for the bench.
+     - high
+     - Four S changes a direction on each channel (still 16 phases of each
+       clock in each direction over the bank), a main run of about 100 ns,
+       170 device-us a corner in all.
+     - Not built yet (bank): ``unbuilt:case:bank_phase_count``. bank_phase
+       is to print its device-us for each part.
+   * - H4
+     - The row was given as about 138 sites, while the plan's widths add to
+       144 to 148.
+     - low
+     - Row widths are read from the leaf LEFs, and the decap count follows
+       from them.
+     - Not built yet (bank): ``unbuilt:case:bank_row_widths``, for the
+       tiler's own tests and the bank's LEF.
+   * - H5
+     - The bank's held enable latch, picsel_latn_1, closes on the switched
+       clock's rise, so a release a quarter into the low phase tests nothing.
+     - low
+     - It is held across the rising edge and released a quarter of the high
+       phase after it.
+     - Not built yet (bank): ``unbuilt:case:bank_held_enable_latch``, for
+       bank_phase's held case.

@@ -7,12 +7,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from picsel.characterise import cells, constraints, corners, libread, liberty, spice, tables
+from picsel.characterise import cells, constraints, libread, liberty, tables
+from picsel import sim
 from picsel.characterise.bench import Bench
 from picsel.characterise.schedule import Schedule
 from picsel.characterise.constraints import ConstraintError, Observation
-from picsel.characterise.spice import SimulationError
-from picsel.characterise.waves import Waves
+from picsel.sim import SimulationError, Waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "spice"
@@ -23,7 +23,7 @@ VDD = 1.2
 
 @pytest.fixture(scope="module")
 def corner():
-    return corners.load(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+    return sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
 
 
 # WORST SIDE STATE
@@ -187,7 +187,7 @@ def test_quiet_toggle_from_the_power_up_state_is_measured():
 
 # BROKEN INPUTS
 def test_spice_read_takes_a_good_file():
-    waves = spice.read(CASES / "good.txt", ["v(q_0)", "i(vvdd_0)"], end=2e-9)
+    waves = sim.read(CASES / "good.txt", ["v(q_0)", "i(vvdd_0)"], end=2e-9)
     assert waves.at("v(q_0)", 0.25e-9) == pytest.approx(0.3)
 
 
@@ -200,7 +200,7 @@ def test_spice_read_takes_a_good_file():
 ])
 def test_spice_read_rejects_a_broken_file(name, problem):
     with pytest.raises(SimulationError, match=problem):
-        spice.read(CASES / name, ["v(q_0)", "i(vvdd_0)"], end=2e-9)
+        sim.read(CASES / name, ["v(q_0)", "i(vvdd_0)"], end=2e-9)
 
 
 def test_bench_without_netlist_raises(tmp_path, corner):
@@ -222,7 +222,7 @@ def test_command_without_netlist_exits_with_an_error(tmp_path):
 def test_spice_run_raises_on_a_deck_error(tmp_path, corner):
     body = '.include "absent_cell.spice"\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\nquit\n.endc'
     with pytest.raises(SimulationError, match=r"absent_cell\.spice"):
-        spice.run(tmp_path, "broken", corner, body)
+        sim.run(tmp_path, "broken", corner, body)
 
 
 # LIBERTY CONSTRAINT TABLES
@@ -282,7 +282,7 @@ def test_slot_energy_takes_leakage_from_the_operating_points_of_its_two_states()
 
 # LEDGER
 def test_ledger_totals_by_cell_and_in_all():
-    ledger = spice.Ledger()
+    ledger = sim.Ledger()
     ledger.add(3, 1500.0, 2.0, "picsel_latp_1")
     ledger.add(1, 250.0, 0.5, "picsel_mux2i_1")
     ledger.add(2, 500.0, 1.0, "picsel_latp_1")

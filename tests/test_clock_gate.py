@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from picsel.characterise import cells, constraints, spice
+from picsel.characterise import cells, constraints
+from picsel import sim
 from picsel.characterise.constraints import ConstraintError, Observation
-from picsel.characterise.spice import SimulationError
-from picsel.characterise.waves import Waves
+from picsel.sim import SimulationError, Waves
 
 from tests.conftest import ROOT
 
@@ -96,7 +96,7 @@ def test_gclk_that_never_falls_raises():
 
 # WAVE FILES
 def test_gclk_wave_file_is_judged():
-    waves = spice.read(CASES / "gclk_good.txt", ["v(gclk_0)", "i(vvdd_0)"], end=3e-9)
+    waves = sim.read(CASES / "gclk_good.txt", ["v(gclk_0)", "i(vvdd_0)"], end=3e-9)
     found, ok = judge(waves, reference=0.05e-9)
     assert found.ratio == pytest.approx(1.0, abs=1e-9)
     assert ok
@@ -108,7 +108,7 @@ def test_gclk_wave_file_is_judged():
 ])
 def test_broken_gclk_wave_file_fails(name, problem):
     with pytest.raises(SimulationError, match=problem):
-        spice.read(CASES / name, ["v(gclk_0)", "i(vvdd_0)"], end=3e-9)
+        sim.read(CASES / name, ["v(gclk_0)", "i(vvdd_0)"], end=3e-9)
 
 
 # RACES OF THE CLOCK GATE

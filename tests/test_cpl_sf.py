@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from picsel.characterise import spice
-from picsel.characterise.waves import Waves
+from picsel import sim
+from picsel.sim import Waves
 from picsel.measure import cpl_sf
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,13 +59,13 @@ def test_fight_output_read_whole():
 
 def test_garbled_fight_output_fails():
     text = fight_text([0.1, 0.12, 0.11, 0.09]).replace("= 0.12", "= 0.1.2")
-    with pytest.raises(spice.SimulationError, match="not a number"):
+    with pytest.raises(sim.SimulationError, match="not a number"):
         cpl_sf.read_fight(text)
 
 
 def test_truncated_fight_output_fails():
     text = "\n".join(fight_text([0.1, 0.12, 0.11, 0.09]).splitlines()[:-2])
-    with pytest.raises(spice.SimulationError, match="no value"):
+    with pytest.raises(sim.SimulationError, match="no value"):
         cpl_sf.read_fight(text)
 
 
@@ -129,13 +129,13 @@ def write_transient(folder, rows):
 
 def test_truncated_transient_output_fails(tmp_path):
     write_transient(tmp_path, [[0, 0, 1.08, 0, 1.08], [1e-9, 0, 1.08, 0, 1.08]])
-    with pytest.raises(spice.SimulationError, match="short of"):
+    with pytest.raises(sim.SimulationError, match="short of"):
         cpl_sf.read_transient(tmp_path, 3e-9)
 
 
 def test_garbled_transient_output_fails(tmp_path):
     write_transient(tmp_path, [[0, 0, 1.08, 0, 1.08], [1e-9, 0, "1.0.8", 0, 1.08], [3e-9, 0, 1.08, 0, 1.08]])
-    with pytest.raises(spice.SimulationError, match="not a number"):
+    with pytest.raises(sim.SimulationError, match="not a number"):
         cpl_sf.read_transient(tmp_path, 3e-9)
 
 
@@ -197,7 +197,7 @@ def balance(volts, pulled_down, pulled_up):
 
 
 def test_fight_margin_matches_the_balance_of_the_two_device_currents(tmp_path):
-    text = spice.run(tmp_path / "fight", "fight", cpl_sf.CORNER, cpl_sf.dc_deck(built(EXTRACTED), VDD))
+    text = sim.run(tmp_path / "fight", "fight", cpl_sf.CORNER, cpl_sf.dc_deck(built(EXTRACTED), VDD))
     margins = cpl_sf.read_fight(text)
 
     # each device alone, its current through a source in its own branch
@@ -206,7 +206,7 @@ def test_fight_margin_matches_the_balance_of_the_two_device_currents(tmp_path):
         f"xp up 0 vdd vdd sg13_lv_pmos w={device_width('MP0')}u l=0.13u",
         f"vgate gate 0 {VDD:g}", f"vvdd vdd 0 {VDD:g}", "vdown down node 0", "vup up node 0", "vnode node 0 0",
         ".control", f"dc vnode 0 {VDD:g} 0.001", "wrdata currents.txt i(vdown) i(vup)", "quit", ".endc"])
-    spice.run(tmp_path / "currents", "currents", cpl_sf.CORNER, deck)
+    sim.run(tmp_path / "currents", "currents", cpl_sf.CORNER, deck)
     data = np.loadtxt(tmp_path / "currents" / "currents.txt", skiprows=1)
     volts, pulled_down, pulled_up = data[:, 0], -data[:, 1], data[:, 2]
     assert pulled_down[-1] > 0 and pulled_up[0] > 0
@@ -240,7 +240,7 @@ def test_bench_fails_a_restoring_pair_that_is_too_strong(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "w=2.00u" in netlist.read_text()
 
-    text = spice.run(tmp_path / "fight", "fight", cpl_sf.CORNER, cpl_sf.dc_deck(netlist, VDD))
+    text = sim.run(tmp_path / "fight", "fight", cpl_sf.CORNER, cpl_sf.dc_deck(netlist, VDD))
     margins = cpl_sf.read_fight(text)
     stated = cpl_sf.stated_margins(ROOT / "signoff" / "picsel.toml")
     assert all(margins[node][0] < stated[node] for node in cpl_sf.NODES), margins

@@ -3,10 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from picsel.characterise import cells, constraints, corners, spice
+from picsel.characterise import cells, constraints
+from picsel import sim
 from picsel.characterise.bench import ramp
 from picsel.characterise.constraints import ConstraintError, Observation, Search
-from picsel.characterise.spice import SimulationError
+from picsel.sim import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 100e-12  # delay at an ample offset in the drawn judges
@@ -229,7 +230,7 @@ def test_latch_reference_runs_at_the_fastest_related_slew_and_a_gate_keeps_its_c
 # TABLES
 @pytest.fixture
 def corner():
-    return corners.load(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+    return sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
 
 
 def drawn_limit(race, slew_pin, slew_related):
@@ -297,7 +298,7 @@ def test_tables_fail_on_broken_ngspice_output(monkeypatch, tmp_path, corner, dam
         path.write_text("\n".join(lines) + "\n")
         return ""
 
-    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(sim, "run", fake_run)
     netlist = ROOT / "build" / "extracted" / "picsel_latp_1.spice"
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist {netlist}; run make extract first")

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from picsel.characterise import corners, libread, spice
+from picsel.characterise import libread
+from picsel import sim
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -23,7 +24,7 @@ SETTLE = 1.0e-9  # from the end of the later ramp to the reading
 
 @pytest.fixture(scope="module")
 def corner():
-    return corners.load(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+    return sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
 
 
 @pytest.fixture(scope="module")
@@ -72,7 +73,7 @@ def simulate(folder, name, corner, lines, probes, end, step, options="method=gea
     end = math.ceil(end / step - 1e-6) * step
     control = [f".option {options}", ".control", f"tran {step:g} {end:.12g} 0 {step:g}",
                f"wrdata {name}.txt {' '.join(probes)}", "quit", ".endc"]
-    spice.run(folder, name, corner, "\n".join(lines + control))
+    sim.run(folder, name, corner, "\n".join(lines + control))
     path = Path(folder) / f"{name}.txt"
     header = path.read_text().split("\n", 1)[0].split()
     assert [column.lower() for column in header] == ["time", *probes], f"{path} has columns {header}"

@@ -6,13 +6,14 @@ from xml.etree import ElementTree
 import numpy as np
 import pytest
 
-from picsel.characterise import corners, libread, spice
-from picsel.characterise.waves import Waves
+from picsel.characterise import libread
+from picsel import sim
+from picsel.sim import Waves
 from picsel.measure import plot, study, study_doc
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-TYPICAL = corners.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+TYPICAL = sim.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
 VDD = TYPICAL.vdd
 STEP = 10e-12
 MEMBERS = {member.key: member for member in study.MEMBERS}
@@ -340,24 +341,24 @@ def test_wave_file_read_whole(tmp_path):
 
 def test_truncated_wave_file_fails(tmp_path):
     wave_file(tmp_path, ["0 -1e-9 0 0", "1e-9 -2e-9 0.1 0.2"])
-    with pytest.raises(spice.SimulationError, match="short of"):
+    with pytest.raises(sim.SimulationError, match="short of"):
         study.read_waves(tmp_path, LGCP, 2e-9)
 
 
 def test_wave_file_cut_mid_line_fails(tmp_path):
     wave_file(tmp_path, ["0 -1e-9 0 0", "1e-9 -2e-9 0.1 0.2", "2e-9 -1e-9"])
-    with pytest.raises(spice.SimulationError, match="2 columns"):
+    with pytest.raises(sim.SimulationError, match="2 columns"):
         study.read_waves(tmp_path, LGCP, 2e-9)
 
 
 def test_garbled_wave_file_fails(tmp_path):
     wave_file(tmp_path, ["0 -1e-9 0 0", "1e-9 nan? 0.1 0.2", "2e-9 -1e-9 0.2 0.3"])
-    with pytest.raises(spice.SimulationError, match="not a number"):
+    with pytest.raises(sim.SimulationError, match="not a number"):
         study.read_waves(tmp_path, LGCP, 2e-9)
 
 
 def test_missing_wave_file_fails(tmp_path):
-    with pytest.raises(spice.SimulationError, match="wrote no"):
+    with pytest.raises(sim.SimulationError, match="wrote no"):
         study.read_waves(tmp_path, LGCP, 2e-9)
 
 
@@ -449,10 +450,10 @@ def test_leakage_against_an_operating_point_of_one_cell(lgcp_runs, tmp_path):
     ports = study.subcircuit_ports(netlist, LGCP.cell)
     nodes = {"GCLK": "gclk", "CLK": "vss", "GATE": "vdd", "VDD": "vdd", "VSS": "vss"}
     body = "\n".join([f'.include "{netlist.resolve()}"', "vvss vss 0 0", f"vvdd vdd 0 {VDD:g}",
-                      f"x1 {' '.join(nodes[port] for port in ports)} {LGCP.cell}", spice.OPTIONS,
+                      f"x1 {' '.join(nodes[port] for port in ports)} {LGCP.cell}", sim.OPTIONS,
                       ".control", "op", "print i(vvdd)", "quit", ".endc"])
-    text = spice.run(tmp_path, "leakage", TYPICAL, body)
-    alone = -spice.values(text, ["i(vvdd)"])["i(vvdd)"]
+    text = sim.run(tmp_path, "leakage", TYPICAL, body)
+    alone = -sim.values(text, ["i(vvdd)"])["i(vvdd)"]
     bench = lgcp_runs["coarse"][1]["leakage"]
     assert 1e-11 < alone < 1e-8
     assert bench == pytest.approx(alone, rel=0.10)

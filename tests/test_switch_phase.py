@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from picsel.characterise import corners, spice
+from picsel import sim
 from picsel.measure import pulses
 from picsel.measure import switch_phase as bench
 from picsel.measure.switch_phase import BenchError, Search
@@ -20,7 +20,7 @@ def netlist():
 
 @pytest.fixture(scope="module")
 def typical():
-    return corners.load(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+    return sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
 
 
 # CHANGE LIST
@@ -161,7 +161,7 @@ def test_report_prints_each_figure_once():
 # One search transient of two copies, S well before and well after the typical flip, at a 1 ps step: the first
 # must clear the old path's master and the second keep it, and the judge's high ratio must match the edges'.
 def test_sense_of_the_search_and_the_high_ratio_at_a_fine_step(netlist, typical, tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "STEP", 1e-12)
+    monkeypatch.setattr(sim, "STEP", 1e-12)
     search = Search(0, bench.SEARCH_EDGE)
     end = search.edge + 1.5 * bench.PERIODS[0] + 0.4e-9
     deck = bench.search_deck(netlist, typical, search, [-150e-12, 60e-12], end)

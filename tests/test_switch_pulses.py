@@ -3,7 +3,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from picsel.characterise import spice
+from picsel import sim
 from picsel.measure import pulses
 from picsel.measure.pulses import JudgeError, Schedule
 from tests.conftest import ROOT
@@ -233,10 +233,10 @@ def test_waves_of_unequal_length_fail():
 @pytest.mark.parametrize("case", ["garbled", "truncated", "short"])
 def test_broken_ngspice_output_fails(case):
     names = ["v(y_0)", "v(clk0_0)", "v(clk1_0)"]
-    with pytest.raises(spice.SimulationError):
-        spice.read(CASES / f"{case}.txt", names, end=2e-9)
+    with pytest.raises(sim.SimulationError):
+        sim.read(CASES / f"{case}.txt", names, end=2e-9)
 
 
 def test_whole_ngspice_output_reads():
-    waves = spice.read(CASES / "good.txt", ["v(y_0)", "v(clk0_0)", "v(clk1_0)"], end=2e-9)
+    waves = sim.read(CASES / "good.txt", ["v(y_0)", "v(clk0_0)", "v(clk1_0)"], end=2e-9)
     assert len(waves.time) > 10

@@ -7,7 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import cells as models
-from . import constraints, corners, liberty, spice, tables
+from . import constraints, liberty, tables
+from .. import sim
 from ..layout.area import lef_size
 from ..layout.draw import LayoutError
 
@@ -48,7 +49,7 @@ def characterise(names, chosen, netlists, runs, workers):
             cell = models.cell(name)
             netlist = Path(netlists) / f"{name}.spice"
             if not netlist.exists():
-                raise spice.SimulationError(f"no extracted netlist {netlist}; run signoff extract first")
+                raise sim.SimulationError(f"no extracted netlist {netlist}; run signoff extract first")
             folder = Path(runs) / corner.name / name
             shutil.rmtree(folder, ignore_errors=True)
             for key, function in jobs(cell, corner, netlist, folder):
@@ -84,17 +85,17 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="lef")
     parser.add_argument("--runs", default="build/characterise")
-    parser.add_argument("--limits", default=str(corners.LIMITS))
+    parser.add_argument("--limits", default=str(sim.LIMITS))
     parser.add_argument("--corner", action="append", help="only these corners")
-    parser.add_argument("--workers", type=int, default=spice.cores())
+    parser.add_argument("--workers", type=int, default=sim.cores())
     args = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
-        found = corners.load(args.limits)
+        found = sim.load_corners(args.limits)
         unknown = set(args.corner or []) - set(found)
         if unknown:
-            raise corners.CornerError(f"no corner {', '.join(sorted(unknown))} in {args.limits}")
+            raise sim.CornerError(f"no corner {', '.join(sorted(unknown))} in {args.limits}")
         chosen = [corner for name, corner in found.items() if not args.corner or name in args.corner]
         areas = {}
         for name in args.cells:
@@ -108,14 +109,14 @@ def main(argv=None):
             path = Path(args.output) / f"picsel_{corner.name}.lib"
             path.write_text(text)
             print(f"wrote {path}")
-    except (corners.CornerError, spice.SimulationError, models.CellError, tables.MeasureError,
+    except (sim.CornerError, sim.SimulationError, models.CellError, tables.MeasureError,
             constraints.ConstraintError, LayoutError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name in args.cells:
-        processes, transients, device_ns, busy = spice.LEDGER.totals(name)
+        processes, transients, device_ns, busy = sim.LEDGER.totals(name)
         print(f"{name}: {processes} ngspice runs, {transients} transients, {device_ns / 1e3:.1f} device-us, {busy:.0f} s of ngspice")
-    processes, transients, device_ns, busy = spice.LEDGER.totals()
+    processes, transients, device_ns, busy = sim.LEDGER.totals()
     wall = time.monotonic() - started
     print(f"characterised {len(args.cells)} cells at {len(chosen)} corners on {args.workers} workers: {processes} ngspice runs, "
           f"{transients} transients, {device_ns / 1e3:.1f} device-us simulated, {busy:.0f} s of ngspice, {wall:.0f} s wall")

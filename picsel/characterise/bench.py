@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from .. import sim
+from ..sim import devices, points, ports
 
 SHARE = 0.6  # slews are 20% to 80%, and the ramp is straight
 
@@ -31,20 +32,6 @@ def pwl(start, edges, vdd, end):
     return list(zip(times.tolist(), volts.tolist()))
 
 
-def ports(netlist, name):
-    text = Path(netlist).read_text(errors="replace")
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
-    if not match:
-        raise spice.SimulationError(f"{netlist} has no .subckt {name}")
-    return match[1].split()
-
-
-def devices(netlist, name):
-    text = Path(netlist).read_text(errors="replace")
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text)
-    return len(re.findall(r"(?im)^[xm]\S*\s", body[1])) if body else 0
-
-
 @dataclass
 class Copy:
     loads: dict  # output: farads
@@ -57,11 +44,11 @@ class Bench:
     def __init__(self, cell, netlist, corner):
         self.cell, self.netlist, self.corner = cell, Path(netlist), corner
         if not self.netlist.exists():
-            raise spice.SimulationError(f"no extracted netlist {self.netlist}; run signoff extract first")
+            raise sim.SimulationError(f"no extracted netlist {self.netlist}; run signoff extract first")
         self.ports = ports(self.netlist, cell.name)
         unknown = set(self.ports) - set(cell.pins) - set(cell.outputs) - {"VDD", "VSS"}
         if unknown or set(cell.pins + cell.outputs) - set(self.ports):
-            raise spice.SimulationError(f"{self.netlist}: ports {' '.join(self.ports)} do not match {cell.name}'s pins")
+            raise sim.SimulationError(f"{self.netlist}: ports {' '.join(self.ports)} do not match {cell.name}'s pins")
         self.copies, self.ends, self.extra = [], [], []
         self.devices = devices(self.netlist, cell.name)
 
@@ -115,14 +102,14 @@ class Bench:
         return lines + self.extra
 
     def deck(self, stem):
-        lines = self.circuit() + [spice.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
+        lines = self.circuit() + [sim.OPTIONS, ".control", f"save time {' '.join(self.probes())}"]
         for run, end in enumerate(self.ends):
             for at, copy in enumerate(self.copies if run else []):
                 waves, before = self.pin_waves(copy.waves[run]), self.pin_waves(copy.waves[run - 1])
                 for pin in self.cell.pins:
                     if waves[pin] != before[pin]:
                         lines.append(f"alter @v{self.node(pin, at)}[pwl] = [ {points(waves[pin])} ]")
-            lines += [f"tran {spice.STEP:.3g} {end:.12g} 0 {spice.STEP:.3g}", f"wrdata {stem}.{run}.txt {' '.join(self.probes())}", "destroy all"]
+            lines += [f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata {stem}.{run}.txt {' '.join(self.probes())}", "destroy all"]
         lines += ["quit", ".endc"]
         return "\n".join(lines)
 
@@ -131,9 +118,5 @@ class Bench:
 
     def simulate(self, folder, stem):
         """[Waves of each run]; copy k's signals are named as in probes()."""
-        spice.run(folder, stem, self.corner, self.deck(stem), self.work(), self.cell.name)
-        return [spice.read(Path(folder) / f"{stem}.{run}.txt", self.probes(), end, keep=False) for run, end in enumerate(self.ends)]
-
-
-def points(pairs):
-    return " ".join(f"{time:.10g} {volts:.6g}" for time, volts in pairs)
+        sim.run(folder, stem, self.corner, self.deck(stem), self.work(), self.cell.name)
+        return [sim.read(Path(folder) / f"{stem}.{run}.txt", self.probes(), end, keep=False) for run, end in enumerate(self.ends)]

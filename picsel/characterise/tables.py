@@ -2,7 +2,7 @@ from collections import defaultdict
 
 import numpy as np
 
-from . import spice
+from .. import sim
 from .bench import Bench
 from .logic import cover
 from .schedule import Schedule
@@ -261,12 +261,12 @@ def leakage(cell, corner, netlist, folder):
         bench.preset(at, state, ".nodeset")
         for output, level in cell.shown(levels, state).items():
             bench.extra.append(f".nodeset v({bench.node(output, at)})={level * corner.vdd:g}")
-    body = bench.circuit() + [spice.OPTIONS]
+    body = bench.circuit() + [sim.OPTIONS]
     names = [f"i(vvdd_{at})" for at in range(len(keys))]
     outputs = [f"v({bench.node(output, at)})" for at in range(len(keys)) for output in cell.outputs]
     body += [".control", "op", *(f"print {name}" for name in names + outputs), "quit", ".endc"]
-    text = spice.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name)
-    printed = spice.values(text, names + outputs)
+    text = sim.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name)
+    printed = sim.values(text, names + outputs)
     found = []
     for at, key in enumerate(keys):
         levels, state = cell.unpack(key)

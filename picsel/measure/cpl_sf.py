@@ -8,13 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import corners, spice
-from ..characterise.bench import devices
+from .. import sim
+from ..sim import devices
 from ..characterise.cells import CPLMUX2
 from .switch_phase import DRIVER, BenchError, driver_subckt
 
 CELL = CPLMUX2.name
-CORNER = corners.Corner("sf_1p08V_125C", "sf", 1.08, 125.0)
+CORNER = sim.Corner("sf_1p08V_125C", "sf", 1.08, 125.0)
 CONFIG = Path("signoff/picsel.toml")
 NODES = {"mid": "X_N", "mid_b": "X"}  # internal node: the output of its inverter
 ROWS = {"mid": "cplmux2_sf_mid", "mid_b": "cplmux2_sf_mid_b"}
@@ -82,7 +82,7 @@ def dc_deck(netlist, vdd):
         for pin, level in CPLMUX2.levels_of_pins({"A0": 0, "A1": 1, "S": 0}).items():
             lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {level * vdd:g}")
     names = fight_names()
-    lines += [spice.OPTIONS, ".control", "op", *(f"print {name}" for name in names)]
+    lines += [sim.OPTIONS, ".control", "op", *(f"print {name}" for name in names)]
     lines += [f"dc vsweep 0 {vdd:g} {SWEEP_STEP:g}"]
     for number, node in enumerate(NODES):
         output = f"t{number}_{NODES[node].lower()}"
@@ -97,7 +97,7 @@ def fight_names():
 
 def read_fight(text):
     """fight_margins of the levels and thresholds that the DC deck printed; each must be there as a number."""
-    return fight_margins(spice.values(text, fight_names() + [f"threshold_{node}" for node in NODES]))
+    return fight_margins(sim.values(text, fight_names() + [f"threshold_{node}" for node in NODES]))
 
 
 def fight_margins(printed):
@@ -163,8 +163,8 @@ def transient_deck(netlist, vdd, levels):
     for output in NODES.values():
         lines.append(f"x{output.lower()}_load {output.lower()}_load {output.lower()} vdd vss {DRIVER}")
     end = len(levels) * SLOT
-    lines += [spice.OPTIONS, ".control", f"save time {' '.join(transient_names())}",
-              f"tran {spice.STEP:.3g} {end:.6g} 0 {spice.STEP:.3g}", f"wrdata transient.txt {' '.join(transient_names())}",
+    lines += [sim.OPTIONS, ".control", f"save time {' '.join(transient_names())}",
+              f"tran {sim.STEP:.3g} {end:.6g} 0 {sim.STEP:.3g}", f"wrdata transient.txt {' '.join(transient_names())}",
               "quit", ".endc"]
     return "\n".join(lines), end
 
@@ -174,7 +174,7 @@ def transient_names():
 
 
 def read_transient(folder, end):
-    return spice.read(Path(folder) / "transient.txt", transient_names(), end)
+    return sim.read(Path(folder) / "transient.txt", transient_names(), end)
 
 
 def expected(levels):
@@ -236,12 +236,12 @@ def stated_margins(path=CONFIG):
 def run(netlist, folder, stated):
     vdd = CORNER.vdd
     folder = Path(folder)
-    text = spice.run(folder, "fight", CORNER, dc_deck(netlist, vdd), (0, 0.0), CELL)
+    text = sim.run(folder, "fight", CORNER, dc_deck(netlist, vdd), (0, 0.0), CELL)
     margins = read_fight(text)
     levels = walk()
     deck, end = transient_deck(netlist, vdd, levels)
     count = devices(netlist, CELL) + 2 * len(re.findall(rf"(?m)^x\S+ .* {DRIVER}$", deck))
-    spice.run(folder, "transient", CORNER, deck, (1, count * end * 1e9), CELL)
+    sim.run(folder, "transient", CORNER, deck, (1, count * end * 1e9), CELL)
     waves = read_transient(folder, end)
     thresholds = {node: margins[node][2] for node in NODES}
     errors, crossings, findings = judge_transient(waves, levels, thresholds, stated, vdd)
@@ -274,12 +274,12 @@ def main(argv=None):
         if not Path(args.netlist).is_file():
             raise BenchError(f"no netlist {args.netlist}")
         stated = stated_margins(args.config)
-        started, before = time.monotonic(), spice.LEDGER.totals()
+        started, before = time.monotonic(), sim.LEDGER.totals()
         margins, errors, crossings, findings = run(Path(args.netlist), Path(args.folder), stated)
-        after = spice.LEDGER.totals()
+        after = sim.LEDGER.totals()
         work = (after[1] - before[1], after[2] - before[2])
         print(report(margins, errors, crossings, findings, stated, work, time.monotonic() - started))
-    except (BenchError, spice.SimulationError, corners.CornerError) as error:
+    except (BenchError, sim.SimulationError, sim.CornerError) as error:
         print(f"cpl_sf: {error}", file=sys.stderr)
         return 1
     return 0

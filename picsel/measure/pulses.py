@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..characterise.waves import crossings
+from ..sim import crossings
 
 LOW, HIGH, MIDDLE = 0.1, 0.9, 0.5      # shares of VDD
 HIGH_RATIO, LOW_RATIO = 0.95, 0.95

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import corners, spice
-from ..characterise.bench import devices
+from .. import sim
+from ..sim import devices
 from ..characterise.cells import CLKSW, SELECTED
-from ..characterise.waves import crossings
+from ..sim import crossings
 from . import plot
 from .switch_phase import DRIVER, BenchError, corner_from_environment, driver_subckt
 
@@ -155,7 +155,7 @@ def source_points(vdd, times, inverse=False):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def deck(member, netlist, corner, load, times, step=spice.STEP):
+def deck(member, netlist, corner, load, times, step=sim.STEP):
     """Text of the study deck for one cell, its simulated end and its device count."""
     ports = subcircuit_ports(netlist, member.cell)
     needed = {"VDD", "VSS", *member.chained, *member.outputs, *member.statics}
@@ -192,7 +192,7 @@ def deck(member, netlist, corner, load, times, step=spice.STEP):
     probes = probe_names(member)
     # The kit's lgcp_1 at ss gives a singular matrix on the direct operating-point attempt, which gmin stepping
     # then solves; noopiter starts with gmin stepping.
-    lines += [spice.OPTIONS.replace(".option ", ".option noopiter "), ".control", f"save {' '.join(probes)}",
+    lines += [sim.OPTIONS.replace(".option ", ".option noopiter "), ".control", f"save {' '.join(probes)}",
               f"tran {step:.3g} {end:.6g} 0 {step:.3g}", f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc"]
     count = len(gates(member)) * devices(netlist, member.cell) + 2 * drivers
     return "\n".join(lines), end, count
@@ -341,14 +341,14 @@ def ratios(figures):
 
 # RUN
 
-def simulate(member, netlist, corner, folder, load, times, step=spice.STEP):
+def simulate(member, netlist, corner, folder, load, times, step=sim.STEP):
     text, end, count = deck(member, netlist, corner, load, times, step)
-    spice.run(folder, "study", corner, text, (1, count * end * 1e9), member.cell)
+    sim.run(folder, "study", corner, text, (1, count * end * 1e9), member.cell)
     return read_waves(folder, member, end), count
 
 
 def read_waves(folder, member, end):
-    return spice.read(Path(folder) / "waves.txt", probe_names(member), end)
+    return sim.read(Path(folder) / "waves.txt", probe_names(member), end)
 
 
 def study_cell(member, netlist, corner, folder, light):
@@ -391,7 +391,7 @@ def report(corner, figures, seconds):
              f"{LOAD * 1e15:g} fF and a fan-out of two on every output"]
     for member in MEMBERS:
         found = figures[member.key]
-        runs, _, _, ngspice = spice.LEDGER.totals(member.cell)
+        runs, _, _, ngspice = sim.LEDGER.totals(member.cell)
         lines.append(f"* {member.cell}: {found['devices']} devices, {runs} ngspice runs, {found['device_us']:.3f} "
                      f"device-us, {ngspice:.0f} s of ngspice")
     lines.append(f"* {sum(found['device_us'] for found in figures.values()):.3f} device-us in all, {seconds:.0f} s")
@@ -427,10 +427,10 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of signoff/picsel.limits.toml, in place of the sign-off's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     # The sign-off runs both corners at once, so each takes half the cores.
-    parser.add_argument("--workers", type=int, default=max(1, min(6, spice.cores() // 2)))
+    parser.add_argument("--workers", type=int, default=max(1, min(6, sim.cores() // 2)))
     args = parser.parse_args(argv)
     try:
-        corner = corners.load()[args.corner] if args.corner else corner_from_environment()
+        corner = sim.load_corners()[args.corner] if args.corner else corner_from_environment()
         folder = Path(args.folder or f"build/study/{corner.name}")
         folder.mkdir(parents=True, exist_ok=True)
         if args.signoff_netlist:
@@ -439,7 +439,7 @@ def main(argv=None):
         figures = run(corner, folder, Path(args.netlists), Path(args.kit_netlists), args.workers)
         record(folder / "study.json", corner, figures)
         print(report(corner, figures, time.monotonic() - started))
-    except (BenchError, spice.SimulationError, corners.CornerError, KeyError) as error:
+    except (BenchError, sim.SimulationError, sim.CornerError, KeyError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import corners, spice
-from ..characterise.bench import devices, points, ports
+from .. import sim
+from ..sim import devices, points, ports
 from . import pulses
 
 CELL = "picsel_clksw_1"
@@ -97,13 +97,7 @@ class Deck:
     copies: list = field(default_factory=list)
 
     def ports(self):
-        try:
-            found = ports(self.netlist, CELL)
-        except spice.SimulationError as error:
-            raise BenchError(str(error)) from None
-        if sorted(found) != sorted(["Y", "CLK0", "CLK1", "S", "RESET_B", "VDD", "VSS"]):
-            raise BenchError(f"{self.netlist}: {CELL} has ports {' '.join(found)}")
-        return found
+        return switch_ports(self.netlist)
 
     def probes(self, at):
         names = [f"v(y_{at})", f"v(clk0_{at})", f"v(clk1_{at})", f"v(x{at}.{MASTER_OUT[0]})", f"v(x{at}.{MASTER_OUT[1]})"]
@@ -130,23 +124,37 @@ class Deck:
             for latch, level in (copy.state or {}).items():
                 lines.append(f".ic v(x{at}.{latch}_qint)={level * vdd:g} v(x{at}.{latch}_qint_b)={(1 - level) * vdd:g}")
         probes = [name for at in range(len(self.copies)) for name in self.probes(at)]
-        lines += [OPTIONS, ".control", f"save time {' '.join(probes)}",
-                  f"tran {spice.STEP:.3g} {self.end:.12g} 0 {spice.STEP:.3g}", f"wrdata waves.txt {' '.join(probes)}",
-                  "quit", ".endc"]
-        return "\n".join(lines)
+        return "\n".join(lines + transient(OPTIONS, probes, self.end))
 
     def work(self):
         count = devices(self.netlist, CELL) + 10
         return 1, len(self.copies) * count * self.end * 1e9
 
     def simulate(self, folder):
-        spice.run(folder, "switch", self.corner, self.text(), self.work())
+        sim.run(folder, "switch", self.corner, self.text(), self.work())
         probes = [name for at in range(len(self.copies)) for name in self.probes(at)]
-        waves = spice.read(Path(folder) / "waves.txt", probes, self.end)
+        waves = sim.read(Path(folder) / "waves.txt", probes, self.end)
         return [{"time": waves.time, "y": waves[f"v(y_{at})"], "clocks": (waves[f"v(clk0_{at})"], waves[f"v(clk1_{at})"]),
                  "masters": (waves[f"v(x{at}.{MASTER_OUT[0]})"], waves[f"v(x{at}.{MASTER_OUT[1]})"]),
                  "inner": {net: waves[f"v(x{at}.{net})"] for net in INNER}}
                 for at in range(len(self.copies))]
+
+
+def transient(options, probes, end):
+    """Control lines of one transient at the step cap that writes the probes to waves.txt."""
+    return [options, ".control", f"save time {' '.join(probes)}", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}",
+            f"wrdata waves.txt {' '.join(probes)}", "quit", ".endc"]
+
+
+def switch_ports(netlist):
+    """The switch's ports in the netlist's order, which must be its seven."""
+    try:
+        found = ports(netlist, CELL)
+    except sim.SimulationError as error:
+        raise BenchError(str(error)) from None
+    if sorted(found) != sorted(["Y", "CLK0", "CLK1", "S", "RESET_B", "VDD", "VSS"]):
+        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(found)}")
+    return found
 
 
 def driver_subckt():
@@ -411,7 +419,7 @@ def corner_from_environment():
         temp = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise BenchError(f"the sign-off's corner is missing or garbled: {error}") from None
-    return corners.Corner(name or process, process, vdd, temp)
+    return sim.Corner(name or process, process, vdd, temp)
 
 
 def main(argv=None):
@@ -420,17 +428,17 @@ def main(argv=None):
     parser.add_argument("--corner", help="a corner of signoff/picsel.limits.toml, in place of the sign-off's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/switch_phase"))
     # The sign-off runs both corners at once, so each takes half the cores.
-    parser.add_argument("--workers", type=int, default=max(1, min(4, spice.cores() // 2)))
+    parser.add_argument("--workers", type=int, default=max(1, min(4, sim.cores() // 2)))
     args = parser.parse_args(argv)
     try:
         if not args.netlist or not Path(args.netlist).is_file():
             raise BenchError(f"no netlist {args.netlist}")
-        corner = corners.load()[args.corner] if args.corner else corner_from_environment()
-        before = spice.LEDGER.totals()
+        corner = sim.load_corners()[args.corner] if args.corner else corner_from_environment()
+        before = sim.LEDGER.totals()
         verdict, searches, parts, seconds = run(Path(args.netlist), corner, Path(args.folder), args.workers)
-        after = spice.LEDGER.totals()
+        after = sim.LEDGER.totals()
         print(report(verdict, searches, parts, seconds, (after[1] - before[1], after[2] - before[2])))
-    except (BenchError, pulses.JudgeError, spice.SimulationError, corners.CornerError, KeyError) as error:
+    except (BenchError, pulses.JudgeError, sim.SimulationError, sim.CornerError, KeyError) as error:
         print(f"switch_phase: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,13 +1,18 @@
+"""What the characteriser and the benches share: the ngspice runner and its ledger, the wave reader, the PWL
+writer, the readers of a netlist's ports and devices, and the specification's corners."""
 import os
 import re
 import subprocess
 import threading
 import time
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .waves import Waves
+
+# NGSPICE
 
 INIT = """set num_threads=1
 set ng_nomodcheck
@@ -142,3 +147,131 @@ def values(text, names):
     if missing:
         raise SimulationError(f"ngspice printed no value for {', '.join(missing[:4])}")
     return {name: found[name.lower()] for name in names}
+
+
+# WAVES
+
+class Waves:
+    def __init__(self, time, signals):
+        self.time = np.asarray(time, float)
+        self.signals = signals
+
+    def __getitem__(self, name):
+        try:
+            return self.signals[name.lower()]
+        except KeyError:
+            raise KeyError(f"no wave {name}") from None
+
+    def at(self, name, time):
+        return float(np.interp(time, self.time, self[name]))
+
+    def crossings(self, name, level, rising, start=-np.inf, end=np.inf):
+        """Times at which the wave passes level in the given sense, by linear interpolation."""
+        return [float(time) for time in crossings(self.time, self[name], level, rising) if start <= time <= end]
+
+    def window(self, name, start, end):
+        inside = (self.time > start) & (self.time < end)
+        times = np.concatenate([[start], self.time[inside], [end]])
+        values = np.concatenate([[self.at(name, start)], self[name][inside], [self.at(name, end)]])
+        return times, values
+
+    def integral(self, name, start, end):
+        times, values = self.window(name, start, end)
+        return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+    def mean(self, name, start, end):
+        return self.integral(name, start, end) / (end - start)
+
+    def extremes(self, name, start, end):
+        _, values = self.window(name, start, end)
+        return float(values.min()), float(values.max())
+
+
+def crossings(time, values, level, rising):
+    """Times at which values pass level in the given sense, by linear interpolation."""
+    before, after = values[:-1] - level, values[1:] - level
+    found = np.nonzero((before < 0) & (after >= 0) if rising else (before > 0) & (after <= 0))[0]
+    return time[found] + (time[found + 1] - time[found]) * before[found] / (before[found] - after[found])
+
+
+# NETLISTS
+
+def ports(netlist, name):
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise SimulationError(f"{netlist} has no .subckt {name}")
+    return match[1].split()
+
+
+def devices(netlist, name):
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b(.*?)^\.ends", text)
+    return len(re.findall(r"(?im)^[xm]\S*\s", body[1])) if body else 0
+
+
+def points(pairs):
+    return " ".join(f"{time:.10g} {volts:.6g}" for time, volts in pairs)
+
+
+# CORNERS
+
+LIMITS = Path("signoff/picsel.limits.toml")
+MODEL_FILES = ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO")
+
+
+class CornerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def header(self):
+        """Model cards as the sign-off loads them, then temperature and supply."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise CornerError("PDK_ROOT is not set")
+        folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+        if not folder.is_dir():
+            raise CornerError(f"no ihp-sg13g2 models under {folder}")
+        sections = {
+            "MOSlv": f"mos_{self.process}",
+            "MOShv": f"mos_{self.process}",
+            "RES": "res_typ",
+            "CAP": "cap_typ",
+            "HBT": "hbt_typ",
+            "DIO": f"dio_{self.process if self.process in ('ss', 'ff') else 'tt'}",
+        }
+        lines = [f".lib {folder}/corner{name}.lib {sections[name]}" for name in MODEL_FILES]
+        lines += [f".include {folder}/sg13g2_bondpad.lib", f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+        return "\n".join(lines) + "\n"
+
+
+def load_corners(path=LIMITS):
+    """{name: Corner} from the specification's corner table."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CornerError(f"no corner table at {path}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+    if table.get("kit") != "ihp-sg13g2":
+        raise CornerError(f"{path} is for kit {table.get('kit')!r}, not ihp-sg13g2")
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CornerError(f"{path}: corner {entry.get('name', '?')} lacks or garbles {error}") from None
+        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise CornerError(f"{path}: corner {corner.name} has process {corner.process!r}")
+        found[corner.name] = corner
+    if not found:
+        raise CornerError(f"{path} names no corner")
+    return found

@@ -15,7 +15,7 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_clksw_1 | glitch-free clock switch, Y follows CLK0 while S = 0 and CLK1 while S = 1 | 122 | 99 sites, 47.52 um |
 | picsel_cplmux2_1 | X = S ? A1 : A0 and X_N = !X, CPL multiplexer with dual-rail inputs | 10 | 11 sites, 5.28 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit and its phase bench. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit, its phase bench and its settled-turn-off bench switch_held, which pulls the turning-off path's Q low across a fall of the other clock and holds each master at its balance point across its closing edge. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap and the four-channel bank) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
@@ -68,8 +68,9 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 |---|---|
 | schematics/ | xschem schematics and symbols, and the netlisting script |
 | picsel/layout/ | row frame, cell generators, row composition and wiring, and LEF writer |
+| picsel/sim.py | what the characteriser and the benches share: the ngspice runner and its ledger, the wave reader, the PWL writer, the netlist readers and the corners |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
-| picsel/measure/ | the clock switch's phase bench and its pulse judge, the CPL MUX2's bench at sf, and the study's bench and table writer |
+| picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, and the study's bench and table writer |
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
 | verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
