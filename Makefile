@@ -16,8 +16,8 @@ LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
 MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := picsel/__init__.py $(wildcard picsel/layout/*.py)
-MODEL_WRITER := picsel/characterise/verilog.py picsel/characterise/libread.py
-DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/characterise/libread.py picsel/layout/area.py picsel/layout/tech.py
+MODEL_WRITER := picsel/characterise/verilog.py picsel/libread.py
+DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/libread.py picsel/layout/area.py picsel/layout/tech.py
 CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py)) picsel/sim.py
 FIGURES := build/doc/cell_figures.rst
 

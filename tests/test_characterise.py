@@ -7,8 +7,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from picsel.characterise import cells, constraints, libread, liberty, tables
-from picsel import sim
+from picsel import libread, sim
+from picsel.characterise import cells, constraints, liberty, tables
 from picsel.characterise.bench import Bench
 from picsel.characterise.schedule import Schedule
 from picsel.characterise.constraints import ConstraintError, Observation

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from picsel.characterise import datasheet, libread, verilog
+from picsel import libread
+from picsel.characterise import datasheet, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1"]

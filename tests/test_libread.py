@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from picsel.characterise import libread
-from picsel.characterise.libread import LibertyError
+from picsel import libread
+from picsel.libread import LibertyError
 
 CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 

@@ -4,8 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from picsel.characterise import libread
-from picsel import sim
+from picsel import libread, sim
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"

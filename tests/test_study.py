@@ -6,8 +6,7 @@ from xml.etree import ElementTree
 import numpy as np
 import pytest
 
-from picsel.characterise import libread
-from picsel import sim
+from picsel import libread, sim
 from picsel.sim import Waves
 from picsel.measure import plot, study, study_doc
 

@@ -3,8 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from picsel import sim
-from picsel.characterise import libread
+from picsel import libread, sim
 from picsel.measure import pulses
 from picsel.measure import switch_held as bench
 from picsel.measure.switch_held import BenchError, Held

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from picsel.characterise import libread, verilog
+from picsel import libread
+from picsel.characterise import verilog
 from picsel.characterise.verilog import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]

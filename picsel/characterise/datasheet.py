@@ -4,8 +4,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import libread
-from .libread import LibertyError
+from .. import libread
+from ..libread import LibertyError
 from .verilog import DELAY_POINT
 from ..layout.area import lef_size
 from ..layout.draw import LayoutError

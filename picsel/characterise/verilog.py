@@ -3,8 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import libread
-from .libread import LibertyError
+from .. import libread
+from ..libread import LibertyError
 
 GENERATOR = "picsel/characterise/verilog.py"
 PATH_TYPES = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge", "clear", "preset")

@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import sim
-from ..characterise import libread
+from .. import libread, sim
 from ..sim import devices, points
 from . import pulses
 from .switch_phase import (CELL, DRIVER, OPTIONS, PERIODS, BenchError, clock_wave, corner_from_environment, driver_subckt,

@@ -69,6 +69,7 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 | schematics/ | xschem schematics and symbols, and the netlisting script |
 | picsel/layout/ | row frame, cell generators, row composition and wiring, and LEF writer |
 | picsel/sim.py | what the characteriser and the benches share: the ngspice runner and its ledger, the wave reader, the PWL writer, the netlist readers and the corners |
+| picsel/libread.py | the Liberty reader of the model and datasheet writers, the tests and the switch's held-master bench |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
 | picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, and the study's bench and table writer |
 | lef/ | LEF abstracts, generated |
