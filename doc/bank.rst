@@ -346,7 +346,11 @@ so the sign-off's faults check simulates this bench alone, on the clean and
 on the planted design. In ``signoff run signoff/picsel.toml --only faults`` of
 21 December 2026 it was caught with 4 runt pulses at typ and 2 at slow, and
 the whole check took 378 s on eight cores. It had run switch_phase, 68.1
-device-us a corner, and did not catch the planted case there.
+device-us a corner, and did not catch the planted case there. In the
+clean-clone .ci/run of commit 784ec68 on two cores (21 December 2026) the
+bench took 135 s (typ) and 134 s (slow) in the sign-off's spec check, with
+the same figures as above, and the faults check, which caught the planted
+case with the same 4 and 2, took 265 s.
 
 .. list-table::
    :header-rows: 1

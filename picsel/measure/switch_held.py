@@ -13,14 +13,13 @@ import numpy as np
 from .. import libread, sim
 from ..sim import devices, points
 from . import pulses
-from .switch_phase import (CELL, DRIVER, OPTIONS, PERIODS, BenchError, clock_wave, corner_from_environment, driver_subckt,
-                           step_wave, switch_ports, transient)
+# the drivers, Y's load, the delay that keeps a pulse its clock's, the options and the time from which a copy
+# started by .ic is judged are switch_phase's
+from .switch_phase import (CELL, DELAY, DRIVER, JUDGED_FROM, LOAD, OPTIONS, PERIODS, BenchError, clock_wave,
+                           corner_from_environment, driver_subckt, step_wave, switch_ports, transient)
 
-LOAD = 5e-15                    # on the output of the kit inverter that Y drives, as in switch_phase
-DELAY = 0.3e-9                  # longest clock to Y delay that still counts as the clock's own pulse
 FALL = 1.0e-9                   # fall of the old clock, at its source, that the case is built around; S may change
                                 # S_BEFORE ahead of it and still after JUDGED_FROM
-JUDGED_FROM = 0.6e-9            # the drivers have left the .ic state
 SETTLED = 0.4e-9                # Y is judged until this long after the last clock edge that it must follow
 
 # DIP CASES
@@ -48,7 +47,7 @@ GROWTH = (0.1, 0.4)             # V of qint - qint_b over which the regeneration
 ELEMENTS = (".model swdip sw vt=0.5 vh=0.1 ron=5 roff=1e12",
             ".model swhold sw vt=0.5 vh=0.1 ron=5 roff=1e12")
 INNER = ("q0", "q1", "q0s", "q1s", "e0", "e1", "m0", "m1")
-BUDGET = 30.0                   # device-us a corner, from the issue that built the bench
+BUDGET = 30.0                   # device-us a corner, the bench's budget
 
 
 # CASES
@@ -66,9 +65,6 @@ class Case:
     @property
     def new(self):
         return 1 - self.old
-
-    def low(self):
-        return PERIODS[self.old] / 2
 
 
 def half_low(old):
