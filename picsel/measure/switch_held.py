@@ -16,7 +16,7 @@ from . import pulses
 # the drivers, Y's load, the delay that keeps a pulse its clock's, the options and the time from which a copy
 # started by .ic is judged are switch_phase's
 from .switch_phase import (CELL, DELAY, DRIVER, JUDGED_FROM, LOAD, OPTIONS, PERIODS, BenchError, clock_wave,
-                           corner_from_environment, driver_subckt, step_wave, switch_ports, transient)
+                           corner_from_environment, driver_subckt, set_state, step_wave, switch_ports, transient)
 
 FALL = 1.0e-9                   # fall of the old clock, at its source, that the case is built around; S may change
                                 # S_BEFORE ahead of it and still after JUDGED_FROM
@@ -175,7 +175,7 @@ class Deck:
                 # qint_b sits OFFSET above qint while the element is closed
                 lines += [f"sh_{at} x{at}.xmaster{case.old}_qint h_{at} k_{at} 0 swhold",
                           f"vh_{at} x{at}.xmaster{case.old}_qint_b h_{at} {OFFSET:g}"]
-            for latch, level in start_state(case.old).items():
+            for latch, level in set_state(case.old).items():
                 lines.append(f".ic v(x{at}.{latch}_qint)={level * vdd:g} v(x{at}.{latch}_qint_b)={(1 - level) * vdd:g}")
         return "\n".join(lines + transient(OPTIONS, self.all_probes(), end))
 
@@ -202,13 +202,6 @@ def control(element, vdd):
     closes, opens = element
     edge = 10e-12
     return [(0.0, 0.0), (closes - edge, 0.0), (closes, vdd), (opens - edge, vdd), (opens, 0.0)]
-
-
-def start_state(old):
-    """Latch levels of the set state with path old on, as the characteriser starts the switch."""
-    new = 1 - old
-    return {f"xmaster{old}": 1, f"xslave{old}": 1, f"xsettle{old}": 1,
-            f"xmaster{new}": 0, f"xslave{new}": 0, f"xsettle{new}": 0}
 
 
 # JUDGING

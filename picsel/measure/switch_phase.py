@@ -274,7 +274,7 @@ def search_deck(netlist, corner, search, offsets, end):
     fall_offsets[search.old] = search.edge
     fall_offsets[new] = search.edge + CROSS_LAG
     deck = Deck(netlist, corner, end, tuple(fall_offsets))
-    state = {latch: 1 for latch in LATCHES[search.old]} | {latch: 0 for latch in LATCHES[new]}
+    state = set_state(search.old)
     for offset in offsets:
         deck.copies.append(Copy([search.edge + offset], search.old, state=state))
     return deck
@@ -342,6 +342,11 @@ def final_end(search, latest):
     """End of a last search transient: the first new-clock pulse that must be on Y after the latest change."""
     new = 1 - search.old
     return judged_by(search.edge + latest, new, (search.edge + CROSS_LAG) % PERIODS[new]) + DELAY
+
+
+def set_state(old):
+    """Latch levels of the set state with path old on, as the characteriser starts the switch."""
+    return {latch: 1 for latch in LATCHES[old]} | {latch: 0 for latch in LATCHES[1 - old]}
 
 
 def bracket(outcomes):
