@@ -18,7 +18,8 @@ MODELS := $(CELLS:%=build/verilog/%.v)
 LAYOUT_SOURCES := picsel/__init__.py $(wildcard picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/libread.py
 DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/libread.py picsel/layout/area.py picsel/layout/tech.py
-CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py)) picsel/sim.py
+CHARACTERISE_SOURCES := $(filter-out $(MODEL_WRITER) $(DATASHEET_WRITER),$(wildcard picsel/characterise/*.py)) picsel/sim.py picsel/libread.py
+SEEDS := $(CORNERS:%=lib/picsel_%.lib)
 FIGURES := build/doc/cell_figures.rst
 
 FLOW_HOME ?= /opt/orfs/flow
@@ -78,9 +79,10 @@ lib: $(LIBS)
 
 verilog: $(MODELS)
 
-# One run writes every corner, so that all corners share the worker pool.
-$(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARACTERISE_SOURCES) signoff/picsel.limits.toml | $(VENV)/.installed
-	$(PYTHON) -m picsel.characterise build/lib $(CELLS) --lef build/lef
+# One run writes every corner, so that all corners share the worker pool. Each constraint search starts from its
+# entry in the committed Liberty, which the run checks or searches again from.
+$(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARACTERISE_SOURCES) $(SEEDS) signoff/picsel.limits.toml | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise build/lib $(CELLS) --lef build/lef --seeds lib
 
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*

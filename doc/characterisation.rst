@@ -3,11 +3,21 @@ Characterisation
 
 The Liberty files in lib/ come from our own ngspice runs on the netlists that
 ``signoff extract`` writes (build/extracted/CELL.spice), with the kit's device
-models loaded as the sign-off loads them: the corner sections of
-cornerMOSlv.lib and the other model files, and the compiled PSP models through
-a ``.spiceinit`` in each run folder. ``make lib`` runs picsel/characterise for
-every cell and corner in one pool of workers, and ``make verilog`` writes the
-Verilog models from the typical Liberty.
+models as the sign-off loads them: the corner sections of cornerMOSlv.lib and
+the other model files, and the compiled PSP models through a ``.spiceinit``.
+``make lib`` runs picsel/characterise for every cell and corner in one pool of
+workers, and ``make verilog`` writes the Verilog models from the typical
+Liberty.
+
+Each job of the pool keeps one ngspice in pipe mode (``ngspice -p``) for all of
+its runs, and a circuit is loaded once and simulated many times, its sources and
+loads changed between transients with ``alter``. A deck loads only the model
+files that define a subcircuit or model it names. Our cells use the low-voltage
+MOS devices alone, so their decks read cornerMOSlv.lib and nothing else. A deck
+that reads every model file of the corner gives the same wave file byte for
+byte (tests/test_sim.py), and so does a transient run again on a loaded circuit.
+A run in which ngspice reports an error or ends fails on its own: the process is
+ended with it, and a circuit loaded before it cannot be simulated again.
 
 .. list-table::
    :header-rows: 1
@@ -39,22 +49,26 @@ Delay, slew and energy
 ----------------------
 
 The delay and slew tables are 7 by 7, on the kit's slew index (18.6 ps to
-2.5074 ns) and its load index (1 fF to 300 fF), except the switch's (below). Each load has a deck of its
-own, with one copy of the cell, and one ngspice run sweeps the seven slews as
-seven transients, with a step of at most 10 ps. In each transient the related
+2.5074 ns) and its load index (1 fF to 300 fF), except the switch's (below).
+Each load has a schedule of its own on one copy of the cell, and the seven slews
+are seven transients, with a step of at most 10 ps. The loads of a row share one
+loaded circuit, whose load capacitor and input waves are altered for each
+transient, and a row's transients save only the outputs and the supply current.
+In each transient the related
 pin toggles from every side state that the arc allows, in both directions, and
 the table keeps the slowest delay and the largest slew. Each toggle that moves
 the output has a slot of 1 ns plus 30 ns/pF of that deck's load after its input
 ramp, which settles 300 fF at the slow corner, and the run fails if the output
 is more than 5% of VDD from its due rail at the end of any slot. A light load
 does not wait for the heaviest one, which is why the loads are not copies in
-one deck. One more deck, lightly loaded, takes the toggles of the same pin that
-move no output, for the input pin's internal power.
+one transient. One more schedule, lightly loaded, takes the toggles of the same
+pin that move no output, for the input pin's internal power.
 
 Internal energy is the charge drawn from VDD over the slot times VDD, less the
 leakage over the slot, and less the load's C V\ :sup:`2` only on an edge where
 the output rises. It is the mean over the side states. The leakage is the mean
-of the two states' operating points, which each row run takes first. The
+of the two states' operating points, which the cell's leakage job gives every
+row job of its corner. The
 supply current at the end of a slot is no measure of it: 0.5 ns after a toggle
 that moved no output, picsel_latp_1 still drew 76 nA at typ, against a
 leakage of about 0.1 nA, and subtracting such a reading took up to 0.5 fJ off a
@@ -125,28 +139,38 @@ that a simulation passed, with a failing one no further below it than the
 search's resolution: 1 ps, or 0.1% of the entry's slower ramp where that is
 wider (4.2 ps at 2.5074 ns).
 
-All races of a cell at one corner are one job. Its searches run in rounds, and
-each round runs one deck for each slower ramp among the open searches, pulse
-widths apart, so that a deck lasts as long as its own slews need and an entry
-at 18.6 ps is not simulated for as long as one at 2.5 ns. An entry's search
-opens once the entries that seed it are found:
+All races of a cell are one job, which takes the typical corner and then the
+slow one. Each trial is a transient of its own on one copy of the cell, which is
+loaded once for every state that a race starts in, with ``.ic`` on its storage
+nodes, so a latch has five such circuits at each corner. An entry's search
+starts from the first of these that it has:
 
-- the first entry of a table (both slews 18.6 ps) has no seed and starts from
-  four offsets from -1.5 ns to 1.5 ns (5 ps to 1.5 ns for a pulse width);
-- an entry along one slew axis takes its neighbour's result, with a half window
-  of 40 ps plus a tenth of the change of the slower ramp, and a pulse width
-  adds half that change, since a pulse of straight ramps must widen with its
-  ramp to reach the same share of the swing;
-- an inner entry takes the plane through its three found neighbours, with a
-  half window of 40 ps.
+- its entry in the committed Liberty (lib/), which the search checks by trying
+  that offset and the one a resolution below it, one step of two copies;
+- the same entry at the corner already done, moved by the difference between
+  the two corners at the entries that seed it (the plane through three inner
+  neighbours, or the one neighbour along an axis), with a half window of 10 ps;
+  the first entry of a table, which has no such neighbour, takes the other
+  corner's value with a half window of 40 ps plus half that value;
+- its neighbours at this corner: along one slew axis its neighbour's result,
+  with a half window of 40 ps plus a tenth of the change of the slower ramp (a
+  pulse width adds half that change, since a pulse of straight ramps must widen
+  with its ramp to reach the same share of the swing), and for an inner entry
+  the plane through its three found neighbours, with a half window of 40 ps;
+- for the first entry of a table with none of these, four offsets from -1.5 ns
+  to 1.5 ns (5 ps to 1.5 ns for a pulse width).
 
+A search with no committed entry opens once the entries that seed it are found.
 A seeded search tries the two ends of its window. Until it has a passing and a
 failing offset, each step tries one offset beyond the tried ones by twice their
-span, at most three times. Once bracketed, the search halves the bracket in
-each step, and its count of steps is fixed there: the steps so far, the halvings
-that take the bracket to the resolution, and for a continuous criterion up to
-four steps of interpolation. A search that has not met its resolution within its
-count fails the run.
+span, as many times as it takes the span past the 3 ns of the wide window (and
+at least three times), so a checking step whose entry has moved far still
+brackets its limit. Once bracketed, the search halves the bracket in each step,
+and its count of steps is fixed there: the steps so far, the halvings that take
+the bracket to the resolution, and for a continuous criterion up to four steps
+of interpolation. A search that has not met its resolution within its count
+fails the run. Each search's seed, offsets and results are written to
+searches.txt in the corner's run folder.
 
 Setup, recovery and pulse width are continuous up to their limit, so their
 searches also read each step's distance from it: the logarithm of the push-out
@@ -193,8 +217,7 @@ high after its last rise in the race.
   the phase.
 
 A CLK low pulse is followed by a rise and a full high phase, in which the
-stored GATE must show as a whole GCLK pulse. Each search's offsets and results
-are written to searches.txt in the cell's run folder.
+stored GATE must show as a whole GCLK pulse.
 
 Verilog models
 --------------

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from picsel.characterise import cells, constraints
-from picsel import sim
+from picsel import libread, sim
 from picsel.characterise.bench import ramp
 from picsel.characterise.constraints import ConstraintError, Observation, Search
 from picsel.sim import SimulationError
@@ -229,78 +229,235 @@ def test_latch_reference_runs_at_the_fastest_related_slew_and_a_gate_keeps_its_c
 
 # TABLES
 @pytest.fixture
-def corner():
-    return sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")["typ_1p20V_25C"]
+def corners():
+    found = sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")
+    return [found["typ_1p20V_25C"], found["slow_1p08V_125C"]]
 
 
-def drawn_limit(race, slew_pin, slew_related):
-    """Limits that differ by race and grow with both ramps, as a latch's do."""
+def drawn_limit(race, slew_pin, slew_related, corner="typ_1p20V_25C"):
+    """Limits that differ by race and grow with both ramps, as a latch's do, and by half again at the slow corner."""
     base = {"setup": 20e-12, "hold": -10e-12, "recovery": -25e-12, "removal": 40e-12, "pulse": 60e-12}[race.kind]
-    return base + (0.13 if race.edge == "rise" else 0.11) * ramp(slew_pin) + 0.05 * ramp(slew_related)
+    value = base + (0.13 if race.edge == "rise" else 0.11) * ramp(slew_pin) + 0.05 * ramp(slew_related)
+    return value * (1.5 if corner.startswith("slow") else 1.0)
 
 
-def test_tables_run_one_slowest_ramp_a_deck_and_meet_every_entry(monkeypatch, tmp_path, corner):
-    decks, references = [], []
+class DrawnTrials:
+    """Stands in for constraints.Trials: each trial is judged against drawn_limit, with no ngspice."""
+    made, tried = [], []
 
-    def trials(cell, corner, netlist, chosen, load, folder, stem):
-        decks.append((stem, chosen))
-        found = []
-        for race, offset, slew_pin, slew_related in chosen:
-            if stem.endswith("reference"):
-                references.append((race, slew_pin, slew_related))
-                found.append(Observation(True, delay=REFERENCE))
-                continue
-            stored = offset >= drawn_limit(race, slew_pin, slew_related)
-            moving = constraints.moves(cell, race)
-            found.append(Observation(stored, delay=REFERENCE if moving and stored else None, glitch=None if moving else 0.0))
-        return found
+    def __init__(self, cell, corner, netlist, load, key, folder, name):
+        self.cell, self.corner, self.key = cell, corner, key
+        DrawnTrials.made.append((corner.name, key))
 
-    monkeypatch.setattr(constraints, "run_trials", trials)
-    found = constraints.tables(cells.LATP, corner, "unused.spice", tmp_path, 1e-15)
-    for race, table in found.items():
-        assert len(table) == (3 if race.kind == "pulse" else 9)
-        for point, value in table.items():
-            resolution = max(constraints.RESOLUTION, constraints.RESOLUTION_SHARE * constraints.slowest(point))
-            assert 0 <= value - drawn_limit(race, *point) <= resolution + constraints.GRID
-    for stem, chosen in decks:
-        groups = {(race.kind == "pulse", constraints.slowest((pin, related))) for race, _, pin, related in chosen}
-        assert len(groups) == 1 or stem.endswith("reference"), stem
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        pass
+
+    def observe(self, race, offset, slew_pin, slew_related, step=None):
+        assert self.cell.race_start(race) == self.key
+        DrawnTrials.tried.append((self.corner.name, race, offset, slew_pin, slew_related, step))
+        if offset == constraints.reference_offset(race, slew_pin, slew_related):
+            return Observation(True, delay=REFERENCE)
+        stored = offset >= drawn_limit(race, slew_pin, slew_related, self.corner.name)
+        moving = constraints.moves(self.cell, race)
+        return Observation(stored, delay=REFERENCE if moving and stored else None, glitch=None if moving else 0.0)
+
+
+@pytest.fixture
+def drawn(tmp_path):
+    DrawnTrials.made, DrawnTrials.tried = [], []
+    return {"typ_1p20V_25C": tmp_path / "typ", "slow_1p08V_125C": tmp_path / "slow"}
+
+
+def check_tables(found):
+    for corner, tables in found.items():
+        for race, table in tables.items():
+            assert len(table) == (3 if race.kind == "pulse" else 9)
+            for point, value in table.items():
+                assert 0 <= value - drawn_limit(race, *point, corner) <= constraints.resolution(point) + constraints.GRID
+
+
+def test_tables_meet_every_entry_on_one_circuit_for_each_start_state(drawn, corners):
+    found = constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, trials=DrawnTrials)
+    check_tables(found)
+    starts = {cells.LATP.race_start(race) for race in cells.LATP.races}
+    assert sorted(DrawnTrials.made) == sorted((corner.name, key) for corner in corners for key in starts)
+    references = [(corner, race, pin, related, step) for corner, race, offset, pin, related, step in DrawnTrials.tried
+                  if offset == constraints.reference_offset(race, pin, related)]
     assert len(references) == len(set(references))
     moving = [race for race in cells.LATP.races if constraints.moves(cells.LATP, race)]
-    assert {race for race, *_ in references} == set(moving)
-    assert (tmp_path / "searches.txt").read_text().count("\n") == sum(len(table) for table in found.values())
+    assert {race for _, race, *_ in references} == set(moving)
+    for folder in drawn.values():
+        assert (folder / "searches.txt").read_text().count("\n") == sum(len(table) for table in found["typ_1p20V_25C"].values())
 
 
-def test_tables_fail_when_an_entry_misses_its_count(monkeypatch, tmp_path, corner):
-    def trials(cell, corner, netlist, chosen, load, folder, stem):
-        return [Observation(False) if not stem.endswith("reference") else Observation(True, delay=REFERENCE) for _ in chosen]
+def test_references_take_the_step_of_the_entries_judged_against_them(drawn, corners):
+    constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, trials=DrawnTrials)
+    references = {(race, pin, related, step) for corner, race, offset, pin, related, step in DrawnTrials.tried
+                  if corner == corners[0].name and offset == constraints.reference_offset(race, pin, related)}
+    setup = next(race for race in cells.LATP.races if race.kind == "setup")
+    assert (setup, FAST, FAST, constraints.FINE_STEP) in references
+    assert (setup, FAST, FAST, sim.STEP) in references
+    assert (setup, SLOW, FAST, sim.STEP) in references
+    assert (setup, SLOW, FAST, constraints.FINE_STEP) not in references
 
-    monkeypatch.setattr(constraints, "run_trials", trials)
+
+@pytest.mark.parametrize("point, step", [((FAST, FAST), 2e-12), ((FAST, MIDDLE), 10e-12), ((MIDDLE, FAST), 10e-12),
+                                         ((SLOW, SLOW), 10e-12)], ids=["fastest", "related slower", "pin slower", "slowest"])
+def test_only_entries_at_the_fastest_slews_take_the_fine_step(point, step):
+    assert constraints.trial_step(point) == step
+
+
+def test_second_corner_is_seeded_from_the_first_and_takes_fewer_trials(drawn, corners):
+    constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, trials=DrawnTrials)
+    counts = {corner.name: sum(entry[0] == corner.name for entry in DrawnTrials.tried) for corner in corners}
+    assert counts["slow_1p08V_125C"] < 0.9 * counts["typ_1p20V_25C"]
+    assert "seeded from the other corner" in (drawn["slow_1p08V_125C"] / "searches.txt").read_text()
+    assert "seeded from the other corner" not in (drawn["typ_1p20V_25C"] / "searches.txt").read_text()
+
+
+def previous_values(corners, shift=0.0):
+    """Each entry's limit rounded up to the grid, as a committed Liberty holds it, moved by shift."""
+    return {corner.name: {(race, point): constraints.snap(drawn_limit(race, *point, corner.name) + constraints.GRID / 2) + shift
+                          for race in cells.LATP.races for point in constraints.grid(race, constraints.CONSTRAINT_SLEWS).values()}
+            for corner in corners}
+
+
+def test_entry_with_its_committed_value_takes_one_checking_step(drawn, corners):
+    previous = previous_values(corners)
+    found = constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, previous, trials=DrawnTrials)
+    check_tables(found)
+    for corner in corners:
+        for race, table in found[corner.name].items():
+            for point, value in table.items():
+                assert value == pytest.approx(previous[corner.name][race, point], abs=1e-18)
+        text = (drawn[corner.name] / "searches.txt").read_text()
+        assert text.count(" in 1 steps of 2 copies") == text.count("\n")
+        assert text.count("seeded from the committed Liberty") == text.count("\n")
+
+
+@pytest.mark.parametrize("shift", [-600e-12, 900e-12], ids=["far below", "far above"])
+def test_tables_seeded_from_a_far_point_still_bracket_every_limit(drawn, corners, shift):
+    found = constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, previous_values(corners, shift),
+                               trials=DrawnTrials)
+    check_tables(found)
+
+
+@pytest.mark.parametrize("continuous", [False, True], ids=["jumping", "continuous"])
+@pytest.mark.parametrize("distance", [-1.3e-9, 2.2e-9], ids=["far below", "far above"])
+def test_search_checking_a_far_previous_value_still_brackets_its_limit(continuous, distance):
+    race = next(race for race in cells.LATP.races if race.kind == ("setup" if continuous else "hold"))
+    limit = 31.7e-12
+    search = constraints.new_search(race, (FAST, FAST), None, limit + distance)
+    assert search.window[1] - search.window[0] == pytest.approx(constraints.RESOLUTION, abs=1e-18)
+    judge = pushed_out(limit, 8e-12) if continuous else jumping(limit)
+    check_met(run(search, judge), limit)
+
+
+def test_checking_step_passes_on_the_entry_and_fails_a_resolution_below():
+    race = next(race for race in cells.LATP.races if race.kind == "hold")
+    search = constraints.new_search(race, (SLOW, SLOW), None, 120.3e-12)
+    assert search.offsets() == [pytest.approx(120.3e-12 - search.resolution), pytest.approx(120.3e-12)]
+    search.take({offset: (offset >= 120.0e-12, None) for offset in search.planned[1]})
+    assert search.done and search.result()[0] == pytest.approx(120.3e-12)
+
+
+def test_other_corner_seeds_the_first_entry_with_a_window_of_half_its_value():
+    race = next(race for race in cells.LATP.races if race.kind == "setup")
+    assert constraints.crossed(race, (0, 0), {}, {(race, (0, 0)): 40e-12}) == (pytest.approx(40e-12),
+                                                                            pytest.approx(constraints.NEAR + 20e-12))
+    assert constraints.crossed(race, (0, 0), {}, {}) is None
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 50e-12), (50e-12, 30e-12)], ids=["larger second", "larger first"])
+def test_other_corner_seed_moves_by_the_plane_of_the_differences_below(first, second):
+    race = next(race for race in cells.LATP.races if race.kind == "setup")
+    other = {(race, (1, 1)): 100e-12, (race, (0, 1)): 10e-12, (race, (1, 0)): 20e-12, (race, (0, 0)): 5e-12}
+    found = {(race, (0, 1)): 10e-12 + first, (race, (1, 0)): 20e-12 + second, (race, (0, 0)): 5e-12 + 40e-12}
+    seed, near = constraints.crossed(race, (1, 1), found, other)
+    assert seed == pytest.approx(100e-12 + first + second - 40e-12)
+    assert near == constraints.CROSS_NEAR
+
+
+def test_other_corner_seed_along_an_axis_moves_by_its_neighbours_difference():
+    race = next(race for race in cells.LATP.races if race.kind == "hold")
+    other = {(race, (2, 0)): -200e-12, (race, (1, 0)): -120e-12}
+    seed, near = constraints.crossed(race, (2, 0), {(race, (1, 0)): -170e-12}, other)
+    assert seed == pytest.approx(-250e-12)
+
+
+def test_tables_fail_when_an_entry_misses_its_count(drawn, corners):
+    class Failing(DrawnTrials):
+        def observe(self, race, offset, slew_pin, slew_related, step=None):
+            if offset == constraints.reference_offset(race, slew_pin, slew_related):
+                return Observation(True, delay=REFERENCE)
+            return Observation(False)
+
     with pytest.raises(ConstraintError, match="picsel_latp_1: setup of D at 18.6 ps and 18.6 ps: the search found no bracket"):
-        constraints.tables(cells.LATP, corner, "unused.spice", tmp_path, 1e-15)
+        constraints.tables(cells.LATP, corners, "unused.spice", drawn, 1e-15, trials=Failing)
+
+
+class DamagingSession:
+    """Stands in for ngspice: each transient's wave file is written with one garbled row, or stops early."""
+
+    def __init__(self, damage):
+        self.damage, self.process, self.starts = damage, True, 1
+
+    def run(self, commands, deck, log=None):
+        folder = Path(deck).parent
+        for command in commands:
+            if command.startswith("tran "):
+                end = float(command.split()[2])
+            if command.startswith("wrdata "):
+                words = command.split()
+                names = ["time", *words[2:]]
+                rows = [[time] + [0.0] * (len(names) - 1) for time in (0.0, end / 4, end / 2, end)]
+                lines = [" ".join(names)] + [" ".join(f"{value:g}" for value in row) for row in rows]
+                if self.damage == "garbled":
+                    lines[2] = lines[2].split()[0] + " garbage"
+                else:
+                    lines = lines[:4]
+                (folder / words[1]).write_text("\n".join(lines) + "\n")
+        return ""
 
 
 @pytest.mark.parametrize("damage, problem", [("garbled", "not a number"), ("truncated", "short of")])
-def test_tables_fail_on_broken_ngspice_output(monkeypatch, tmp_path, corner, damage, problem):
-    """ngspice is replaced by a writer of a wave file with one garbled row, or one that stops early."""
-    def fake_run(folder, name, corner, body, work=(0, 0.0), label=""):
-        header = body.split("wrdata ")[1].split("\n")[0].split()
-        path, names = Path(folder) / header[0], ["time", *header[1:]]
-        end = float(body.split("\ntran ")[1].split()[1])
-        rows = [[time] + [0.0] * (len(names) - 1) for time in (0.0, end / 4, end / 2, end)]
-        lines = [" ".join(names)] + [" ".join(f"{value:g}" for value in row) for row in rows]
-        if damage == "garbled":
-            words = lines[2].split()
-            lines[2] = " ".join(words[:1] + ["garbage"] + words[2:])
-        else:
-            lines = lines[:4]
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        path.write_text("\n".join(lines) + "\n")
-        return ""
-
-    monkeypatch.setattr(sim, "run", fake_run)
+def test_tables_fail_on_broken_ngspice_output(monkeypatch, drawn, corners, damage, problem):
     netlist = ROOT / "build" / "extracted" / "picsel_latp_1.spice"
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist {netlist}; run make extract first")
+    monkeypatch.setattr(sim.LOCAL, "session", DamagingSession(damage), raising=False)
     with pytest.raises(SimulationError, match=problem):
-        constraints.tables(cells.LATP, corner, netlist, tmp_path, 1e-15)
+        constraints.tables(cells.LATP, corners, netlist, drawn, 1e-15)
+
+
+# COMMITTED VALUES
+LIBERTY = ROOT / "tests" / "cases" / "liberty" / "latp_typ_1p20V_25C.lib"
+
+
+def test_committed_values_are_read_for_every_race_and_entry():
+    found = constraints.previous_offsets(cells.LATP, LIBERTY)
+    setup = next(race for race in cells.LATP.races if race.kind == "setup" and race.edge == "rise")
+    assert found[setup, (FAST, FAST)] == pytest.approx(12.3e-12)
+    assert found[setup, (SLOW, MIDDLE)] == pytest.approx(168.5e-12)
+    assert found[setup, (FAST, SLOW)] == pytest.approx(195.1e-12)
+    pulses = [race for race in cells.LATP.races if race.kind == "pulse" and race.pin == "GATE"]
+    assert found[pulses[0], (FAST, FAST)] == found[pulses[1], (FAST, FAST)] == pytest.approx(63.1e-12)
+    assert len(found) == sum(len(constraints.grid(race, constraints.CONSTRAINT_SLEWS)) for race in cells.LATP.races)
+
+
+def test_no_committed_liberty_or_cell_gives_no_values(tmp_path):
+    assert constraints.previous_offsets(cells.LATP, tmp_path / "absent.lib") == {}
+    assert constraints.previous_offsets(cells.ICG, LIBERTY) == {}
+
+
+def test_garbled_or_incomplete_committed_liberty_fails(tmp_path):
+    text = LIBERTY.read_text()
+    (tmp_path / "garbled.lib").write_text(text.replace('"0.0123, 0.0338, 0.1951"', '"0.0123, 0.0338"'))
+    with pytest.raises(libread.LibertyError):
+        constraints.previous_offsets(cells.LATP, tmp_path / "garbled.lib")
+    (tmp_path / "incomplete.lib").write_text(text.replace("timing_type : removal_falling;", "timing_type : removal_rising;"))
+    with pytest.raises(ConstraintError, match="no removal_falling rise table"):
+        constraints.previous_offsets(cells.LATP, tmp_path / "incomplete.lib")

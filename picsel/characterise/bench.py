@@ -74,11 +74,13 @@ class Bench:
     def node(pin, at):
         return f"{pin.lower()}_{at}"
 
-    def probes(self):
+    def probes(self, inputs=True):
+        """Every copy's pin voltages and source currents; without inputs, only its outputs and supply current."""
         names = []
         for at, copy in enumerate(self.copies):
-            names += [f"v({self.node(pin, at)})" for pin in self.cell.pins + self.cell.outputs]
-            names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in self.cell.pins]
+            pins = self.cell.pins if inputs else ()
+            names += [f"v({self.node(pin, at)})" for pin in pins + self.cell.outputs]
+            names += [f"i(vvdd_{at})"] + [f"i(v{self.node(pin, at)})" for pin in pins]
         return names
 
     def preset(self, at, state, card):
@@ -109,13 +111,31 @@ class Bench:
                     if waves[pin] != before[pin]:
                         lines.append(f"alter @v{self.node(pin, at)}[pwl] = [ {points(waves[pin])} ]")
             lines += [f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata {stem}.{run}.txt {' '.join(self.probes())}", "destroy all"]
-        lines += ["quit", ".endc"]
+        lines += [".endc"]
         return "\n".join(lines)
 
     def work(self):
         return len(self.ends), len(self.copies) * self.devices * sum(self.ends) * 1e9
 
-    def simulate(self, folder, stem):
+    def structure(self):
+        """All of the circuit but its waves and loads: benches alike in it can share one loaded circuit."""
+        return len(self.copies), tuple(self.extra)
+
+    def changes(self, run):
+        """alter lines that give every copy the run's waves and its loads."""
+        lines = []
+        for at, copy in enumerate(self.copies):
+            waves = self.pin_waves(copy.waves[run])
+            lines += [f"alter @v{self.node(pin, at)}[pwl] = [ {points(waves[pin])} ]" for pin in self.cell.pins]
+            lines += [f"alter c{self.node(pin, at)} = {copy.loads.get(pin, 0):.6g}" for pin in self.cell.outputs]
+        return lines
+
+    def transients(self, circuit, stem, inputs=True):
+        """[Waves of each run] on a loaded circuit of the same structure, each run a transient of its own."""
+        return [circuit.transient(self.changes(run), end, self.probes(inputs), f"{stem}.{run}", len(self.copies) * self.devices)
+                for run, end in enumerate(self.ends)]
+
+    def simulate(self, folder, stem, part):
         """[Waves of each run]; copy k's signals are named as in probes()."""
-        sim.run(folder, stem, self.corner, self.deck(stem), self.work(), self.cell.name)
+        sim.run(folder, stem, self.corner, self.deck(stem), self.work(), self.cell.name, part)
         return [sim.read(Path(folder) / f"{stem}.{run}.txt", self.probes(), end, keep=False) for run, end in enumerate(self.ends)]

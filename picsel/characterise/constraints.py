@@ -1,9 +1,9 @@
-import itertools
 import math
 from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import libread, sim
 from .bench import Bench, pwl, ramp
 from .tables import SLEWS
 
@@ -25,11 +25,14 @@ PULSE_WIDE = (5e-12, 1.5e-9)
 WIDE_COPIES = 4
 NEAR = 40e-12  # least half window of a seeded search
 NEAR_SHARE = 0.1  # of the change of slowest ramp from the seeding entry, added to the half window
-SPARE_MOVES = 3  # further steps of a search that has not bracketed its limit yet
+SPARE_MOVES = 3  # least further steps of a search that has not bracketed its limit yet
+CROSS_NEAR = 10e-12  # half window of a search seeded from the other corner
+UNIT = 1e-9  # the Liberty's time unit
 INTERPOLATIONS = 4  # steps of a continuous search that may try interpolated offsets
 FLOOR = 0.005  # least push-out that is read as a distance from the limit
 LEAST = -10e-9
 LEAST_PULSE = 5e-12
+FINE_STEP = 2e-12  # step of a trial whose ramps are all at the fastest slew
 
 
 class ConstraintError(Exception):
@@ -344,41 +347,66 @@ def trial_times(race, offset, slew_pin, slew_related, start=START):
     return [close + offset], [close], close + offset, close
 
 
-def run_trials(cell, corner, netlist, trials, load, folder, stem):
-    """trials: [(race, offset, constrained slew, related slew)], one copy each in one run; returns [Observation]."""
-    bench = Bench(cell, netlist, corner)
-    plans = []
-    for race, offset, slew_pin, slew_related in trials:
-        if cell.gating:
-            plans.append(gated_times(cell, race, offset, slew_pin, slew_related))
-            continue
+def trial(cell, race, offset, slew_pin, slew_related, vdd):
+    """(input waves {pin: PWL points}, end, judge) of one trial, where judge(waves, output wave) is its Observation."""
+    if cell.gating:
+        pin_times, related_times, rise, fall, begin, reading = gated_times(cell, race, offset, slew_pin, slew_related)
+        due = due_level(cell, race)
+        judge = lambda waves, wave: observe_gated(waves, wave, due, rise, fall, begin, reading, vdd)
+    else:
         pin_times, related_times, counted, close = trial_times(race, offset, slew_pin, slew_related)
         ends = [time + ramp(slew_pin) / 2 for time in pin_times] + [time + ramp(slew_related) / 2 for time in related_times]
-        plans.append((pin_times, related_times, counted, close, max(ends) + SETTLE))
-    end = max(plan[-1] for plan in plans) + 0.1e-9
-    waves = []
-    for at, ((race, offset, slew_pin, slew_related), (pin_times, related_times, *_)) in enumerate(zip(trials, plans)):
-        bench.add({output: load for output in cell.outputs})
-        given = {pin: pwl(race.start[pin], [], corner.vdd, end) for pin in cell.inputs}
-        given[race.pin] = pwl(race.start[race.pin], [(time, slew_pin) for time in pin_times], corner.vdd, end)
-        if race.kind != "pulse":
-            given[race.related] = pwl(race.start[race.related], [(time, slew_related) for time in related_times], corner.vdd, end)
-        waves.append(given)
-        bench.preset(at, cell.unpack(cell.race_start(race))[1], ".ic")
-    bench.run(end, waves)
-    result, = bench.simulate(folder, stem)
-    found = []
-    output = cell.outputs[0]
-    for copy, ((race, *_), plan) in enumerate(zip(trials, plans)):
-        wave = f"v({output.lower()}_{copy})"
-        if cell.gating:
-            _, _, rise, fall, begin, reading = plan
-            found.append(observe_gated(result, wave, due_level(cell, race), rise, fall, begin, reading, corner.vdd))
-            continue
-        _, _, counted, close, reading = plan
+        reading = max(ends) + SETTLE
         before, after = expected(cell, race)
-        found.append(observe(result, wave, before[output], after[output], counted, close, reading, corner.vdd))
-    return found
+        output = cell.outputs[0]
+        judge = lambda waves, wave: observe(waves, wave, before[output], after[output], counted, close, reading, vdd)
+    end = reading + 0.1e-9
+    given = {pin: pwl(race.start[pin], [], vdd, end) for pin in cell.inputs}
+    given[race.pin] = pwl(race.start[race.pin], [(time, slew_pin) for time in pin_times], vdd, end)
+    if race.kind != "pulse":
+        given[race.related] = pwl(race.start[race.related], [(time, slew_related) for time in related_times], vdd, end)
+    return given, end, judge
+
+
+class Trials:
+    """One copy of the cell, started by .ic in one race start state and loaded once into the thread's ngspice, on
+    which each trial is a transient of its own with its input waves altered."""
+
+    def __init__(self, cell, corner, netlist, load, key, folder, name):
+        self.cell, self.corner, self.key, self.count = cell, corner, key, 0
+        self.bench = Bench(cell, netlist, corner)
+        self.bench.add({output: load for output in cell.outputs})
+        levels, state = cell.unpack(key)
+        self.bench.run(1e-9, [{pin: [(0.0, levels[pin] * corner.vdd)] for pin in cell.inputs}])
+        self.bench.preset(0, state, ".ic")
+        self.folder, self.name = Path(folder), name
+        self.circuit = sim.Circuit(folder, name, corner, self.bench.circuit() + [sim.OPTIONS], cell.name, "constraints")
+
+    def __enter__(self):
+        self.circuit.__enter__()
+        return self
+
+    def __exit__(self, *exception):
+        self.circuit.__exit__(*exception)
+
+    def observe(self, race, offset, slew_pin, slew_related, step=None):
+        if self.cell.race_start(race) != self.key:
+            raise ConstraintError(f"{self.cell.name}: the {race.kind} race of {race.pin} does not start in {self.key}")
+        given, end, judge = trial(self.cell, race, offset, slew_pin, slew_related, self.corner.vdd)
+        changes = [f"alter @v{self.bench.node(pin, 0)}[pwl] = [ {sim.points(given[pin])} ]" for pin in self.cell.inputs]
+        wave = f"v({self.bench.node(self.cell.outputs[0], 0)})"
+        self.count += 1
+        waves = self.circuit.transient(changes, end, [wave], f"{self.name}_{self.count}", self.bench.devices,
+                                       step or trial_step((slew_pin, slew_related)))
+        return judge(waves, wave)
+
+
+def trial_step(point):
+    """The step cap of an entry's trials and of the reference run that they are judged against. A lone copy at the
+    10 ps step passed offsets at the fastest slews that a 1 ps simulation fails, where a copy among others in a deck
+    had its steps cut by their edges. An entry whose ramps are all at the fastest slew (31 ps long) therefore takes
+    a step of 2 ps, which gave the 1 ps simulation's verdict at both such entries that failed."""
+    return FINE_STEP if slowest(point) <= ramp(SLEWS[0]) else sim.STEP
 
 
 # TABLES
@@ -435,78 +463,171 @@ def seeded(race, index, points, found):
     return found[race, before[0]] + shift, NEAR + NEAR_SHARE * abs(change)
 
 
-def new_search(race, point, seed):
+def crossed(race, index, found, other):
+    """(seed, half window) from the same entry at the other corner, moved by the difference between the corners at
+    the entries that seed it (the plane through three, or the one along an axis), or None where the other corner
+    lacks it. The first entry has no such difference, and its window takes in half the other corner's value."""
+    if (race, index) not in other:
+        return None
+    differences = [found[race, place] - other[race, place] for place in sources(index) if (race, place) in other]
+    if not differences:
+        return other[race, index], NEAR + abs(other[race, index]) / 2
+    if len(differences) == 3:
+        return other[race, index] + differences[0] + differences[1] - differences[2], CROSS_NEAR
+    return other[race, index] + differences[0], CROSS_NEAR
+
+
+def resolution(point):
+    return max(RESOLUTION, snap(RESOLUTION_SHARE * slowest(point)))
+
+
+def new_search(race, point, seed, previous=None):
+    """A search from the entry's previous value, which it checks by trying it and the offset a resolution below, or
+    from a seed and half window, or over the wide window where there is neither."""
     pulse = race.kind == "pulse"
     least = LEAST_PULSE if pulse else LEAST
     continuous = race.kind in ("setup", "recovery", "pulse")
-    resolution = max(RESOLUTION, snap(RESOLUTION_SHARE * slowest(point)))
+    step = resolution(point)
+    if previous is not None:
+        low = max(least, snap(previous - step))
+        return Search(least, (low, max(snap(previous), low + GRID)), 2, continuous, step, reaching(previous - low))
     if seed is None:
-        return Search(least, (PULSE_WIDE if pulse else WIDE), WIDE_COPIES, continuous, resolution)
+        return Search(least, (PULSE_WIDE if pulse else WIDE), WIDE_COPIES, continuous, step)
     middle, near = seed
     low = max(least, middle - near)
-    return Search(least, (low, max(middle + near, low + 2 * near)), 2, continuous, resolution)
+    return Search(least, (low, max(middle + near, low + 2 * near)), 2, continuous, step, reaching(2 * near))
 
 
-def describe(race, point, search):
-    """One line of searches.txt: the entry, its steps and every offset tried, + passing and - failing, with its score."""
+def reaching(width):
+    """Moves that take a window of the given width out to the span of the wide window, each tripling it."""
+    span = WIDE[1] - WIDE[0]
+    return max(SPARE_MOVES, math.ceil(math.log(span / max(width, GRID)) / math.log(3) - 1e-9))
+
+
+def describe(race, point, search, source):
+    """One line of searches.txt: the entry, its seed, its steps and every offset tried, + passing and - failing, with
+    its score."""
     tried = " ".join(f"{offset * 1e12:.1f}{'+' if ok else '-'}" + ("" if value is None else f"({value:.3f})")
                      for offset, (ok, value) in sorted(search.tried.items()))
     slews = " ".join(f"{slew * 1e12:.1f}" for slew in point)
     return (f"{race.kind} {race.pin} {race.edge} at {slews} ps: {search.passing * 1e12:.1f} ps in {search.steps} steps of "
-            f"{len(search.tried)} copies, {search.interpolations} interpolated: {tried}\n")
+            f"{len(search.tried)} copies, {search.interpolations} interpolated, seeded from {source}: {tried}\n")
 
 
-def tables(cell, corner, netlist, folder, load, slews=CONSTRAINT_SLEWS):
-    """{race: {(constrained slew, related slew): least passing offset}} for every race of the cell. Each round runs
-    one deck for each slowest ramp among the open searches, so that a deck's length follows its own slews, and a search
-    opens once the entries that seed it are found. Every race at an output edge first runs at a reference offset, which
-    gives the delay that push-out counts from."""
+def tables(cell, corners, netlist, folders, load, previous=None, slews=CONSTRAINT_SLEWS, trials=Trials):
+    """{corner name: {race: {(constrained slew, related slew): least passing offset}}} for every race of the cell, the
+    corners in turn. An entry's search starts from its value in previous ({corner name: {(race, point): offset}},
+    the committed Liberty), else from the same entry at a corner already done and the entries beside it, else from
+    its neighbours alone. folders: {corner name: run folder}."""
+    found = {}
+    for corner in corners:
+        done = [found[name] for name in found]
+        other = {(race, index): table[point] for table_set in done[-1:] for race, table in table_set.items()
+                 for index, point in grid(race, slews).items()}
+        found[corner.name] = corner_tables(cell, corner, netlist, Path(folders[corner.name]), load,
+                                           (previous or {}).get(corner.name, {}), other, slews, trials)
+    return found
+
+
+def corner_tables(cell, corner, netlist, folder, load, previous, other, slews, trials):
     points = {race: grid(race, slews) for race in cell.races}
-    waiting = [(race, index) for race in cell.races for index in points[race]]
-    searches, found, references = {}, {}, {}
-    for round_number in itertools.count():
-        for key in list(waiting):
-            race, index = key
-            if all((race, place) in found for place in sources(index)):
-                searches[key] = new_search(race, points[race][index], seeded(race, index, points[race], found))
-                waiting.remove(key)
-        open_keys = [key for key in searches if key not in found]
-        if not open_keys:
-            break
-        groups = defaultdict(list)
-        for key in open_keys:
-            groups[key[0].kind == "pulse", slowest(points[key[0]][key[1]])].append(key)
-        for number, group in enumerate(sorted(groups)):
-            keys = groups[group]
-            stem = f"round{round_number}_{number}"
-            missing = [(key[0], reference_point(cell, key[0], points[key[0]][key[1]])) for key in keys if moves(cell, key[0])]
-            missing = list(dict.fromkeys(item for item in missing if item not in references))
-            if missing:
-                trials = [(race, reference_offset(race, *point), *point) for race, point in missing]
-                for (race, point), observation, trial in zip(missing, run_trials(cell, corner, netlist, trials, load, folder,
-                                                                                  f"{stem}_reference"), trials):
-                    if not observation.stored or observation.delay is None:
-                        raise ConstraintError(f"{cell.name}: the {race.kind} race of {race.pin} fails even at {trial[1] * 1e12:.4g} ps")
-                    references[race, point] = observation
-            owners = [(key, offset) for key in keys for offset in searches[key].offsets()]
-            observed = run_trials(cell, corner, netlist, [(key[0], offset, *points[key[0]][key[1]]) for key, offset in owners],
-                                  load, folder, stem)
-            results = defaultdict(dict)
-            for (key, offset), observation in zip(owners, observed):
-                reference = references.get((key[0], reference_point(cell, key[0], points[key[0]][key[1]])))
-                delay = reference.delay if reference else None
-                results[key][offset] = (passes(observation, delay), score(observation, reference) if reference else None)
-            for key in keys:
-                search = searches[key]
-                search.take(results[key])
-                if not search.done:
+    groups = defaultdict(list)
+    for race in cell.races:
+        groups[cell.race_start(race)].append(race)
+    found, searches, sources_used = {}, {}, {}
+    for number, (key, races) in enumerate(groups.items()):
+        with trials(cell, corner, netlist, load, key, folder, f"start{number}") as bench:
+            references = {}
+            for race in races:
+                if not moves(cell, race):
                     continue
-                try:
-                    found[key] = search.result()[0]
-                except ConstraintError as error:
-                    race, point = key[0], points[key[0]][key[1]]
-                    raise ConstraintError(f"{cell.name}: {race.kind} of {race.pin} at {point[0] * 1e12:.4g} ps and "
-                                          f"{point[1] * 1e12:.4g} ps: {error}") from None
-    (Path(folder) / "searches.txt").write_text("".join(describe(race, points[race][index], searches[race, index])
-                                                        for race in cell.races for index in points[race]))
+                for point in points[race].values():
+                    key = (race, reference_point(cell, race, point), trial_step(point))
+                    if key in references:
+                        continue
+                    observation = bench.observe(race, reference_offset(race, *key[1]), *key[1], key[2])
+                    if not observation.stored or observation.delay is None:
+                        raise ConstraintError(f"{cell.name}: the {race.kind} race of {race.pin} fails even at "
+                                              f"{reference_offset(race, *key[1]) * 1e12:.4g} ps")
+                    references[key] = observation
+            waiting = [(race, index) for race in races for index in points[race]]
+            while True:
+                for entry in list(waiting):
+                    race, index = entry
+                    point = points[race][index]
+                    if (race, point) in previous:
+                        searches[entry] = new_search(race, point, None, previous[race, point])
+                        sources_used[entry] = "the committed Liberty"
+                    elif all((race, place) in found for place in sources(index)):
+                        seed = crossed(race, index, found, other)
+                        sources_used[entry] = "the other corner" if seed else "its neighbours"
+                        seed = seed or seeded(race, index, points[race], found)
+                        searches[entry] = new_search(race, point, seed)
+                        if seed is None:
+                            sources_used[entry] = "the wide window"
+                    else:
+                        continue
+                    waiting.remove(entry)
+                open_entries = [entry for entry in searches if entry[0] in races and entry not in found]
+                if not open_entries:
+                    break
+                for entry in open_entries:
+                    race, index = entry
+                    point = points[race][index]
+                    search = searches[entry]
+                    reference = references.get((race, reference_point(cell, race, point), trial_step(point)))
+                    results = {}
+                    for offset in search.offsets():
+                        observation = bench.observe(race, offset, *point)
+                        results[offset] = (passes(observation, reference.delay if reference else None),
+                                           score(observation, reference) if reference else None)
+                    search.take(results)
+                    if not search.done:
+                        continue
+                    try:
+                        found[entry] = search.result()[0]
+                    except ConstraintError as error:
+                        raise ConstraintError(f"{cell.name}: {race.kind} of {race.pin} at {point[0] * 1e12:.4g} ps and "
+                                              f"{point[1] * 1e12:.4g} ps: {error}") from None
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "searches.txt").write_text("".join(describe(race, points[race][index], searches[race, index], sources_used[race, index])
+                                                  for race in cell.races for index in points[race]))
     return {race: {points[race][index]: found[race, index] for index in points[race]} for race in cell.races}
+
+
+def previous_offsets(cell, path):
+    """{(race, point): offset} of every race of the cell from a Liberty file, or {} where the file or the cell is
+    absent. Races that share a table (a pulse that stores either level) both take its entry."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    library = libread.read(path)
+    group = library.find("cell", cell.name)
+    if group is None:
+        return {}
+    found = {}
+    for race in cell.races:
+        pin = group.find("pin", race.pin)
+        timing = next((timing for timing in (pin.all("timing") if pin else [])
+                       if timing.get("related_pin") == race.related and timing.get("timing_type") == race.timing_type), None)
+        table = timing and timing.first(f"{race.edge}_constraint")
+        if table is None:
+            raise ConstraintError(f"{path}: {cell.name} has no {race.timing_type} {race.edge} table of {race.pin} "
+                                  f"against {race.related}")
+        first, second, rows = libread.table(table, library)
+        if race.kind == "pulse":
+            for index, point in grid(race, CONSTRAINT_SLEWS).items():
+                found[race, point] = value_on(first, rows[0], point[0], path) * UNIT
+        else:
+            for index, point in grid(race, CONSTRAINT_SLEWS).items():
+                row = value_on(first, rows, point[0], path)
+                found[race, point] = value_on(second, row, point[1], path) * UNIT
+    return found
+
+
+def value_on(axis, values, slew, path):
+    """The entry of values at slew on a Liberty index in ns."""
+    for place, value in enumerate(axis):
+        if math.isclose(value * UNIT, slew, rel_tol=1e-6):
+            return values[place]
+    raise ConstraintError(f"{path}: no index point at {slew * 1e12:.4g} ps")

@@ -205,20 +205,32 @@ def measure_row(cell, corner, bench, schedules, waves_of_runs, leakages, numbers
     return found
 
 
-def row(cell, corner, related, netlist, folder):
+def row(cell, corner, related, netlist, folder, leakages):
     """measure_row's figures for every load and the quiet toggles, from the benches of row_benches run in turn, with
-    the leakage of each state from its operating point."""
+    the leakage of each state from its operating point ([(state key, watts)], as leakage() gives them)."""
     found = defaultdict(lambda: defaultdict(lambda: defaultdict(list)))
-    leakages = dict(leakage(cell, corner, netlist, folder))
+    leakages = dict(leakages)
     seen = defaultdict(int)
-    for bench, number, schedules in row_benches(cell, corner, related, netlist):
-        stem = f"row_{related.lower()}_{number}" + (f"_{seen[number]}" if seen[number] else "")
-        seen[number] += 1
-        waves = bench.simulate(folder, stem)
-        for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, [number] * len(bench.copies)).items():
-            for run, figures in runs.items():
-                for key, values in figures.items():
-                    found[label][run][key] += values
+    benches = row_benches(cell, corner, related, netlist)
+    # The benches of the loads differ only in their waves and loads, so they share one circuit of each structure.
+    structures = {}
+    for bench, number, schedules in benches:
+        structures.setdefault(bench.structure(), bench)
+    circuits = {structure: sim.Circuit(folder, f"row_{related.lower()}_circuit{place}", corner,
+                                       bench.circuit() + [sim.OPTIONS], cell.name, "rows")
+                for place, (structure, bench) in enumerate(structures.items())}
+    for structure, circuit in circuits.items():
+        with circuit:
+            for bench, number, schedules in benches:
+                if bench.structure() != structure:
+                    continue
+                stem = f"row_{related.lower()}_{number}" + (f"_{seen[number]}" if seen[number] else "")
+                seen[number] += 1
+                waves = bench.transients(circuit, stem, inputs=False)
+                for label, runs in measure_row(cell, corner, bench, schedules, waves, leakages, [number] * len(bench.copies)).items():
+                    for run, figures in runs.items():
+                        for key, values in figures.items():
+                            found[label][run][key] += values
     return found
 
 
@@ -231,7 +243,7 @@ def capacitance(cell, corner, netlist, folder, slew=SLEWS[0]):
         lists = [visits + [(cell.toggle(key, pin), pin, label) for key, pin, label in visits if cell.leaves(key, pin)]
                  for visits in lists]
         bench, (schedules,) = build(cell, corner, netlist, 0.0, lists, [slew], settle_time([0.0]))
-        waves, = bench.simulate(folder, "capacitance" + (f"_{number}" if number else ""))
+        waves, = bench.simulate(folder, "capacitance" + (f"_{number}" if number else ""), "capacitance")
         for at, schedule in enumerate(schedules):
             check_settled(waves, schedule, cell, [at], corner.vdd)
             for step in schedule.steps:
@@ -264,8 +276,8 @@ def leakage(cell, corner, netlist, folder):
     body = bench.circuit() + [sim.OPTIONS]
     names = [f"i(vvdd_{at})" for at in range(len(keys))]
     outputs = [f"v({bench.node(output, at)})" for at in range(len(keys)) for output in cell.outputs]
-    body += [".control", "op", *(f"print {name}" for name in names + outputs), "quit", ".endc"]
-    text = sim.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name)
+    body += [".control", "op", *(f"print {name}" for name in names + outputs), ".endc"]
+    text = sim.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name, "leakage")
     printed = sim.values(text, names + outputs)
     found = []
     for at, key in enumerate(keys):

@@ -40,7 +40,7 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. pi
 
 The Makefile makes a Python virtual environment under build/ from `$PYTHON_EXE` (or `python3`), which must provide the klayout module. The build needs GNU make 4.3 or later, patch, xschem 3.4, ngspice, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow) with Yosys, OpenROAD and KLayout, and the sign-off command `signoff`. Views go to build/: netlists from the schematics, GDS, LEF, the extracted netlists, Liberty (`make lib`) and Verilog models (`make verilog`). The committed lef/, lib/ and verilog/ must equal their rebuilt copies in build/, and the sign-off compares them.
 
-Characterisation runs a pool of ngspice workers, one for each core. It prints a line for each cell with its ngspice runs, transients, device-us (copies times devices times simulated time) and ngspice time, and then the totals. doc/characterisation.rst describes the method.
+Characterisation runs a pool of workers, one for each core, each job with one ngspice kept open for its runs. Every constraint search starts by checking its entry in the committed Liberty of lib/, so a cell whose entries still hold takes two trials an entry. It prints its work by cell and by part (rows, constraints, capacitance, leakage): ngspice runs, transients, device-us (copies times devices times simulated time) and seconds of ngspice, and writes the same to build/characterise/ledger.tsv. doc/characterisation.rst describes the method.
 
 ## In an OpenROAD-flow-scripts design
 
@@ -68,8 +68,10 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 |---|---|
 | schematics/ | xschem schematics and symbols, and the netlisting script |
 | picsel/layout/ | row frame, cell generators, row composition and wiring, and LEF writer |
-| picsel/sim.py | what the characteriser and the benches share: the ngspice runner and its ledger, the wave reader, the PWL writer, the netlist readers and the corners |
+| picsel/sim.py | what the characteriser and the benches share: the ngspice runner, its persistent sessions and loaded circuits, the ledger, the wave reader, the PWL writer, the netlist readers and the corners with their model files |
 | picsel/libread.py | the Liberty reader of the model and datasheet writers, the tests and the switch's held-master bench |
+| picsel/libcompare.py | the comparison of one cell's tables and figures in two Liberty files, entry by entry |
+| picsel/stages.py | the printer of CI's stage times and of the sign-off's check times |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
 | picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, and the study's bench and table writer |
 | lef/ | LEF abstracts, generated |
