@@ -234,61 +234,99 @@ Run time
 --------
 
 All limits are counts of steps and runs, and no run is cut off by time. Each
-ngspice process runs on one thread in its own folder under
-build/characterise/CORNER/CELL/, and the pool has as many workers as the
+job of the pool runs on one thread with an ngspice of its own, in run folders
+under build/characterise/CORNER/CELL/, and the pool has as many workers as the
 machine has cores. The constraint jobs, each a long chain of runs, are handed
-out first. The characteriser prints a line for each cell with its ngspice runs,
-transients, device-us and seconds of ngspice, then the totals with the wall
-time, and ``.ci/run`` prints the stage time. A device-us is one device of one
-copy simulated for a microsecond. ngspice spends its time evaluating the models
-of every copy at every time point, so the work of a deck is about its copies
-times its devices times its simulated time, whatever happens in it.
+out first, then the leakage jobs, which the row jobs wait for. The
+characteriser prints its work by cell and by part (rows, constraints,
+capacitance, leakage): ngspice runs (circuit loads and transients), transients,
+device-us and seconds of ngspice, and writes the same to
+build/characterise/ledger.tsv, which ``.ci/run`` prints again at its end. A
+device-us is one device of one copy simulated for a microsecond. ngspice spends
+its time evaluating the models of every copy at every time point, so the work of
+a transient is about its copies times its devices times its simulated time.
 
-On 20 December 2026 we ran ``python -m picsel.characterise`` with
-``--workers 2`` for picsel_mux2i_1, picsel_latp_1, picsel_latn_1 and
-picsel_icg_1 at both corners, on one 8-core machine, once with this
-characteriser and once, alongside it, with the one of commit 607006c.
+On 21 December 2026 we characterised the six cells at both corners twice side by
+side on one 8-core machine, each run on three cores of its own
+(``taskset``) with three workers: once with the characteriser of commit
+8c2217d and once with this one, seeded from lib/. This one ended first, and the
+other ran its last 350 s with those three cores idle. The parts of 8c2217d are
+its jobs' times, since it kept no ledger by part, and its rows hold the leakage
+runs that each row job then made.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - 607006c
+     - 8c2217d
      - This characteriser
    * - ngspice runs
-     - 468
-     - 878
+     - 968
+     - 2,450
    * - transients
-     - 592
-     - 1,820
+     - 2,198
+     - 2,372
    * - device-us
-     - 1,682.3
-     - 590.8
+     - 742.1
+     - 536.4
    * - seconds of ngspice
-     - 7,414
-     - 2,929
-   * - wall time on two workers
-     - 3,770 s
-     - 1,495 s
+     - 2,405
+     - 1,371
+   * - rows
+     - 1,062 s
+     - 1,097 s
+   * - constraints
+     - 1,299 s
+     - 191 s
+   * - capacitance
+     - 74 s
+     - 70 s
+   * - leakage
+     - 13 s
+     - 13 s
+   * - wall time
+     - 829 s
+     - 477 s
 
-The device-us are 0.351 of the first figure and the ngspice time is 0.40 of
-it. Of the 590.8 device-us, the rows took 314.0 (713.6 before), the constraint
-searches 274.2 (965.3 before) and the capacitance runs 2.8, and by cell
-picsel_mux2i_1 took 61.5, picsel_latp_1 186.2, picsel_latn_1 187.1 and
-picsel_icg_1 156.0. Both Liberty files were the same byte for byte as those of
-a run with seven workers. That day ngspice took 4.4 to 5.0 s a device-us, slower
-than the 1.6 to 3.7 s of earlier days, so the plan's 15 minutes on two cores do
-not hold yet (see signoff/pending).
+The ngspice time is 0.57 of the first, short of the 0.45 that the budget asks.
+Nearly all of the gain is in the constraints. The rows run the same schedules
+as before, transient for transient, and cost what they did: one row job
+(picsel_latp_1's D at typ) took 20.3 s of ngspice in eight decks and 19.9 s on
+one loaded circuit, each alone on a core. The start of ngspice and the reading
+of the model files were a smaller share than one deck's profile suggested: the
+decks of 8c2217d run in persistent sessions with cornerMOSlv.lib alone gave the
+same Liberty byte for byte in 0.84 of the time, most of it in the short
+constraint decks.
 
-With picsel_clksw_1, the five cells of ``make lib`` at both corners came to
-665.2 device-us, in 910 ngspice runs and 1,860 transients. On 20 December 2026
-a run with eight workers took 3,123 s of ngspice and 637 s of wall time, and a
-run with two workers, on the same machine while a routed block and the tests
-also ran, took 2,900 s of ngspice and 1,485 s of wall time. The switch took
-74.4 device-us of it (32 runs and 40 transients), and the other four cells the
-same 590.8 as before, with the same figures in their Liberty. Both runs wrote
-the same Liberty apart from the switch's statetable, whose writer changed
-between them.
+The constraint searches now take two trials an entry where the committed entry
+still holds. picsel_latp_1 took 598 trials at typ and 597 at slow before, and
+137 at each corner now. A cell with no committed entries is searched cold: from
+its neighbours at typ, 608 trials, and from the typical corner at slow, 430.
+Each transient of a search holds one copy, which at the fastest slews was found
+less exact than a copy among others: picsel_latp_1's setup of D rising at
+18.6 ps passed at 11.3 ps, where the 1 ps simulation of
+tests/test_second_simulation.py fails it (push-out of 10.4%). Such entries and
+their reference runs now take a 2 ps step, which gave the 1 ps simulation's
+verdict at that entry and at picsel_icg_1's setup, and cost 19 s of ngspice
+more.
+
+Two ways of cutting the rows were tried and left. Starting every toggle from
+.ic in its state, with no toggles to bring the cell there, took 18% off the
+rows' device-us but moved delays at the 2.5074 ns slew by up to 3.7 ps
+(picsel_latp_1's RESET_B rise at 1 fF). A 2.5 ns ramp takes 3.5 ps to cross a
+millivolt, so a start that differs from a state reached by toggles by a
+millivolt on a node that sets the threshold moves the delay that much; which
+node differs was not traced. The same copies side by side in
+one transient cost 2.8 s of ngspice a device-us against 2.2 for one copy.
+
+The delay, slew, energy, capacitance and leakage of every cell are within 0.5%
+or 0.5 ps of those of 8c2217d. Of the 336 constraint entries of picsel_latp_1,
+picsel_latn_1 and picsel_icg_1 at both corners, 312 are within 1 ps and 24 are
+not (6, 13 and 5): each had an end of its bracket within a few tenths of a
+picosecond of its limit, where a copy of its own and a copy among others in a
+deck differ. tests/test_same_liberty.py compares picsel_latp_1 at both corners
+and lists its six. A run seeded from its own output writes the same Liberty byte
+for byte.
 
 The switch's grid was chosen from the budget before its tables were fixed. One
 row was measured first: CLK0 at 174 ps over the kit's seven loads at the slow
@@ -300,14 +338,3 @@ The budget leaves the two switches about 155 together, so the tables take two
 slews and two loads, for which the same count gives 25.4 device-us a corner for
 the rows. The run gave 37.2 a corner: 17.4 for the rows from CLK0 and CLK1, 8.3
 for the RESET_B clear, 5.3 for the S toggles and 6.3 for the capacitance.
-
-With picsel_cplmux2_1, the six cells came to 742.1 device-us, in 968 ngspice
-runs and 2,198 transients. On 20 December 2026 a run with eight workers took
-2,908 s of ngspice and 384 s of wall time. picsel_cplmux2_1 took 76.8
-device-us of it (58 runs, 338 transients and 216 s of ngspice), which is what
-picsel_mux2i_1's 61.5 scaled by ten devices to eight gave before it was
-drawn. The other five cells' groups in both Liberty files stayed the same byte
-for byte. In the clean-clone ``.ci/run`` of the same day under
-``taskset -c 0,1``, with two workers, the stage took 1,540 s and 2,987 s of
-ngspice, 4.0 s a device-us, so the plan's 15 minutes on two cores do not hold
-(see signoff/pending).
