@@ -542,14 +542,14 @@ def corner_tables(cell, corner, netlist, folder, load, previous, other, slews, t
                 if not moves(cell, race):
                     continue
                 for point in points[race].values():
-                    key = (race, reference_point(cell, race, point), trial_step(point))
-                    if key in references:
+                    place, step = reference_point(cell, race, point), trial_step(point)
+                    if (race, place, step) in references:
                         continue
-                    observation = bench.observe(race, reference_offset(race, *key[1]), *key[1], key[2])
+                    observation = bench.observe(race, reference_offset(race, *place), *place, step)
                     if not observation.stored or observation.delay is None:
                         raise ConstraintError(f"{cell.name}: the {race.kind} race of {race.pin} fails even at "
-                                              f"{reference_offset(race, *key[1]) * 1e12:.4g} ps")
-                    references[key] = observation
+                                              f"{reference_offset(race, *place) * 1e12:.4g} ps")
+                    references[race, place, step] = observation
             waiting = [(race, index) for race in races for index in points[race]]
             while True:
                 for entry in list(waiting):
@@ -559,12 +559,10 @@ def corner_tables(cell, corner, netlist, folder, load, previous, other, slews, t
                         searches[entry] = new_search(race, point, None, previous[race, point])
                         sources_used[entry] = "the committed Liberty"
                     elif all((race, place) in found for place in sources(index)):
-                        seed = crossed(race, index, found, other)
-                        sources_used[entry] = "the other corner" if seed else "its neighbours"
-                        seed = seed or seeded(race, index, points[race], found)
+                        crossing = crossed(race, index, found, other)
+                        seed = crossing or seeded(race, index, points[race], found)
                         searches[entry] = new_search(race, point, seed)
-                        if seed is None:
-                            sources_used[entry] = "the wide window"
+                        sources_used[entry] = "the other corner" if crossing else "its neighbours" if seed else "the wide window"
                     else:
                         continue
                     waiting.remove(entry)
