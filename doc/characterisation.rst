@@ -338,3 +338,68 @@ The budget leaves the two switches about 155 together, so the tables take two
 slews and two loads, for which the same count gives 25.4 device-us a corner for
 the rows. The run gave 37.2 a corner: 17.4 for the rows from CLK0 and CLK1, 8.3
 for the RESET_B clear, 5.3 for the S toggles and 6.3 for the capacitance.
+
+Budgets
+-------
+
+The plan budgets each stage of ``.ci/run`` in minutes of wall time on two cores.
+Three clean clones of commit 4dc619d ran ``.ci/run`` side by side on
+21 December 2026, each under ``taskset`` on two cores of its own with an empty
+HOME, so six of the machine's eight cores were busy. The CPU
+seconds are user and system time of every process of the stage. Each run ended
+green, SIGNOFF OPEN with only the pending rows failing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Budget
+     - Wall time of the three runs
+     - CPU seconds
+     - First release
+   * - install, netlists, layouts, LEF, extraction
+     - 2 min
+     - 29, 23 and 24 s
+     - 29, 23 and 23
+     - 1 min
+   * - characterisation, both corners
+     - 15 min
+     - 613, 643 and 627 s
+     - 1,218, 1,272 and 1,231
+     - 17 min
+   * - own tests and the routed block, side by side
+     - 5 min
+     - 252, 240 and 256 s
+     - 394, 376 and 393
+     - 5 min
+   * - sign-off, all checks side by side
+     - 30 min
+     - 891, 871 and 872 s
+     - 1,520, 1,492 and 1,477
+     - 34 min
+   * - whole run
+     - 52 min
+     - 1,786, 1,778 and 1,780 s
+     - 3,162, 3,164 and 3,126
+     - 57 min
+
+Characterisation took 1,201, 1,254 and 1,213 s of ngspice, against the 4,022 s
+that the issue "CI within 45 minutes on two cores" reports for commit 8c2217d in
+such a run. In the sign-off, arcs took 620 to 637 s,
+logic 489 to 552 s, spec 484 to 581 s and faults 245 to 253 s. Its benches took
+198 to 203 s a corner for switch_phase (68.1 device-us), 120 and 128 s for
+switch_held (27.2), 51 and 124 s for study (11.8 and 25.9) and 3 s for cpl_sf.
+
+The first release column is a projection, not a measurement. Characterisation
+adds picsel_mux2i_2 as picsel_mux2i_1 with a quarter more devices (160 s of
+ngspice), picsel_icg_2 as picsel_icg_1 with 22 devices to 16 (195 s), and
+picsel_clksw_2 and the switch's first latches as picsel_clksw_1 with 154 devices
+to 122 (310 and 62 s). picsel_decap_4 takes its operating points alone. That is
+about 1,980 s of ngspice, or 17 minutes at today's two workers. A new cell's
+first run searches its constraints cold, which for picsel_icg_2 adds about two
+minutes once. The sign-off adds bank_phase's 340 device-us at both corners
+(about 1,200 s of ngspice at the switch benches' 3 to 4.5 s a device-us),
+switch_phase's growth to about 170 device-us, switch_dip and switch_held at
+about 80 and their two fault runs, and the bank's drc, lvs, pex and logic, about
+2,300 CPU seconds more in all, so the sign-off rather than characterisation is
+the stage most at risk.
