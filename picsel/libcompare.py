@@ -40,18 +40,23 @@ def figures(path, cell):
         raise CompareError(f"{path} has no cell {cell}")
     found = {}
 
+    def add(entry, value):
+        if entry in found:
+            raise CompareError(f"{path}: {entry.place} holds two {entry.kind} of one name")
+        found[entry] = value
+
     def walk(group, trail):
         for name in SCALARS:
             if name in group.attributes:
-                found[Entry(trail, name, 0)] = number(group.get(name), path, group)
+                add(Entry(trail, name, 0), number(group.get(name), path, group))
         if group.kind == "leakage_power":
-            found[Entry(trail, "leakage_power", 0)] = number(group.get("value"), path, group)
+            add(Entry(trail, "leakage_power", 0), number(group.get("value"), path, group))
         for child in group.groups:
             place = f"{trail} / {label(child)}"
             if child.kind in TIMES + CONSTRAINTS + ENERGIES:
                 _, _, rows = libread.table(child, library)
                 for index, value in enumerate(value for row in rows for value in row):
-                    found[Entry(trail, child.kind, index)] = value
+                    add(Entry(trail, child.kind, index), value)
             else:
                 walk(child, place)
     walk(group, cell)

@@ -143,9 +143,14 @@ def run(folder, name, corner, body, work=(0, 0.0), label="", part=""):
         LEDGER.add(*work, time.monotonic() - started, label, part)
 
 
-def batch(folder, deck):
+def prepared(folder):
+    """The environment of an ngspice started in folder, where its .spiceinit is written."""
     (folder / ".spiceinit").write_text(INIT + "\n".join(osdi_lines()) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+
+
+def batch(folder, deck):
+    environment = prepared(folder)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
     except FileNotFoundError:
@@ -185,8 +190,7 @@ class Session:
     def start(self):
         self.starts += 1
         self.folder = Path(tempfile.mkdtemp(prefix="ngspice_"))
-        (self.folder / ".spiceinit").write_text(INIT + "\n".join(osdi_lines()) + "\n")
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+        environment = prepared(self.folder)
         try:
             self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=environment, text=True, bufsize=1,
                                             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
@@ -415,7 +419,6 @@ def points(pairs):
 # CORNERS
 
 LIMITS = Path("signoff/picsel.limits.toml")
-MODEL_FILES = ("MOSlv", "MOShv", "RES", "CAP", "HBT", "DIO")
 WORD = re.compile(r"[a-z_][a-z0-9_]*")
 
 
@@ -482,8 +485,8 @@ class Corner:
 
     def header(self, used=None):
         """Model cards as the sign-off loads them, then temperature and supply. Given the words that a deck uses,
-        only the model files that define one of them are loaded, because ngspice spends most of its start-up
-        reading the others."""
+        only the model files that define one of them are loaded: for our cells cornerMOSlv.lib alone, which took
+        0.19 s to read against 0.28 s for every file of the corner."""
         folder = model_folder()
         lines = []
         for name, section in self.sections().items():

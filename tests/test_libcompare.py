@@ -89,3 +89,14 @@ def test_missing_cell_or_file_and_a_garbled_table_fail(tmp_path):
     after = changed(tmp_path, "cell_leakage_power : 197.647;", "cell_leakage_power : many;", "words.lib")
     with pytest.raises(CompareError, match="not a number"):
         libcompare.differences(BEFORE, after, CELL)
+
+
+def test_two_tables_of_one_name_in_one_group_fail(tmp_path):
+    text = BEFORE.read_text()
+    table = text[text.index("        cell_rise (delay_7x7) {"):]
+    table = table[:table.index("        }\n") + len("        }\n")]
+    after = tmp_path / "twice.lib"
+    after.write_text(text.replace(table, table + table, 1))
+    with pytest.raises(CompareError, match="holds two cell_rise"):
+        libcompare.differences(BEFORE, after, CELL)
+

@@ -519,13 +519,12 @@ def tables(cell, corners, netlist, folders, load, previous=None, slews=CONSTRAIN
     corners in turn. An entry's search starts from its value in previous ({corner name: {(race, point): offset}},
     the committed Liberty), else from the same entry at a corner already done and the entries beside it, else from
     its neighbours alone. folders: {corner name: run folder}."""
-    found = {}
+    found, other = {}, {}
     for corner in corners:
-        done = [found[name] for name in found]
-        other = {(race, index): table[point] for table_set in done[-1:] for race, table in table_set.items()
-                 for index, point in grid(race, slews).items()}
-        found[corner.name] = corner_tables(cell, corner, netlist, Path(folders[corner.name]), load,
-                                           (previous or {}).get(corner.name, {}), other, slews, trials)
+        tables = corner_tables(cell, corner, netlist, Path(folders[corner.name]), load, (previous or {}).get(corner.name, {}),
+                               other, slews, trials)
+        found[corner.name] = tables
+        other = {(race, index): tables[race][point] for race in tables for index, point in grid(race, slews).items()}
     return found
 
 
@@ -613,13 +612,11 @@ def previous_offsets(cell, path):
             raise ConstraintError(f"{path}: {cell.name} has no {race.timing_type} {race.edge} table of {race.pin} "
                                   f"against {race.related}")
         first, second, rows = libread.table(table, library)
-        if race.kind == "pulse":
-            for index, point in grid(race, CONSTRAINT_SLEWS).items():
+        for point in grid(race, CONSTRAINT_SLEWS).values():
+            if race.kind == "pulse":
                 found[race, point] = value_on(first, rows[0], point[0], path) * UNIT
-        else:
-            for index, point in grid(race, CONSTRAINT_SLEWS).items():
-                row = value_on(first, rows, point[0], path)
-                found[race, point] = value_on(second, row, point[1], path) * UNIT
+            else:
+                found[race, point] = value_on(second, value_on(first, rows, point[0], path), point[1], path) * UNIT
     return found
 
 
