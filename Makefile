@@ -1,6 +1,8 @@
-CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
+CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1 picsel_decap_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 STUDY_KIT_CELLS := sg13g2_mux2_1 sg13g2_lgcp_1
+STRUCTURAL := picsel_bank4
+DECAP_KIT_CELLS := sg13g2_decap_4
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
@@ -11,10 +13,11 @@ CONFIG := signoff/picsel.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(STUDY_KIT_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(STUDY_KIT_CELLS:%=build/extracted/%.spice) \
+  $(DECAP_KIT_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
-MODELS := $(CELLS:%=build/verilog/%.v)
+MODELS := $(CELLS:%=build/verilog/%.v) $(STRUCTURAL:%=build/verilog/%.v)
 LAYOUT_SOURCES := picsel/__init__.py $(wildcard picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/libread.py
 DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/libread.py picsel/layout/area.py picsel/layout/tech.py
@@ -26,7 +29,7 @@ FLOW_HOME ?= /opt/orfs/flow
 BLOCK_DIR := build/block
 BLOCK_CONFIG := block/config.mk
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/picsel_slice/base
-BLOCK_SOURCES := $(BLOCK_CONFIG) block/picsel_slice.v block/constraint.sdc
+BLOCK_SOURCES := $(BLOCK_CONFIG) block/picsel_slice.v block/constraint.sdc block/tapcell.tcl
 
 .PHONY: all views netlists gds lef extract lib verilog datasheet block signoff test venv clean
 
@@ -34,13 +37,13 @@ all: views extract lib verilog datasheet block signoff
 
 views: netlists gds lef
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(STRUCTURAL:%=build/netlist/%.spice)
 
-gds: $(GDS)
+gds: $(GDS) $(STRUCTURAL:%=build/gds/%.gds)
 
-lef: $(LEFS)
+lef: $(LEFS) $(STRUCTURAL:%=build/lef/%.lef)
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(STRUCTURAL:%=build/extracted/%.spice)
 
 venv: $(VENV)/.installed
 
@@ -58,10 +61,16 @@ build/netlist/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh s
 # The switch's netlist takes in the latch schematics that it instances.
 build/netlist/picsel_clksw_1.spice: $(foreach cell,picsel_latp_1 picsel_latn_1,schematics/$(cell).sch schematics/$(cell).sym)
 
+# The bank's takes in the switch's and those of the other cells in its channels.
+build/netlist/picsel_bank4.spice: $(foreach cell,picsel_clksw_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_decap_4,schematics/$(cell).sch schematics/$(cell).sym)
+
 # LAYOUT
 build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m picsel.layout gds $* $@
+
+# The bank's tiler takes its rows' widths from the LEFs of the cells in them.
+build/gds/picsel_bank4.gds: $(foreach cell,picsel_clksw_1 picsel_latn_1 picsel_latp_1 picsel_icg_1 picsel_decap_4,build/lef/$(cell).lef)
 
 build/lef/%.lef: build/gds/%.gds picsel/layout/lef.py | $(VENV)/.installed
 	@mkdir -p $(@D)
@@ -70,7 +79,7 @@ build/lef/%.lef: build/gds/%.gds picsel/layout/lef.py | $(VENV)/.installed
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
-# the kit's cells on the study's bench, from the kit's layout
+# the kit's cells on the study's and the decap's benches, from the kit's layout
 build/extracted/sg13g2_%.spice:
 	$(SIGNOFF) extract $(CONFIG) sg13g2_$*
 
@@ -86,6 +95,10 @@ $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARA
 
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
+
+# A structural model takes its delays from the models of the cells it instances, so it needs no Liberty.
+$(STRUCTURAL:%=build/verilog/%.v): build/verilog/%.v: verilog/behaviour/%.v $(MODEL_WRITER) | $(VENV)/.installed
+	$(PYTHON) -m picsel.characterise.verilog --structural verilog/behaviour build/verilog $*
 
 # DATASHEET
 datasheet: $(FIGURES)

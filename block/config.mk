@@ -9,7 +9,7 @@ export SDC_FILE      = $(PICSEL_HOME)/block/constraint.sdc
 # PICSEL VIEWS
 # ADDITIONAL_LIBS only marks the cells as black boxes in synthesis. The platform reads Liberty
 # from TYP_LIB_FILES (and SLOW_LIB_FILES with CORNERS), so the same files go there as well.
-PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
+PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1 picsel_decap_4
 export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
 export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
@@ -29,6 +29,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 2500
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # FLOORPLAN
+# The tap step places picsel_decap_4 in every row.
+export TAPCELL_TCL = $(PICSEL_HOME)/block/tapcell.tcl
+
 # A core sized from CORE_UTILIZATION leaves the platform's pdn.tcl no room for its TopMetal2 straps.
 export DIE_AREA = 0 0 140 140
 export CORE_AREA = 20 20 120 120

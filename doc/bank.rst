@@ -4,8 +4,9 @@ Clock switch and bank
 picsel_bank4 gives four gated clocks, each taken from one of two unrelated
 sources (CLK0 and CLK1). A channel is the glitch-free clock switch
 picsel_clksw_1, an enable synchroniser and the clock gate picsel_icg_1. The
-switch is drawn and has its own phase bench. The bank is not built yet, and
-this note holds the rules that its build must meet. It follows the sections "Glitch-free clock switch" and "The
+switch has its own phase bench. The bank is tiled from the library's cells and
+passes the sign-off's layout checks, and its own bench (bank_phase) is not
+written yet. This note follows the sections "Glitch-free clock switch" and "The
 bank" of *PICSEL architecture*, changed for the six cases of the issue "Cases
 from a second review of the plan" (R1 to R6 in *Design review table*).
 
@@ -390,15 +391,11 @@ enable synchroniser. All four are held low at power-up. A channel whose
 selected clock has stopped is recovered by pulsing its own RESET_B[k] while the
 other three keep running.
 
-CLK0 and CLK1 are shared by the four channels. Decap cells fill each row to a
-common width. Rows alternate in flip so that neighbouring rows share a rail,
-vertical Metal2 straps join the rails of all rows, and the pins sit on Metal2
-at the bottom edge and on Metal3 at the sides. The bank is tiled by a Python
-script from the committed leaf-cell generators and is LVS-checked against its
-xschem top cell, which instances the leaf cells' symbols. The top cell gives
-each channel's switched clock a named net so that the bench can probe it. With
-the settling latches the bank holds about 688 devices and the decaps, an
-estimate against the plan's 544.
+CLK0 and CLK1 are shared by the four channels. The top schematic
+(schematics/picsel_bank4.sch) instances the leaf symbols and names each
+channel's switched clock SWCLKk, its first enable latch's output ENMk and its
+second's ENSk, and the layout labels SWCLKk on its Metal3 trunk, so that a
+bench can probe it.
 
 .. list-table::
    :header-rows: 1
@@ -412,8 +409,8 @@ estimate against the plan's 544.
      - the two clock sources
    * - S[3:0]
      - input
-     - source select for each channel, 0 selects CLK0, held for at least three
-       cycles of the slower clock
+     - source select for each channel, 0 selects CLK0, held for at least four
+       cycles of the slower clock plus 1 ns
    * - EN[3:0]
      - input
      - clock enable for each channel, asynchronous
@@ -428,8 +425,121 @@ estimate against the plan's 544.
      - supply
      - 1.2 V
 
+Floorplan
+~~~~~~~~~
+
+picsel/layout/bank.py tiles the bank. Each channel is one row, built with the
+switch's own Row class, placement and net list (picsel/layout/clksw.py) and
+wired by the same function (picsel/layout/compose.py): the switch's twelve
+parts, then picsel_latn_1, picsel_latp_1 and picsel_icg_1, then decaps. The
+tiler reads every cell's width from its LEF in build/lef/ and refuses a LEF
+that disagrees with the drawing. The widest row gets two decaps, and every
+other row is filled with decaps to the same width, which fails if a row falls
+short by a part of a decap. With four equal rows each row is 138 sites of logic
+and two decaps, 146 sites (70.08 um).
+
+Rows 1 and 3 are flipped, so that rows 0 and 1 share a VDD rail and rows 1 and 2
+a VSS rail, and the outer rails are VSS. Channel k is row k from the bottom.
+
+- Each row wires its nets with vertical Metal2 stubs to horizontal Metal3
+  trunks, as the switch does, on nine tracks at 0.41 um pitch from 0.25 um to
+  3.53 um. Inside the bank no power grid lands on the rails, so the tracks may
+  come nearer to them than in the switch, and eight are used. A stub keeps
+  0.105 um from its row's edge, because the flipped row beside it has its
+  stubs at the same places.
+- CLK0, CLK1 and S[3:0] come in on Metal2 columns from the bottom edge. The
+  clock columns cross all four rows and land by a Via2 on each row's clock
+  trunk, and the column of S[k] runs up to row k. Every row keeps its stubs
+  clear of all six columns.
+- RESET_B[k] runs on its Metal3 trunk to the left edge, and EN[k] and GCLK[k]
+  to the right edge.
+- A VSS and a VDD strap, 0.8 um of Metal2 each, run from the bottom edge to
+  the top over the decaps at the right end, with two Via1 on every rail of
+  their net.
+
+The boundary takes in the NWell overhang at the sides (0.24 um) and the outer
+half rails (0.22 um), so the bank is 70.56 um by 15.56 um. Its LEF is CLASS
+BLOCK. Each pin is the part of its net under the pin shapes (the bottom 1 um
+of a column, the 1 um of a trunk at its edge, the whole of a strap). The
+obstructions cover the whole block on Metal1 to Metal3 except the minimum
+space around each pin, which holds no other metal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Figure
+     - Value
+   * - Size
+     - 70.56 um by 15.56 um, 1,097.9 um2 (lvs's picsel_bank4.area_um2)
+   * - Rows
+     - four of 146 sites: picsel_clksw_1 (99), picsel_latn_1 (13),
+       picsel_latp_1 (12), picsel_icg_1 (14), two picsel_decap_4 (8)
+   * - Devices
+     - 696 (348 NMOS, 348 PMOS), of which 16 in the eight decaps
+   * - Pins
+     - 20 signal pins (CLK0, CLK1, S[3:0], EN[3:0], RESET_B[3:0],
+       GCLK[3:0]), VDD and VSS
+
+Views and checks
+~~~~~~~~~~~~~~~~
+
+The sign-off takes the bank as a [[cell]] with row = false. Its structural
+Verilog model (verilog/behaviour/picsel_bank4.v) instances the leaf cells'
+models with the schematic's instance and net names, and the logic check
+compiles it with the leaf models. The bank has no Liberty, and the sign-off's
+liberty and arcs checks have nothing of it to judge.
+
+The logic check's own tour of the bank simulated a transient of 1.8 us on the
+extracted 696 devices at each corner, and it was stopped after 11 minutes,
+about a fifth of the way. The bank's [[cell]] therefore gives it 54 vectors of
+1 ns. Every channel starts from reset on its clock, then channel 0 hands over
+from CLK0 to CLK1 and channel 1 back, channel 2 is enabled and channel 3
+disabled, and channel 2 is reset alone while the others run. The clocks take
+turns and overlap, so that each GCLK shows which clock it carries. The
+vectors leave out S and EN changes near a clock edge, a stopped clock, and
+every state that the sequence does not reach. bank_phase is to cover the
+changes at any phase.
+
+The sign-off run of the working tree on 21 December 2026 (eight cores, before
+the commit that adds the bank) gave these items for the bank. The seconds are
+from a run of the same checks with a configuration that holds the bank alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 60 25
+
+   * - Check
+     - Result
+     - Seconds
+   * - drc
+     - no violation in the kit's deck
+     - 10
+   * - lvs
+     - 696 devices and 20 ports match, ports in the LEF's order
+     - 2
+   * - pex
+     - 427.9 fF of wiring
+     - 2
+   * - lef
+     - 70.56 um by 15.56 um, 20 pins, no metal under no PIN or OBS
+     - under 1
+   * - original
+     - differs from all 168 kit cells
+     - under 1
+   * - logic
+     - 54 steps agree for each GCLK bit at both corners
+     - 169 (both corners side by side, 315 s of CPU)
+   * - rebuilt
+     - lef/picsel_bank4.lef and verilog/picsel_bank4.v equal their rebuilt copies
+     - under 1
+
 Bench
 -----
+
+bank_phase is not written yet. What follows is its first plan, which the
+sections of *PICSEL architecture* and the review findings H3, M1 and M4 of
+*Design review table* have since changed.
 
 bank_phase drives CLK0 and CLK1 from kit inverters at unrelated periods of
 2.5 ns and 4.1 ns. Each channel's S and EN move through a fixed list of change

@@ -109,7 +109,22 @@ each core. Our cells come in through ADDITIONAL_LEFS (lef/), ADDITIONAL_LIBS
 now drawn). On this platform ADDITIONAL_LIBS only marks the cells as black
 boxes in synthesis, and Liberty is read from TYP_LIB_FILES, so the typical
 Liberty is also added to ADDITIONAL_TYP_LIBS. FILL_CELLS names sg13g2_fill_1
-and sg13g2_fill_2 only. The sign-off's routed check reads the final database
+and sg13g2_fill_2 only.
+
+picsel_decap_4 goes into every row through the flow's tap step. The kit has no
+tap cells, and the platform's step only calls ``cut_rows``, so block/config.mk
+sets TAPCELL_TCL to block/tapcell.tcl, which calls ``cut_rows`` and then
+``tapcell`` with picsel_decap_4 as the tap master and a distance of 25 um. The
+tap step places one every 50 um along a row, offset by 25 um from row to row.
+In the run of ``taskset -c 0-2 make block`` after the decap was added it placed
+40 of them as fixed instances (PICSEL_DECAP_TAPCELL_ROW_*), and each of the 25
+rows holds one to three. The design's Verilog does not instance the decap, and
+tests/test_block.py counts the tap master among the cells that the block uses.
+``make block`` took 144 s of wall time on those three cores, and the sign-off's
+routed check then passed 9 of 9 items, with LVS matching 1,628 devices (80 more than
+before, two for each decap) and no DRC violation.
+
+The sign-off's routed check reads the final database
 and GDS and runs the kit's DRC and LVS on them, so no step of ours repeats
 them. The flow's own ``make lvs`` is not used.
 

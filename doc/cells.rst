@@ -1,10 +1,10 @@
 Cells
 =====
 
-Six PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the dual-rail
+Seven PICSEL cells are drawn: the clock MUX2 picsel_mux2i_1, the dual-rail
 CPL MUX2 picsel_cplmux2_1, the latches picsel_latp_1 and picsel_latn_1, the
-clock gate picsel_icg_1 and the glitch-free clock switch picsel_clksw_1. They
-sit in
+clock gate picsel_icg_1, the glitch-free clock switch picsel_clksw_1 and the
+decap picsel_decap_4. They sit in
 the kit's CoreSite rows (0.48 um sites, 3.78 um high) and use the kit's pin
 names, so a kit cell can be swapped for one of ours without renaming nets.
 
@@ -450,3 +450,91 @@ counterpart in the kit.
 .. include:: cell_figures.rst
    :start-after: .. begin picsel_clksw_1
    :end-before: .. end picsel_clksw_1
+
+picsel_decap_4
+--------------
+
+The decap is an NMOS and a PMOS gate capacitor between VDD and VSS, wired as in
+a tie cell so that no gate touches a rail. The NMOS's gate B is held at VDD
+through the PMOS's channel, and the PMOS's gate A at VSS through the NMOS's
+channel. At the operating point both devices are on, and each gate oxide is a
+capacitor between the rails. The cell has no signal pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source and bulk
+     - W/L (um)
+   * - MN
+     - A
+     - B
+     - VSS
+     - 0.36/1
+   * - MP
+     - B
+     - A
+     - VDD
+     - 1.24/1
+
+The NMOS gate leaks about six times as much current per area as the PMOS gate,
+so the PMOS takes all the height that NW.c and pSD.i leave between the n-well's
+edge and the pSD's top, and the NMOS is kept narrow. The NMOS width was chosen
+on the decap bench from widths of 0.30 to 0.42 um: at 0.36 um both ratios
+against sg13g2_decap_4 keep about the same margin. Both devices are 1 um long,
+as in the kit's cell, with a contact column on either side, and the gate
+contacts sit between the two rows of diffusion.
+
+The decap bench (picsel/measure/decap.py) puts the cell and sg13g2_decap_4, each
+extracted, on their own VDD sources in one deck. The leakage is the VDD current
+at the operating point at the corner's VDD, and the capacitance is the charge
+drawn by a 20 mV VDD step about 1.2 V, less the leakage, over the step. The
+bench fails unless A rests within 10% of VDD from VSS and B within 10% from
+VDD. The figures below are from ``signoff sim signoff/picsel.toml decap``. The
+rows decap_density and decap_leakage bound the two ratios at 1.0.
+
+A hand calculation checks the capacitance. The kit's ngspice model cards
+(sg13g2_moslv_parm.lib under libs.tech/ngspice/models) give toxo = 2.2404 nm
+for sg13_lv_nmos and 1.9704 nm for sg13_lv_pmos with epsroxo = 3.9, so Cox is
+15.4 and 17.5 fF/um2. On the bench at typ, the PMOS alone (1.24 um by 1 um)
+gives 15.4 fF against 21.7 fF for Cox W L, and the NMOS alone (0.36 um by 1 um)
+4.79 fF against 5.55 fF. The inversion charge sits below the oxide and the
+poly gate depletes, so the simulated figures are lower. tests/test_decap.py
+holds each within 0.6 to 1.2 of Cox W L, which a factor of two either way
+fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - capacitance (fF), picsel_decap_4
+     - 20.09
+     - 19.28
+   * - capacitance (fF), sg13g2_decap_4
+     - 18.02
+     - 17.29
+   * - leakage (nA), picsel_decap_4
+     - 0.320
+     - 0.0895
+   * - leakage (nA), sg13g2_decap_4
+     - 0.327
+     - 0.0905
+   * - capacitance per area over the kit's
+     - 1.115
+     - 1.115
+   * - leakage per capacitance over the kit's
+     - 0.877
+     - 0.887
+
+Both cells are 4 sites wide. The Liberty gives the area and the leakage of the
+one state and marks the cell as the kit marks its decaps (``is_decap_cell``,
+``dont_use``, ``dont_touch``). The Verilog model is a module with no ports, as
+in the kit.
+
+.. include:: cell_figures.rst
+   :start-after: .. begin picsel_decap_4
+   :end-before: .. end picsel_decap_4

@@ -228,7 +228,26 @@ the Liberty entry at 96.6 ps input slew and 23.4 fF load, or, in a table whose
 grid does not hold that point (the switch's), the value that a timer
 interpolates there. Setup, hold,
 recovery, removal and width are the entries at 18.6 ps on both pins, and a
-check with a rising and a falling table takes the larger.
+check with a rising and a falling table takes the larger. A cell with no pins
+(picsel_decap_4) gets an empty specify block, as the kit's decaps do.
+
+Cells with no pins
+------------------
+
+picsel_decap_4 has no signal pins and one state. Its leakage job takes one
+operating point, which must show the inner net a within 5% of VDD from VSS and
+b within 5% from VDD, the state in which both of its devices are on. The
+operating point is found without ``.nodeset``. Its Liberty group holds the area,
+the leakage of that state as cell_leakage_power and the attributes that the
+kit's decaps carry (cell_footprint "decap", dont_touch, dont_use and
+is_decap_cell). Nothing else is simulated.
+
+A run over some of the cells with ``--merge lib`` writes each Liberty file as
+the committed one with the named cells' groups replaced in place, or added
+after the others, and fails unless its header comes out as the committed one.
+The other cells' groups are copied as they stand. picsel_decap_4 was added so,
+with ``python -m picsel.characterise build/lib picsel_decap_4 --lef build/lef
+--seeds lib --merge lib``, in two ngspice runs.
 
 Run time
 --------

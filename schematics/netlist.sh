@@ -40,7 +40,14 @@ fi
 
 # CHECK
 # xschem still writes a netlist when a symbol is not found, leaving a comment
-# in place of the device, so such a comment fails the run as well.
+# in place of the device, so such a comment fails the run as well. A symbol
+# whose schematic is not found gets an empty .subckt, which fails it too.
+missing_schematics() {
+  sed -n 's/^\*\* sch_path: //p' "$1" | while IFS= read -r path; do
+    [ -f "$path" ] || printf ' %s' "$path"
+  done
+}
+
 netlist=$work/$cell.spice
 problem=
 if ! grep -Eq "^\.subckt $cell [^ ]" "$netlist" 2>/dev/null; then
@@ -49,6 +56,8 @@ elif ! grep -q "^\.ends" "$netlist"; then
   problem="no .ends line"
 elif grep -q "IS MISSING" "$netlist"; then
   problem="missing symbols: $(grep "IS MISSING" "$netlist" | tr -s ' ' | tr '\n' ' ')"
+elif [ -n "$(missing_schematics "$netlist")" ]; then
+  problem="no schematic for a subcircuit, which xschem writes empty:$(missing_schematics "$netlist")"
 fi
 if [ -n "$problem" ]; then
   cat "$work"/xschem.* >&2

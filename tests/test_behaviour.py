@@ -9,8 +9,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "tests" / "cases" / "verilog"
 BEHAVIOUR = ROOT / "verilog" / "behaviour"
 COMMITTED = ROOT / "verilog"
-CELLS = ["picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1"]
+CELLS = ["picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1", "picsel_bank4"]
 GENERATED = [cell for cell in CELLS if cell != "picsel_clksw_1"]     # the switch has no Liberty yet
+
+# Models of the cells that a structural model instances, taken from its own folder
+LEAVES = {"picsel_bank4": ["picsel_clksw_1", "picsel_latn_1", "picsel_latp_1", "picsel_icg_1", "picsel_decap_4"]}
 
 # Deliberate test bugs: each replacement, made in a copy of a behaviour model, must make its bench report the
 # named check.
@@ -42,20 +45,27 @@ MUTANTS = [
     ("picsel_cplmux2_1", "wire data = S ? A1 : A0;", "wire data = S ? A0 : A1;", "legal inputs give the selected data"),
     ("picsel_cplmux2_1", "assign X = pairs ? data : 1'bx;", "assign X = data;", "a pair at one level gives unknown outputs"),
     ("picsel_cplmux2_1", "(S ^ S_N)", "1'b1", "a select pair at one level gives unknown outputs"),
+    ("picsel_bank4", ".S(S[2])", ".S(S[1])", "GCLK follows the selected clock after reset"),
+    ("picsel_bank4", ".CLK(SWCLK0)", ".CLK(CLK0)", "GCLK follows the newly selected clocks"),
+    ("picsel_bank4", ".S(S[0]), .RESET_B(RESET_B[0])", ".S(S[0]), .RESET_B(RESET_B[1])",
+     "RESET_B[0] holds channel 0 alone low"),
+    ("picsel_bank4", ".D(ENM1)", ".D(ENM0)", "GCLK stays low while EN is low"),
 ]
 
 
-def simulate(model, cell, folder):
-    """The error lines of the cell's bench run on one model."""
+def simulate(model, cell, folder, leaves=BEHAVIOUR):
+    """The error lines of the cell's bench run on one model, and on the leaf models in leaves for a structure."""
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog and vvp are not both on PATH, so the models cannot be simulated")
-    if not Path(model).is_file():
-        pytest.fail(f"no model {model}")
+    models = [Path(model)] + [Path(leaves) / f"{leaf}.v" for leaf in LEAVES.get(cell, [])]
+    for path in models:
+        if not path.is_file():
+            pytest.fail(f"no model {path}")
 
     program = folder / f"{cell}.vvp"
-    command = [iverilog, "-gspecify", "-Wall", "-o", str(program), str(model), str(BENCHES / f"{cell}_bench.v")]
+    command = [iverilog, "-gspecify", "-Wall", "-o", str(program), *map(str, models), str(BENCHES / f"{cell}_bench.v")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True)
@@ -77,7 +87,7 @@ def test_behaviour_model_passes_its_bench(tmp_path, cell):
 
 @pytest.mark.parametrize("cell", GENERATED)
 def test_committed_model_passes_its_bench(tmp_path, cell):
-    assert simulate(COMMITTED / f"{cell}.v", cell, tmp_path) == []
+    assert simulate(COMMITTED / f"{cell}.v", cell, tmp_path, COMMITTED) == []
 
 
 @pytest.mark.parametrize("cell, old, new, check", MUTANTS)

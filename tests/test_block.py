@@ -26,6 +26,11 @@ def instanced_cells():
     return set(re.findall(r"^\s*(picsel_\w+)\s+\w+\s*\(", text, re.M))
 
 
+def tapcell_cells():
+    """Cells that the flow's tap step places in every row."""
+    return set(re.findall(r"-tapcell_master\s+(picsel_\w+)", (BLOCK / "tapcell.tcl").read_text()))
+
+
 def liberty_cells():
     text = (ROOT / "lib" / "picsel_typ_1p20V_25C.lib").read_text()
     return set(re.findall(r"^\s*cell\s*\(\s*\"?(picsel_\w+)\"?\s*\)", text, re.M))
@@ -33,13 +38,18 @@ def liberty_cells():
 
 def test_block_takes_every_library_cell():
     assert config_cells() == library_cells()
-    assert instanced_cells() == library_cells()
+    assert instanced_cells() | tapcell_cells() == library_cells()
 
 
 def test_block_takes_every_cell_with_liberty():
     assert len(liberty_cells()) >= 4
     assert config_cells() == liberty_cells()
-    assert instanced_cells() == liberty_cells()
+    assert instanced_cells() | tapcell_cells() == liberty_cells()
+
+
+def test_decap_is_the_tap_cell_and_no_design_instance():
+    assert tapcell_cells() == {"picsel_decap_4"}
+    assert "picsel_decap_4" not in instanced_cells()
 
 
 def run_block(tmp_path, verilog):

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from picsel.layout import cells, gates, tech
-from picsel.layout.compose import Row, Stub, assign_tracks, dbu, landings, place_stubs, span, window, wire
+from picsel.layout.compose import MIN_WIRE, Row, Stub, assign_tracks, dbu, draw_stub, landings, place_stubs, span, window, wire
 from picsel.layout.draw import LayoutError
 
 RAIL_CLEARANCE = 0.5
@@ -208,3 +208,64 @@ def test_port_with_no_pad_place_fails():
               "left": db.Box(1000, 0, 2790, 200), "right": db.Box(7210, 0, 10000, 200)}
     with pytest.raises(LayoutError, match="no place for a Via3 pad"):
         window(trunks, "port", 10.0)
+
+
+# EDGES, COLUMNS AND BANDS
+def shapes(row, layer):
+    return db.Region(row.drawing.cell.shapes(row.drawing.layers[layer]))
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_edge_port_runs_to_its_side_without_a_pin(row, side):
+    wire(row, {"N": [("inverter", "Y"), ("gate", "A")], "A": [("inverter", "A")]}, ["A"], edges={"A": side})
+    trunk = row.trunks["A"]
+    assert (trunk.left == 0) if side == "left" else (trunk.right == dbu(row.drawing.width))
+    assert shapes(row, "Metal3.pin").is_empty()
+
+
+def test_edge_on_no_side_fails(row):
+    with pytest.raises(LayoutError, match="not left or right"):
+        wire(row, {"N": [("inverter", "Y"), ("gate", "A")], "A": [("inverter", "A")]}, ["A"], edges={"A": "top"})
+
+
+def test_column_joins_its_trunk_by_a_via2_alone(row):
+    xs = [round(0.3 + index * 0.005, 3) for index in range(300)]
+    tracks, stubs = wire(row, {"N": [("inverter", "A")]}, [], columns=[("N", "N", xs), ("P", None, xs)])
+    joined = next(stub for stub in stubs if stub.terminal == (None, "N column"))
+    passing = next(stub for stub in stubs if stub.terminal == (None, "P column"))
+    assert abs(joined.x - passing.x) >= dbu(0.41)
+    via2 = shapes(row, "Via2")
+    assert len(list(via2.each())) == 2
+    assert not via2.interacting(db.Region(db.Box(joined.x - 1, joined.y - 1, joined.x + 1, joined.y + 1))).is_empty()
+    assert via2.interacting(db.Region(db.Box(passing.x - 1, 0, passing.x + 1, dbu(3.78)))).is_empty()
+    assert len(list(shapes(row, "Via1").each())) == 1
+
+
+def test_column_on_a_net_the_row_lacks_fails(row):
+    with pytest.raises(LayoutError, match="no net of the row"):
+        wire(row, {"N": [("inverter", "Y"), ("gate", "A")]}, [], columns=[("M", "M", [0.5])])
+
+
+@pytest.mark.parametrize("gap, fits", [(0.31, True), (0.305, False)])
+def test_stub_keeps_clear_of_a_blocked_column(gap, fits):
+    lone = [stub("A", [1000])]
+    blocked = [(1.0 + gap, 2.0)]
+    if fits:
+        place_stubs(lone, 0, 3.0, blocked)
+        assert lone[0].x == 1000
+    else:
+        with pytest.raises(LayoutError, match="clears the stubs"):
+            place_stubs(lone, 0, 3.0, blocked)
+
+
+def test_short_stub_grows_inside_its_band():
+    drawing = gates.inv()
+    draw_stub(drawing, 1000, 300, 300, band=(200, 3580))
+    metal = db.Region(drawing.cell.shapes(drawing.layers["Metal2"])).bbox()
+    assert metal.bottom == 200 and metal.height() == dbu(MIN_WIRE)
+
+
+def test_stub_that_leaves_its_band_fails():
+    drawing = gates.inv()
+    with pytest.raises(LayoutError, match="leaves its band"):
+        draw_stub(drawing, 1000, 300, 2000, band=(200, 1800))

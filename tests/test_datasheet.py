@@ -8,7 +8,8 @@ from picsel import libread
 from picsel.characterise import datasheet, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1"]
+CELLS = ["picsel_mux2i_1", "picsel_latp_1", "picsel_latn_1", "picsel_icg_1", "picsel_clksw_1", "picsel_cplmux2_1",
+         "picsel_decap_4"]
 LIBERTY = [ROOT / "lib" / "picsel_typ_1p20V_25C.lib", ROOT / "lib" / "picsel_slow_1p08V_125C.lib"]
 NETLISTS = ROOT / "build" / "netlist"
 

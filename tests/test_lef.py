@@ -63,7 +63,7 @@ def test_every_pin_has_its_own_shapes(tmp_path, name):
     for pin, data in pins.items():
         assert data["direction"] == ports[pin]
         assert data["use"] == {"VDD": "POWER", "VSS": "GROUND"}.get(pin, "SIGNAL")
-        assert data["abutment"] == (pin in ("VDD", "VSS"))
+        assert data["abutment"] == (pin in ("VDD", "VSS") and not cells.is_block(name))
     for metal in ("Metal1", "Metal2", "Metal3"):
         index, text_index = layout.find_layer(*tech.LAYERS[metal]), layout.find_layer(*tech.LAYERS[f"{metal}.text"])
         shapes = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
@@ -73,14 +73,18 @@ def test_every_pin_has_its_own_shapes(tmp_path, name):
         for pin, data in pins.items():
             drawn = shapes.interacting(db.Region(db.Box(labels[pin], labels[pin]).enlarged(1, 1))) \
                 if pin in labels else db.Region()
-            if metal == "Metal3":
+            if metal == "Metal3" or cells.is_block(name):
                 # a composed cell's port is the window of its trunk under the pin shapes, the rest an obstruction
-                drawn &= db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal3.pin"]))).merged()
+                drawn &= db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS[f"{metal}.pin"]))).merged()
             written = region_of(data["rects"].get(metal, []))
             assert (drawn ^ written).is_empty(), f"{pin} in the LEF differs from its drawn {metal}"
             assert (written & covered).is_empty(), f"{pin} shares {metal} with another pin"
             covered += written
-        assert ((shapes - covered) ^ region_of(obstructions.get(metal, []))).is_empty(), metal
+        if cells.is_block(name):
+            # a block's obstructions cover its whole area but a space around each pin
+            assert (shapes - covered - region_of(obstructions.get(metal, []))).is_empty(), metal
+        else:
+            assert ((shapes - covered) ^ region_of(obstructions.get(metal, []))).is_empty(), metal
 
 
 def test_pin_order_follows_ports(tmp_path):

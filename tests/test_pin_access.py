@@ -29,6 +29,10 @@ def signal_pins(tmp_path, name):
             yield pin, metal, width, rects
 
 
+# The bank is a block, whose pins sit at its edges (tests/test_bank_tiler.py).
+ROW_CELLS = sorted(name for name in cells.GENERATORS if not cells.is_block(name))
+
+
 def strip(left, right):
     return [db.Box(round(left / tech.DBU), 0, round(right / tech.DBU), round(1.0 / tech.DBU))]
 
@@ -38,7 +42,7 @@ def box(left, bottom, right, top):
 
 
 # SITE GRID
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+@pytest.mark.parametrize("name", ROW_CELLS)
 def test_signal_pins_reach_a_site_track(tmp_path, name):
     # A composed cell's ports are Metal3 trunks, which the flow's Metal4 grid reaches (below).
     for pin, metal, width, rects in signal_pins(tmp_path, name):
@@ -86,7 +90,7 @@ def test_flow_grid_is_read_from_the_platform(metal):
     assert grid.x_offset == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+@pytest.mark.parametrize("name", ROW_CELLS)
 def test_signal_pins_reach_a_flow_track(tmp_path, name):
     grids = flow_grids()
     for pin, metal, width, rects in signal_pins(tmp_path, name):
@@ -176,7 +180,7 @@ def test_platform_via3_pad_is_read_from_its_lef():
     assert via3_pad() == pytest.approx((0.29, 0.21))
 
 
-@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+@pytest.mark.parametrize("name", ROW_CELLS)
 def test_metal3_ports_keep_a_clear_via3_pad(tmp_path, name):
     # the router's pad is 0.21 um across a 0.20 um trunk, so the trunks beside it must give way somewhere
     for pin, box, others, width in metal3_ports(tmp_path, name):

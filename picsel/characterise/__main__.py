@@ -112,6 +112,8 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", help="only these corners")
     parser.add_argument("--workers", type=int, default=sim.cores())
     parser.add_argument("--seeds", help="folder of Liberty files whose constraint entries start the searches")
+    parser.add_argument("--merge", help="folder of Liberty files whose other cells are kept as they stand; the named "
+                        "cells replace their groups or follow them")
     args = parser.parse_args(argv)
 
     started = time.monotonic()
@@ -128,13 +130,20 @@ def main(argv=None):
         figures = characterise(args.cells, chosen, args.netlists, args.runs, max(1, args.workers), args.seeds)
         Path(args.output).mkdir(parents=True, exist_ok=True)
         for corner in chosen:
-            text = liberty.library(f"picsel_{corner.name}", corner, [models.cell(name) for name in args.cells],
-                                   figures[corner.name], areas, GENERATOR)
+            name, named = f"picsel_{corner.name}", [models.cell(cell) for cell in args.cells]
+            if args.merge:
+                kept = Path(args.merge) / f"{name}.lib"
+                if not kept.is_file():
+                    raise liberty.MergeError(f"no Liberty {kept} to merge into")
+                text = liberty.merged(kept.read_text(), kept, name, corner, named, figures[corner.name], areas,
+                                      GENERATOR, models.cell)
+            else:
+                text = liberty.library(name, corner, named, figures[corner.name], areas, GENERATOR)
             path = Path(args.output) / f"picsel_{corner.name}.lib"
             path.write_text(text)
             print(f"wrote {path}")
     except (sim.CornerError, sim.SimulationError, models.CellError, tables.MeasureError,
-            constraints.ConstraintError, LayoutError, libread.LibertyError) as error:
+            constraints.ConstraintError, LayoutError, libread.LibertyError, liberty.MergeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     sim.LEDGER.write(Path(args.runs) / "ledger.tsv")

@@ -74,6 +74,8 @@ class Cell:
     sets: tuple = ()  # (input condition, stored state): the only states characterised, where given
     grid: dict = field(default_factory=dict)  # related pin: (slews, loads) of its tables, where not the kit's
     pairs: dict = field(default_factory=dict)  # input: its complement pin, which always switches with it
+    rest: dict = field(default_factory=dict)  # inner net: its level at the operating point, for a cell with no outputs
+    decap: bool = False  # a decoupling cell with no signal pins, marked in Liberty as the kit marks its decaps
 
     @property
     def pins(self):
@@ -392,7 +394,18 @@ CPLMUX2 = Cell(
     pairs={"A0": "A0_N", "A1": "A1_N", "S": "S_N"},
 )
 
-CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG, CLKSW, CPLMUX2)}
+# The decap's gates are held through each other's channels: A rests at VSS and B at VDD. Its one state gives the
+# leakage, and nothing else is characterised.
+DECAP = Cell(
+    name="picsel_decap_4",
+    inputs=(),
+    outputs=(),
+    functions={},
+    rest={"a": 0, "b": 1},
+    decap=True,
+)
+
+CELLS = {cell.name: cell for cell in (MUX2I, LATP, LATN, ICG, CLKSW, CPLMUX2, DECAP)}
 
 
 def cell(name):

@@ -130,9 +130,26 @@ def cell_figures(library, source, cell_name):
                         key = (check, f"{pin.name} {edge}", f"{related} {EDGES[edge_word]}")
                         checks[key] = constraint_entry(group, description)
 
-    if not arcs:
+    if not arcs and cell.all("pin"):
         raise DatasheetError(f"{source}: cell {cell_name} has no delay arcs")
-    return {"arcs": arcs, "capacitances": capacitances, "checks": checks}
+    figures = {"arcs": arcs, "capacitances": capacitances, "checks": checks}
+    if not cell.all("pin"):
+        figures["leakage"] = leakage_power(library, source, cell)
+    return figures
+
+
+def leakage_power(library, source, cell):
+    """cell_leakage_power in pW, of a cell with no pins, whose one state it gives."""
+    if library.get("leakage_power_unit") != "1pW":
+        raise DatasheetError(f"{source}: the leakage_power_unit is {library.get('leakage_power_unit')}, not 1pW")
+    value = cell.get("cell_leakage_power")
+    try:
+        found = float(value)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{source}: cell {cell.name} has no cell_leakage_power that is a number") from None
+    if not math.isfinite(found) or found <= 0:
+        raise DatasheetError(f"{source}: cell {cell.name} has a cell_leakage_power of {value}")
+    return found
 
 
 def matched(corners, kind, cell_name):
@@ -198,6 +215,9 @@ def cell_section(cell_name, corners, sites, width, count):
     names = [name for name, _ in corners]
     lines = [f".. begin {cell_name}", "",
              f"The cell is {sites} sites ({width:.2f} um) wide and has {count} devices.", ""]
+    if all("leakage" in figures for _, figures in corners):
+        rows = [["VDD to VSS"] + [f"{figures['leakage']:.1f}" for _, figures in corners]]
+        return lines + list_table("Leakage power (pW)", ["Path"] + names, rows) + [f".. end {cell_name}", ""]
 
     arcs = matched(corners, "arcs", cell_name)
     conditional = any(key[4] for key in arcs)

@@ -1,8 +1,10 @@
 import itertools
+import re
 from collections import defaultdict
 
 import numpy as np
 
+from .. import libread
 from .cells import Arc
 from .constraints import CONSTRAINT_SLEWS
 from .tables import LOADS, SLEWS, grid, quiet_when
@@ -226,10 +228,16 @@ def cell_group(writer, cell, figures, area, grids):
     rows, capacitance, leakage, constraints = figures["rows"], figures["capacitance"], figures["leakage"], figures["constraints"]
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", f"{area:.4f}")
+    if cell.decap:
+        writer.attribute("cell_footprint", "decap", quoted=True)
     if cell.gating:
         writer.attribute("clock_gating_integrated_cell", cell.gating["kind"], quoted=True)
     writer.attribute("cell_leakage_power", f"{np.mean([watts for _, watts in leakage]) / UNIT_LEAKAGE:.6g}")
-    for key, watts in leakage:
+    if cell.decap:
+        for key in ("dont_touch", "dont_use", "is_decap_cell"):
+            writer.attribute(key, "true")
+    states = leakage if cell.pins else []  # a cell with no pins has one state, which cell_leakage_power gives
+    for key, watts in states:
         writer.open("leakage_power ()")
         writer.attribute("value", f"{watts / UNIT_LEAKAGE:.6g}")
         writer.attribute("when", state_when(cell, key), quoted=True)
@@ -337,11 +345,71 @@ def complement_arc(cell, arc):
     return Arc(arc.output, cell.pairs[arc.related], arc.kind, sense, arc.when)
 
 
-def library(name, corner, cells, figures, areas, generator):
+def library(name, corner, cells, figures, areas, generator, kept=None):
+    """The library text; a cell in kept ({name: lines of its group}) is written as those lines."""
     writer = Writer()
     grids = grid_templates(cells)
     header(writer, name, corner, generator, grids)
     for cell in cells:
-        cell_group(writer, cell, figures[cell.name], areas[cell.name], grids)
+        if kept and cell.name in kept:
+            writer.lines += kept[cell.name]
+        else:
+            cell_group(writer, cell, figures[cell.name], areas[cell.name], grids)
     writer.close()
     return writer.text()
+
+
+# MERGING
+
+class MergeError(Exception):
+    pass
+
+
+CELL_START = re.compile(r"^  cell \((\S+)\) \{$")
+
+
+def groups(text, source):
+    """(header lines, {cell name: lines of its group}) of a library that this writer wrote, the cells in file
+    order. The groups must be those that a Liberty reader finds."""
+    try:
+        names = [cell.name for cell in libread.parse(text).all("cell")]
+    except libread.LibertyError as error:
+        error.source = str(source)
+        raise
+    lines = text.split("\n")
+    if lines[-2:] != ["}", ""]:
+        raise MergeError(f"{source} does not end with the library's closing line")
+    header_lines, found, current = [], {}, None
+    for line in lines[:-2]:
+        start = CELL_START.match(line)
+        if current is None and start:
+            current = start[1]
+            if current in found:
+                raise MergeError(f"{source} holds cell {current} twice")
+            found[current] = []
+        if current is None:
+            if found:
+                raise MergeError(f"{source}: {line.strip()!r} lies between cell groups")
+            header_lines.append(line)
+            continue
+        found[current].append(line)
+        if line == "  }":
+            current = None
+    if current is not None or list(found) != names:
+        raise MergeError(f"{source}: the cell groups {' '.join(found)} are not the cells {' '.join(names)} that it holds")
+    return header_lines, found
+
+
+def merged(kept_text, source, name, corner, cells, figures, areas, generator, model):
+    """The library of kept_text with the given cells characterised again: each replaces its group where it has one
+    and follows the kept groups otherwise. The header must come out as the kept one, so that the text is the one a
+    run over every cell writes. model gives the characterisation model of a kept cell's name."""
+    kept_header, kept = groups(kept_text, source)
+    fresh = {cell.name: cell for cell in cells}
+    order = [fresh.get(cell_name) or model(cell_name) for cell_name in kept] + [cell for cell in cells if cell.name not in kept]
+    text = library(name, corner, order, figures, areas, generator,
+                   {cell_name: lines for cell_name, lines in kept.items() if cell_name not in fresh})
+    written_header, _ = groups(text, "the merged library")
+    if written_header != kept_header:
+        raise MergeError(f"the header of {source} is not the one this run writes; characterise every cell")
+    return text

@@ -276,6 +276,7 @@ def leakage(cell, corner, netlist, folder):
     body = bench.circuit() + [sim.OPTIONS]
     names = [f"i(vvdd_{at})" for at in range(len(keys))]
     outputs = [f"v({bench.node(output, at)})" for at in range(len(keys)) for output in cell.outputs]
+    outputs += [f"v(x{at}.{net})" for at in range(len(keys)) for net in cell.rest]
     body += [".control", "op", *(f"print {name}" for name in names + outputs), ".endc"]
     text = sim.run(folder, "leakage", corner, "\n".join(body), (0, 0.0), cell.name, "leakage")
     printed = sim.values(text, names + outputs)
@@ -286,5 +287,9 @@ def leakage(cell, corner, netlist, folder):
             volts = printed[f"v({bench.node(output, at)})"]
             if abs(volts - level * corner.vdd) > SETTLED * corner.vdd:
                 raise MeasureError(f"{cell.name} in state {key}: {output} rests at {volts:.3f} V, not {level * corner.vdd:.2f} V")
+        for net, level in cell.rest.items():
+            volts = printed[f"v(x{at}.{net})"]
+            if abs(volts - level * corner.vdd) > SETTLED * corner.vdd:
+                raise MeasureError(f"{cell.name}: its inner net {net} rests at {volts:.3f} V, not {level * corner.vdd:.2f} V")
         found.append((key, -printed[f"i(vvdd_{at})"] * corner.vdd))
     return found

@@ -1,4 +1,4 @@
-from . import clksw, cplmux2, icg, latn, latp, mux2i
+from . import bank, clksw, cplmux2, decap, icg, latn, latp, mux2i
 from .draw import LayoutError
 
 GENERATORS = {
@@ -8,6 +8,8 @@ GENERATORS = {
     "picsel_icg_1": icg,
     "picsel_clksw_1": clksw,
     "picsel_cplmux2_1": cplmux2,
+    "picsel_decap_4": decap,
+    "picsel_bank4": bank,
 }
 
 
@@ -24,3 +26,7 @@ def draw(name):
 
 def ports(name):
     return generator(name).PORTS
+
+
+def is_block(name):
+    return getattr(generator(name), "BLOCK", False)

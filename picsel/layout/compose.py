@@ -57,6 +57,7 @@ class Row:
         sites = sum(drawing.sites for _, drawing, _ in parts)
         self.drawing = Drawing(name, sites)
         self.instances = {}
+        self.trunks = {}
         leaves = {}
         x = 0.0
         for instance, drawing, mirrored in parts:
@@ -122,12 +123,15 @@ def ceil_to(value, step):
     return -(-value // step) * step
 
 
-def place_stubs(stubs, left, right):
-    """Give each stub an x at least STUB_PITCH from every other, earliest deadline first."""
+def place_stubs(stubs, left, right, blocked=()):
+    """Give each stub an x at least STUB_PITCH from every other, earliest deadline first, and clear of the Metal2
+    columns blocked [(left, right)] in um."""
     pitch = dbu(STUB_PITCH)
+    clear = dbu(WIRE_HALF + tech.MN_SPACE)
     taken = []
     for stub in sorted(stubs, key=lambda stub: (max(stub.landings), min(stub.landings))):
-        xs = [x for x in stub.landings if dbu(left) <= x <= dbu(right)]
+        xs = [x for x in stub.landings if dbu(left) <= x <= dbu(right)
+              and all(x <= dbu(start) - clear or x >= dbu(end) + clear for start, end in blocked)]
         chosen = None
         for x in xs:
             at = bisect.bisect_left(taken, x)
@@ -194,33 +198,53 @@ def span(xs, width, least):
     return left, right
 
 
-def wire(row, nets, ports, tracks=TRACKS):
+def wire(row, nets, ports, tracks=TRACKS, edges=None, columns=None, blocked=(), band=None):
     """Join each net's terminals [(instance, pin)] by a vertical Metal2 stub from a Via1 on each pin to one
-    horizontal Metal3 trunk for the net; a port's trunk is its labelled pin. Returns the tracks and stubs."""
+    horizontal Metal3 trunk for the net; a port's trunk is its labelled pin. A port in edges {port: "left" or
+    "right"} runs its trunk to that side of the row and gets no pin here. Each of columns [(name, net, [x in um])]
+    is a Metal2 column that the caller draws across the row at one of those x; it meets its net's trunk by a
+    Via2, or with net None only passes. Stubs keep clear of the blocked Metal2 columns [(left, right)] in um,
+    and inside band (bottom, top) in um where one is given.
+    Returns the tracks and stubs, and keeps the trunks in row.trunks."""
     drawing = row.drawing
+    edges, columns = edges or {}, columns or []
+    joined = {net for _, net, _ in columns}
     stubs = []
     for net, terminals in nets.items():
-        if len(terminals) < (1 if net in ports else 2):
+        if len(terminals) + (net in joined) < (1 if net in ports else 2):
             raise LayoutError(f"net {net} of {drawing.name} has too few terminals")
         for instance, pin in terminals:
             found = landings(row.pin(instance, pin))
             if not found:
                 raise LayoutError(f"pin {pin} of {instance} holds no Via1 landing")
             stubs.append(Stub(net, (instance, pin), found))
-    unknown = set(ports) - set(nets)
+    for name, net, xs in columns:
+        if net is not None and net not in nets:
+            raise LayoutError(f"column {name} of {drawing.name} joins {net}, which is no net of the row")
+        stubs.append(Stub(net, (None, f"{name} column"), {dbu(x): [] for x in xs}))
+    unknown = (set(ports) | set(edges)) - set(nets)
     if unknown:
         raise LayoutError(f"ports {' '.join(sorted(unknown))} of {drawing.name} have no net")
-    place_stubs(stubs, EDGE, drawing.width - EDGE)
+    place_stubs(stubs, EDGE, drawing.width - EDGE, blocked)
 
     by_net = {}
     for stub in stubs:
-        by_net.setdefault(stub.net, []).append(stub)
+        if stub.net is not None:
+            by_net.setdefault(stub.net, []).append(stub)
     spans = {net: span([stub.x for stub in group], drawing.width, PORT_TRUNK if net in ports else MIN_WIRE)
              for net, group in by_net.items()}
+    for net, side in edges.items():
+        left, right = spans[net]
+        if side == "left":
+            spans[net] = (0, max(right, dbu(PORT_TRUNK)))
+        elif side == "right":
+            spans[net] = (min(left, dbu(drawing.width - PORT_TRUNK)), dbu(drawing.width))
+        else:
+            raise LayoutError(f"port {net} of {drawing.name} is on side {side!r}, not left or right")
     # A port with one terminal has the shortest trunk, which trunks on its own track can box in, so it keeps a
     # pad clear beside it. The longer port trunks reach open track at an end.
     pads = {}
-    for net in (net for net in ports if len(by_net[net]) == 1):
+    for net in (net for net in ports if len(by_net[net]) == 1 and net not in edges):
         left, right = spans[net]
         half = dbu(PAD_HALF)
         centres = sorted(range(left + half, right - half + 1, dbu(PAD_STEP)), key=lambda x: (abs(2 * x - left - right), x))
@@ -231,14 +255,20 @@ def wire(row, nets, ports, tracks=TRACKS):
     for net, group in by_net.items():
         track = dbu(track_of[net])
         for stub in group:
-            stub.y = min(stub.landings[stub.x], key=lambda y: (abs(y - track), y))
-            draw_stub(drawing, stub.x, stub.y, track)
+            if stub.landings[stub.x]:
+                stub.y = min(stub.landings[stub.x], key=lambda y: (abs(y - track), y))
+                draw_stub(drawing, stub.x, stub.y, track, band and (dbu(band[0]), dbu(band[1])))
+            else:
+                stub.y = track
+                drawing.rect("Via2", um(stub.x - dbu(VIA_HALF)), um(track - dbu(VIA_HALF)),
+                             um(stub.x + dbu(VIA_HALF)), um(track + dbu(VIA_HALF)))
         left, right = spans[net]
         trunks[net] = db.Box(left, track - dbu(WIRE_HALF), right, track + dbu(WIRE_HALF))
         drawing.rect("Metal3", um(left), um(track - dbu(WIRE_HALF)), um(right), um(track + dbu(WIRE_HALF)))
+    row.trunks = trunks
 
     # PORT WINDOWS
-    for net in ports:
+    for net in (net for net in ports if net not in edges):
         left, right = window(trunks, net, drawing.width)
         box = trunks[net]
         drawing.rect("Metal3.pin", um(left), um(box.bottom), um(right), um(box.top))
@@ -270,14 +300,21 @@ def window(trunks, net, width):
     return max(box.right - length, box.left), box.right
 
 
-def draw_stub(drawing, x, y, track):
-    """Via1 at (x, y), Metal2 from it to the track, and Via2 there (dbu in, um drawn)."""
+def draw_stub(drawing, x, y, track, band=None):
+    """Via1 at (x, y), Metal2 from it to the track, and Via2 there (dbu in, um drawn). A short stub grows to the
+    least area about its middle, or inside band (bottom, top) in dbu where one is given."""
     via, half, end = dbu(VIA_HALF), dbu(WIRE_HALF), dbu(WIRE_END)
     bottom, top = min(y, track) - end, max(y, track) + end
     short = dbu(MIN_WIRE) - (top - bottom)
     if short > 0:
         bottom -= short // 2 // 5 * 5
         top = bottom + dbu(MIN_WIRE)
+        if band and bottom < band[0]:
+            bottom, top = band[0], band[0] + dbu(MIN_WIRE)
+        if band and top > band[1]:
+            bottom, top = band[1] - dbu(MIN_WIRE), band[1]
+    if band and (bottom < band[0] or top > band[1]):
+        raise LayoutError(f"a stub at x {um(x)} um leaves its band")
     drawing.rect("Via1", um(x - via), um(y - via), um(x + via), um(y + via))
     drawing.rect("Metal2", um(x - half), um(bottom), um(x + half), um(top))
     drawing.rect("Via2", um(x - via), um(track - via), um(x + via), um(track + via))

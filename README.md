@@ -14,8 +14,10 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_icg_1 | GCLK = CLK & E, where E follows GATE while CLK = 0 (Liberty latch_posedge) | 16 | 14 sites, 6.72 um |
 | picsel_clksw_1 | glitch-free clock switch, Y follows CLK0 while S = 0 and CLK1 while S = 1 | 122 | 99 sites, 47.52 um |
 | picsel_cplmux2_1 | X = S ? A1 : A0 and X_N = !X, CPL multiplexer with dual-rail inputs | 10 | 11 sites, 5.28 um |
+| picsel_decap_4 | decoupling capacitance between VDD and VSS | 2 | 4 sites, 1.92 um |
+| picsel_bank4 | four channels of clock switch, enable synchroniser and clock gate (a block) | 696 | 70.56 um by 15.56 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit, its phase bench and its settled-turn-off bench switch_held, which pulls the turning-off path's Q low across a fall of the other clock and holds each master at its balance point across its closing edge. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage, the X2 drives, the decap and the four-channel bank) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit, its phase bench and its settled-turn-off bench switch_held, which pulls the turning-off path's Q low across a fall of the other clock and holds each master at its balance point across its closing edge. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. picsel_decap_4 is an NMOS and a PMOS gate capacitor whose gates are held through each other's channels, and its bench decap measures its capacitance and leakage beside sg13g2_decap_4's. picsel_bank4 is tiled from these cells by picsel/layout/bank.py, four channel rows that each hold a switch, the enable synchroniser (picsel_latn_1 then picsel_latp_1 on the switched clock), a clock gate and two decaps. doc/bank.rst gives its floorplan and checks. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage and the X2 drives) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
@@ -30,7 +32,12 @@ Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. pi
 | Y | picsel_clksw_1 | output, on Metal3 |
 | A0, A0_N, A1, A1_N, S, S_N | picsel_cplmux2_1 | input, in complementary pairs |
 | X, X_N | picsel_cplmux2_1 | output |
-| VDD, VSS | every cell | supply, on the Metal1 rails |
+| VDD, VSS | every row cell | supply, on the Metal1 rails |
+| CLK0, CLK1, S[3:0] | picsel_bank4 | input, on Metal2 at the bottom edge |
+| RESET_B[3:0] | picsel_bank4 | input, on Metal3 at the left edge |
+| EN[3:0] | picsel_bank4 | input, on Metal3 at the right edge |
+| GCLK[3:0] | picsel_bank4 | output, on Metal3 at the right edge |
+| VDD, VSS | picsel_bank4 | supply, on two Metal2 straps from the bottom edge to the top |
 
 ## Build and test
 
@@ -47,7 +54,7 @@ Characterisation runs a pool of workers, one for each core, each job with one ng
 PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the design's config.mk, as block/config.mk does. Run `make views` first, because the GDS is built and not committed. Set PICSEL_HOME to this repository and list the cells the design instances.
 
     export PICSEL_HOME = /path/to/picsel
-    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1
+    PICSEL_CELLS = picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1 picsel_decap_4
     export ADDITIONAL_LEFS += $(foreach cell,$(PICSEL_CELLS),$(PICSEL_HOME)/lef/$(cell).lef)
     export ADDITIONAL_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
     export ADDITIONAL_TYP_LIBS += $(PICSEL_HOME)/lib/picsel_typ_1p20V_25C.lib
@@ -56,7 +63,11 @@ PICSEL cells go into an ihp-sg13g2 design of OpenROAD-flow-scripts through the d
     export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
     export DONT_USE_CELLS += $(PICSEL_CELLS)
 
-The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog, and DONT_USE_CELLS keeps ABC from mapping logic onto them: it reads picsel_clksw_1's Y as an AND-OR gate of its internal nodes. A design with the switch gives each selected clock a generated clock on its Y, and TritonCTS then needs its clock nets named in CTS_ARGS, because it stops when two clocks share a root net. picsel_cplmux2_1 takes each complement from the design, as block/picsel_slice.v makes each one with a kit inverter of its own, and its cpl_sf bench drives the cell with one rail of each pair an inverter ahead of the other. doc/block.rst describes the block that the sign-off routes.
+The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, while ADDITIONAL_LIBS only marks the cells as black boxes in synthesis, so both are needed. ADDITIONAL_SLOW_LIBS is read only where CORNERS is set, and PICSEL has no fast corner yet. The cells are instanced by name in the design's Verilog, and DONT_USE_CELLS keeps ABC from mapping logic onto them: it reads picsel_clksw_1's Y as an AND-OR gate of its internal nodes. A design with the switch gives each selected clock a generated clock on its Y, and TritonCTS then needs its clock nets named in CTS_ARGS, because it stops when two clocks share a root net. picsel_cplmux2_1 takes each complement from the design, as block/picsel_slice.v makes each one with a kit inverter of its own, and its cpl_sf bench drives the cell with one rail of each pair an inverter ahead of the other. picsel_decap_4 is placed by the flow's tap step: a TAPCELL_TCL that calls the platform's `cut_rows` and then `tapcell -tapcell_master picsel_decap_4 -distance 25` puts it into every row, as block/tapcell.tcl does. doc/block.rst describes the block that the sign-off routes.
+
+### Placing the bank
+
+picsel_bank4 is a block (LEF CLASS BLOCK) and goes in as a macro, with lef/picsel_bank4.lef in ADDITIONAL_LEFS and build/gds/picsel_bank4.gds in ADDITIONAL_GDS, instanced by name and placed by hand or by MACRO_PLACEMENT_TCL. Its wells are tied inside, and its boundary takes in its NWell and its outer half rails, so rows of standard cells may run up to it. Bit k of S, EN, RESET_B and GCLK belongs to channel k, which is row k counted from the bottom edge. The LEF obstructs Metal1 to Metal3 over the whole block except a space around each pin, so the power grid reaches VDD and VSS on Metal2 at the bottom or top end of their straps, and the signal pins only from outside the block. The bank has no Liberty, so static timing treats it as a black box, and its timing comes from its bench. RESET_B[3:0] must all be held low at power-up, and S[k] must stay put for at least four cycles of the slower clock plus 1 ns. The bank has not yet been placed in a routed design here.
 
 ## Sign-off
 
@@ -73,10 +84,10 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 | picsel/libcompare.py | the comparison of one cell's tables and figures in two Liberty files, entry by entry |
 | picsel/stages.py | the printer of CI's stage times and of the sign-off's check times |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
-| picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, and the study's bench and table writer |
+| picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, the decap's bench, and the study's bench and table writer |
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
-| verilog/ | Verilog models with specify delays, generated from verilog/behaviour/ |
+| verilog/ | Verilog models with specify delays, and the bank's structural model, which takes its delays from the cells it instances, generated from verilog/behaviour/ |
 | block/ | OpenROAD-flow-scripts design of the routed clock slice |
 | signoff/ | sign-off configuration, specification and pending list |
 | tests/ | own tests, their cases and the planted faults |
