@@ -491,8 +491,7 @@ compiles it with the leaf models. The bank has no Liberty, and the sign-off's
 liberty and arcs checks have nothing of it to judge.
 
 The logic check's own tour of the bank simulated a transient of 1.8 us on the
-extracted 696 devices at each corner, and it was stopped after 11 minutes,
-about a fifth of the way. The bank's [[cell]] therefore gives it 54 vectors of
+extracted 696 devices at each corner, and it was stopped after 11 minutes. The bank's [[cell]] therefore gives it 54 vectors of
 1 ns. Every channel starts from reset on its clock, then channel 0 hands over
 from CLK0 to CLK1 and channel 1 back, channel 2 is enabled and channel 3
 disabled, and channel 2 is reset alone while the others run. The clocks take
@@ -501,9 +500,13 @@ vectors leave out S and EN changes near a clock edge, a stopped clock, and
 every state that the sequence does not reach. bank_phase is to cover the
 changes at any phase.
 
-The sign-off run of the working tree on 21 December 2026 (eight cores, before
-the commit that adds the bank) gave these items for the bank. The seconds are
-from a run of the same checks with a configuration that holds the bank alone.
+The clean-clone .ci/run of commit 65bcbcc on two cores (taskset, empty HOME,
+21 December 2026) gave these items for the bank. The sign-off reports seconds
+by check and not by cell, so the seconds below are from a run of the same
+checks with a configuration that holds the bank alone, on eight cores. On two
+cores that run took 182 s, in which drc waited behind the two corners of logic
+(180 s of wall time and 358 s of CPU), and ``signoff extract`` of the bank took
+2.3 s.
 
 .. list-table::
    :header-rows: 1

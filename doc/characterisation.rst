@@ -422,3 +422,14 @@ switch_phase's growth to about 170 device-us, switch_dip and switch_held at
 about 80 and their two fault runs, and the bank's drc, lvs, pex and logic, about
 2,300 CPU seconds more in all, so the sign-off rather than characterisation is
 the stage most at risk.
+
+The clean-clone .ci/run of commit 65bcbcc, which adds picsel_decap_4 and
+picsel_bank4, took 2,054 s (3,697 CPU seconds) under taskset on two cores with
+an empty HOME on 21 December 2026, with the rest of the machine nearly idle:
+characterisation 674 s (1,327 CPU, 1,308 s of ngspice for the same 536.4
+device-us), the tests and the block side by side 224 s, and the sign-off
+1,107 s (1,962 CPU). The sign-off is 216 to 236 s and 442 to 485 CPU seconds
+over the three runs above. In it logic took 714 s, against 489 to 552 s, since
+the bank's 54 vectors of 1 ns on 696 devices (37.6 device-us a corner) take
+180 s of wall time on two cores alone. The decap's bench simulates 0.04
+device-us a corner.

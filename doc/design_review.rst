@@ -101,7 +101,7 @@ Limits, errors and mode changes
        sign-off's logic check of picsel_latp_1 (its transistors against its
        Verilog model at both corners, reset while the latch is transparent
        included) passes in ``signoff run signoff/picsel.toml``. The
-       bank_start row is not built yet and comes with picsel_bank4.
+       bank_start row is not built yet and comes with bank_phase.
    * - L2
      - A latch's setup is against its closing edge, after which there is no
        clock-to-output delay to push out. A clock-gate hold failure can clip
@@ -145,8 +145,9 @@ Limits, errors and mode changes
      - Each channel synchronises EN to its switched clock with two latches
        before the clock gate, and bank_phase moves EN as well as S. R6 changes
        the order of the two latches.
-     - Not built yet. The bank_runt row of bank_phase when picsel_bank4 is
-       built.
+     - Partly built. picsel_bank4 synchronises EN[k] with picsel_latn_1 and
+       picsel_latp_1 on SWCLKk, matched by lvs. The bank_runt row comes with
+       bank_phase.
    * - L5
      - Metastability offsets measured from the clock pins miss the master's
        real closing point, which the enable gate's delay moves.
@@ -310,8 +311,12 @@ part is built.
      - medium
      - The bank has RESET_B[3:0], one for each channel's switch and enable
        synchroniser, and all four are held low at power-up.
-     - Not built yet (bank). Pending as
-       ``unbuilt:case:bank_reset_per_channel``.
+     - Built in picsel_bank4, whose lvs matches four RESET_B bits, one for
+       each channel's switch and enable latches. The sign-off's logic check
+       of the bank resets channel 2 alone while the other three run, and its
+       GCLK bits agree with the structural model at both corners (clean-clone
+       .ci/run of commit 65bcbcc). bank_start, which holds all four low at
+       power-up, comes with bank_phase.
    * - R5
      - The metastability points are aimed with another circuit (the one-path
        bench with another time step). A shift of more than 10 ps puts all six
@@ -331,14 +336,18 @@ part is built.
      - EN goes into picsel_latn_1, then picsel_latp_1, then picsel_icg_1,
        which gives a whole period to resolve with the same devices and the
        same start-up cycle count.
-     - Not built yet (bank). Pending as ``unbuilt:case:bank_en_sync_order``.
+     - Built in picsel_bank4 and its schematic (picsel_latn_1, then
+       picsel_latp_1, then picsel_icg_1, all on SWCLKk), matched by lvs, and
+       held by tests/test_bank_schematic.py and the tiler's net list in
+       tests/test_bank_tiler.py.
 
 Review of the changed switch and bank
 -------------------------------------
 
 These are the findings of *Design review of the first plan*, section "Review
 of the changed switch and bank". The switch is built and judged by
-switch_phase at both corners. The bank is not built yet.
+switch_phase at both corners. The bank is tiled and passes drc, lvs, pex, lef
+and logic, and its bench bank_phase is not written yet.
 
 .. list-table::
    :header-rows: 1
@@ -484,8 +493,8 @@ Review of the held masters and the bank's bench
 These are the findings of *Design review of the first plan*, section "Review
 of the held masters and the bank's bench". The switch's bench switch_held is
 built (*Clock switch and bank*, section "Settled-turn-off bench"). The bank is
-not built yet, so H3 to H5 stand as rows of the bank's cases on
-signoff/pending.
+tiled and its bench is not written yet, so H3 and H5 stand as rows of the bank's
+cases on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -544,8 +553,11 @@ signoff/pending.
      - low
      - Row widths are read from the leaf LEFs, and the decap count follows
        from them.
-     - Not built yet (bank): ``unbuilt:case:bank_row_widths``, for the
-       tiler's own tests and the bank's LEF.
+     - picsel/layout/bank.py reads each cell's width from build/lef/ and
+       refuses a LEF that disagrees with the drawing. tests/test_bank_tiler.py
+       pads rows of unequal content and fails a row off the decap grid. The
+       rows are 138 sites of logic and two decaps, and the bank's LEF is
+       70.56 um by 15.56 um.
    * - H5
      - The bank's held enable latch, picsel_latn_1, closes on the switched
        clock's rise, so a release a quarter into the low phase tests nothing.

@@ -160,36 +160,32 @@ def test_lef_is_a_block_with_the_ports_in_order():
     assert order == list(bank.PORTS)
 
 
-def test_block_label_on_a_pin_shape_of_no_port_fails(tmp_path):
+def one_pin_block(tmp_path, metal, wire, pin, label, boundary):
+    """A block of one wire with a pin shape and a label, written to GDS; boxes in um."""
     drawing = bank.Drawing("block", 0)
-    drawing.rect("Metal3", 0, 0, 2.0, 0.2)
-    drawing.rect("Metal3.pin", 0, 0, 1.0, 0.2)
-    drawing.text("Metal3.text", "Q", 0.5, 0.1)
-    drawing.rect("prBoundary", 0, 0, 2.0, 1.0)
+    drawing.rect(metal, *wire)
+    drawing.rect(f"{metal}.pin", *pin)
+    drawing.text(f"{metal}.text", *label)
+    drawing.rect("prBoundary", *boundary)
     drawing.write(tmp_path / "block.gds")
+    return tmp_path / "block.gds"
+
+
+def test_block_label_on_a_pin_shape_of_no_port_fails(tmp_path):
+    gds = one_pin_block(tmp_path, "Metal3", (0, 0, 2.0, 0.2), (0, 0, 1.0, 0.2), ("Q", 0.5, 0.1), (0, 0, 2.0, 1.0))
     with pytest.raises(LayoutError, match="which is no port"):
-        lef.abstract(tmp_path / "block.gds", {"A": "INPUT"}, block=True)
+        lef.abstract(gds, {"A": "INPUT"}, block=True)
 
 
 def test_block_with_metal_outside_its_boundary_fails(tmp_path):
-    drawing = bank.Drawing("block", 0)
-    drawing.rect("Metal2", 0, 0, 0.2, 1.2)
-    drawing.rect("Metal2.pin", 0, 0, 0.2, 0.5)
-    drawing.text("Metal2.text", "A", 0.1, 0.25)
-    drawing.rect("prBoundary", 0, 0, 2.0, 1.0)
-    drawing.write(tmp_path / "block.gds")
+    gds = one_pin_block(tmp_path, "Metal2", (0, 0, 0.2, 1.2), (0, 0, 0.2, 0.5), ("A", 0.1, 0.25), (0, 0, 2.0, 1.0))
     with pytest.raises(LayoutError, match="outside its boundary"):
-        lef.abstract(tmp_path / "block.gds", {"A": "INPUT"}, block=True)
+        lef.abstract(gds, {"A": "INPUT"}, block=True)
 
 
 def test_block_obstruction_keeps_a_space_around_each_pin(tmp_path):
-    drawing = bank.Drawing("block", 0)
-    drawing.rect("Metal2", 1.0, 0, 1.2, 1.8)
-    drawing.rect("Metal2.pin", 1.0, 0, 1.2, 0.5)
-    drawing.text("Metal2.text", "A", 1.1, 0.25)
-    drawing.rect("prBoundary", 0, 0, 2.0, 2.0)
-    drawing.write(tmp_path / "block.gds")
-    _, _, pins, obstructions = lef.abstract(tmp_path / "block.gds", {"A": "INPUT"}, block=True)
+    gds = one_pin_block(tmp_path, "Metal2", (1.0, 0, 1.2, 1.8), (1.0, 0, 1.2, 0.5), ("A", 1.1, 0.25), (0, 0, 2.0, 2.0))
+    _, _, pins, obstructions = lef.abstract(gds, {"A": "INPUT"}, block=True)
     assert pins["A"] == [("Metal2", [db.Box(dbu(1.0), 0, dbu(1.2), dbu(0.5))])]
     blocked = db.Region()
     for metal, boxes in obstructions:
@@ -201,3 +197,12 @@ def test_block_obstruction_keeps_a_space_around_each_pin(tmp_path):
     assert (blocked & clear).is_empty()
     assert not (blocked & db.Region(db.Box(dbu(1.0), dbu(0.5), dbu(1.2), dbu(1.8)))).is_empty()
     assert not (blocked & db.Region(db.Box(0, 0, dbu(1.0) - space, dbu(2.0)))).is_empty()
+
+
+@pytest.mark.parametrize("bit", range(bank.CHANNELS))
+def test_select_column_ends_in_its_own_row(built, bit):
+    layout, cell = built
+    pin = pin_shapes(layout, cell, f"S[{bit}]", "Metal2")
+    column = db.Region(cell.shapes(layout.find_layer(*tech.LAYERS["Metal2"]))).merged().interacting(pin)
+    bottom = dbu(tech.RAIL_HALF + bit * tech.ROW_HEIGHT)
+    assert bottom < column.bbox().top < bottom + dbu(tech.ROW_HEIGHT)
