@@ -1,8 +1,8 @@
 CELLS := picsel_mux2i_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_clksw_1 picsel_cplmux2_1 picsel_decap_4
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-STUDY_KIT_CELLS := sg13g2_mux2_1 sg13g2_lgcp_1
-STRUCTURAL := picsel_bank4
-DECAP_KIT_CELLS := sg13g2_decap_4
+BLOCKS := picsel_bank4
+BANK_CELLS := picsel_clksw_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_decap_4
+KIT_CELLS := sg13g2_mux2_1 sg13g2_lgcp_1 sg13g2_decap_4
 
 BASE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 VENV := build/venv
@@ -13,11 +13,10 @@ CONFIG := signoff/picsel.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
-EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(STUDY_KIT_CELLS:%=build/extracted/%.spice) \
-  $(DECAP_KIT_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/picsel_%.lib)
 TYPICAL := build/lib/picsel_typ_1p20V_25C.lib
-MODELS := $(CELLS:%=build/verilog/%.v) $(STRUCTURAL:%=build/verilog/%.v)
+MODELS := $(CELLS:%=build/verilog/%.v) $(BLOCKS:%=build/verilog/%.v)
 LAYOUT_SOURCES := picsel/__init__.py $(wildcard picsel/layout/*.py)
 MODEL_WRITER := picsel/characterise/verilog.py picsel/libread.py
 DATASHEET_WRITER := picsel/characterise/datasheet.py picsel/characterise/verilog.py picsel/libread.py picsel/layout/area.py picsel/layout/tech.py
@@ -37,13 +36,13 @@ all: views extract lib verilog datasheet block signoff
 
 views: netlists gds lef
 
-netlists: $(NETLISTS) $(STRUCTURAL:%=build/netlist/%.spice)
+netlists: $(NETLISTS) $(BLOCKS:%=build/netlist/%.spice)
 
-gds: $(GDS) $(STRUCTURAL:%=build/gds/%.gds)
+gds: $(GDS) $(BLOCKS:%=build/gds/%.gds)
 
-lef: $(LEFS) $(STRUCTURAL:%=build/lef/%.lef)
+lef: $(LEFS) $(BLOCKS:%=build/lef/%.lef)
 
-extract: $(EXTRACTED) $(STRUCTURAL:%=build/extracted/%.spice)
+extract: $(EXTRACTED) $(BLOCKS:%=build/extracted/%.spice)
 
 venv: $(VENV)/.installed
 
@@ -62,7 +61,7 @@ build/netlist/%.spice: schematics/%.sch schematics/%.sym schematics/netlist.sh s
 build/netlist/picsel_clksw_1.spice: $(foreach cell,picsel_latp_1 picsel_latn_1,schematics/$(cell).sch schematics/$(cell).sym)
 
 # The bank's takes in the switch's and those of the other cells in its channels.
-build/netlist/picsel_bank4.spice: $(foreach cell,picsel_clksw_1 picsel_latp_1 picsel_latn_1 picsel_icg_1 picsel_decap_4,schematics/$(cell).sch schematics/$(cell).sym)
+build/netlist/picsel_bank4.spice: $(foreach cell,$(BANK_CELLS),schematics/$(cell).sch schematics/$(cell).sym)
 
 # LAYOUT
 build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
@@ -70,7 +69,7 @@ build/gds/%.gds: $(LAYOUT_SOURCES) | $(VENV)/.installed
 	$(PYTHON) -m picsel.layout gds $* $@
 
 # The bank's tiler takes its rows' widths from the LEFs of the cells in them.
-build/gds/picsel_bank4.gds: $(foreach cell,picsel_clksw_1 picsel_latn_1 picsel_latp_1 picsel_icg_1 picsel_decap_4,build/lef/$(cell).lef)
+build/gds/picsel_bank4.gds: $(BANK_CELLS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds picsel/layout/lef.py | $(VENV)/.installed
 	@mkdir -p $(@D)
@@ -96,8 +95,8 @@ $(LIBS) &: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CHARA
 build/verilog/%.v: verilog/behaviour/%.v $(TYPICAL) $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog $(TYPICAL) verilog/behaviour build/verilog $*
 
-# A structural model takes its delays from the models of the cells it instances, so it needs no Liberty.
-$(STRUCTURAL:%=build/verilog/%.v): build/verilog/%.v: verilog/behaviour/%.v $(MODEL_WRITER) | $(VENV)/.installed
+# A block's structural model takes its delays from the models of the cells it instances, so it needs no Liberty.
+$(BLOCKS:%=build/verilog/%.v): build/verilog/%.v: verilog/behaviour/%.v $(MODEL_WRITER) | $(VENV)/.installed
 	$(PYTHON) -m picsel.characterise.verilog --structural verilog/behaviour build/verilog $*
 
 # DATASHEET

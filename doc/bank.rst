@@ -462,7 +462,7 @@ half rails (0.22 um), so the bank is 70.56 um by 15.56 um. Its LEF is CLASS
 BLOCK. Each pin is the part of its net under the pin shapes (the bottom 1 um
 of a column, the 1 um of a trunk at its edge, the whole of a strap). The
 obstructions cover the whole block on Metal1 to Metal3 except the minimum
-space around each pin, which holds no other metal.
+space around each pin, in which only the pin's own wire continues.
 
 .. list-table::
    :header-rows: 1

@@ -426,6 +426,17 @@ class CornerError(Exception):
     pass
 
 
+def kit_library():
+    """The kit's standard-cell folder (libs.ref/sg13g2_stdcell)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    if not folder.is_dir():
+        raise CornerError(f"no ihp-sg13g2 standard cells under {folder}")
+    return folder
+
+
 def model_folder():
     root = os.environ.get("PDK_ROOT")
     if not root:

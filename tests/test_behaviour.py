@@ -65,7 +65,8 @@ def simulate(model, cell, folder, leaves=BEHAVIOUR):
             pytest.fail(f"no model {path}")
 
     program = folder / f"{cell}.vvp"
-    command = [iverilog, "-gspecify", "-Wall", "-o", str(program), *map(str, models), str(BENCHES / f"{cell}_bench.v")]
+    command = [iverilog, "-gspecify", "-Wall", "-I", str(BENCHES), "-o", str(program), *map(str, models),
+               str(BENCHES / f"{cell}_bench.v")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     result = subprocess.run([vvp, "-n", str(program)], capture_output=True, text=True)

@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -18,6 +17,7 @@ CORNERS = sim.load_corners(ROOT / "signoff" / "picsel.limits.toml")
 TYPICAL = CORNERS["typ_1p20V_25C"]
 VDD = TYPICAL.vdd
 EPSILON_0 = 8.8541878128e-12
+KIT_LEF = sim.kit_library() / "lef" / "sg13g2_stdcell.lef"
 
 
 def built(path):
@@ -28,7 +28,7 @@ def built(path):
 
 def members():
     return decap.members(built(EXTRACTED / f"{decap.CELL}.spice"), built(EXTRACTED / f"{decap.KIT}.spice"),
-                         ROOT / "lef" / f"{decap.CELL}.lef", decap.kit_lef())
+                         ROOT / "lef" / f"{decap.CELL}.lef", KIT_LEF)
 
 
 def operating_text(**changes):
@@ -71,7 +71,7 @@ def a_held_high(tmp_path):
 
 def test_bench_refuses_a_netlist_with_a_high(a_held_high, tmp_path):
     chosen = decap.members(a_held_high, built(EXTRACTED / f"{decap.KIT}.spice"), ROOT / "lef" / f"{decap.CELL}.lef",
-                           decap.kit_lef())
+                           KIT_LEF)
     with pytest.raises(BenchError, match=r"A at 1\.200 V"):
         decap.run(chosen, TYPICAL, tmp_path / "run")
 
@@ -186,7 +186,7 @@ def test_ratios_are_ours_over_the_kits(ours, kit):
 def oxide(device):
     """Cox in F/m2 from the toxo and epsroxo of every model card of the device in the kit's low-voltage MOS
     parameters, which must agree."""
-    path = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_parm.lib"
+    path = sim.model_folder() / "sg13g2_moslv_parm.lib"
     text = path.read_text()
     thickness = set(re.findall(rf"\btoxo\s*=\s*'([0-9.eE+-]+)\*sg13g2_lv_{device}_toxo'", text))
     assert len(thickness) == 1, f"{path}: toxo of sg13_lv_{device} is {thickness or 'not found'}"

@@ -12,7 +12,7 @@ BLOCK = True
 CHANNELS = 4
 LEF_FOLDER = Path("build/lef")
 DECAP = "picsel_decap_4"
-DECAPS_LEAST = 2          # decaps that end the widest row
+DECAPS_LEAST = 2          # decaps that end the widest row, one under each supply strap
 
 PORTS = {"CLK0": "INPUT", "CLK1": "INPUT"}
 for _field, _direction in (("S", "INPUT"), ("EN", "INPUT"), ("RESET_B", "INPUT"), ("GCLK", "OUTPUT")):
@@ -95,14 +95,18 @@ def clksw_kind(kind):
     return {"latp": "picsel_latp_1", "latn": "picsel_latn_1"}.get(kind, kind)
 
 
-def straps(width):
-    """x spans (um) of the VSS and VDD straps, over the last decaps of a row of the given width."""
-    pitch = 4 * tech.SITE_WIDTH
-    vss_centre = round(width - 1.5 * pitch, 3)
-    vdd_centre = round(width - 0.5 * pitch, 3)
+def straps(width, decap):
+    """x spans (um) of the VSS and VDD straps, over the last two decaps (decap um wide) of a row of the given width."""
+    vss_centre = round(width - 1.5 * decap, 3)
+    vdd_centre = round(width - 0.5 * decap, 3)
     half = STRAP_WIDTH / 2
     return {"VSS": (round(vss_centre - half, 3), round(vss_centre + half, 3)),
             "VDD": (round(vdd_centre - half, 3), round(vdd_centre + half, 3))}
+
+
+def joins(name, bit):
+    """Whether the Metal2 column name meets a trunk in channel bit: a clock in every row, a select in its own."""
+    return name in ("CLK0", "CLK1") or name == f"S[{bit}]"
 
 
 def columns(row, bit):
@@ -116,25 +120,24 @@ def columns(row, bit):
         end = min(row.instances[last].x + row.instances[last].drawing.width, row.drawing.width - EDGE_CLEAR)
         count = int(round((end - start) / tech.GRID))
         xs = [round(start + index * tech.GRID, 3) for index in range(count + 1)]
-        joined = name if field in ("CLK0", "CLK1") or name == f"S[{bit}]" else None
-        found.append((name, joined, xs))
+        found.append((name, name if joins(name, bit) else None, xs))
     return found
 
 
-def channel(bit, drawings, decaps, tracks=TRACKS):
+def channel(bit, drawings, decaps):
     """One channel row, wired, in its own frame."""
     row = Row(f"{NAME}_channel{bit}", channel_parts(drawings, decaps))
     nets = channel_nets(bit)
     edges = {f"{field}[{bit}]": side for field, side in SIDES.items()}
-    row.tracks, row.stubs = wire(row, nets, list(edges), tracks=tracks, edges=edges, columns=columns(row, bit),
-                                 blocked=list(straps(row.drawing.width).values()), band=BAND)
+    row.tracks, row.stubs = wire(row, nets, list(edges), tracks=TRACKS, edges=edges, columns=columns(row, bit),
+                                 blocked=list(straps(row.drawing.width, drawings[DECAP].width).values()), band=BAND)
     return row
 
 
 class Bank:
     """Four channel rows, alternate rows flipped so that neighbours share a rail, joined by Metal2 columns."""
 
-    def __init__(self, folder=LEF_FOLDER, least=DECAPS_LEAST):
+    def __init__(self, folder=LEF_FOLDER):
         drawings = leaf_drawings()
         for cell, drawing in drawings.items():
             if cell.startswith("picsel_") and sites(cell, folder) != drawing.sites:
@@ -144,14 +147,15 @@ class Bank:
         if drawn != switch:
             raise LayoutError(f"the switch's parts take {drawn} sites and its LEF {switch}")
         content = switch + sum(sites(cell, folder) for _, cell in CHANNEL)
-        self.decaps = pad({bit: content for bit in range(CHANNELS)}, sites(DECAP, folder), least)
+        self.decaps = pad({bit: content for bit in range(CHANNELS)}, sites(DECAP, folder))
         self.rows = [channel(bit, drawings, self.decaps[bit]) for bit in range(CHANNELS)]
         self.row_width = self.rows[0].drawing.width
+        self.decap_width = drawings[DECAP].width
         found = [{name: column_x(row, name) for name in COLUMNS} for row in self.rows]
         if any(places != found[0] for places in found):
             raise LayoutError(f"the Metal2 columns lie at different places in the rows: {found}")
         self.columns = found[0]
-        self.draw()
+        self.drawing = self.draw()
 
     def draw(self):
         # The frame's well and rails stick out of the rows; the bank's boundary takes them in.
@@ -161,7 +165,6 @@ class Bank:
         self.height = round(height + 2 * margin_y, 3)
         drawing = Drawing(NAME, 0)
         drawing.width = self.width
-        self.drawing = drawing
         leaves = {}
         for bit, row in enumerate(self.rows):
             if bit % 2:
@@ -173,7 +176,7 @@ class Bank:
 
         # INPUT COLUMNS
         for name, x in self.columns.items():
-            joined = [row for bit, row in enumerate(self.rows) if name in ("CLK0", "CLK1") or name == f"S[{bit}]"]
+            joined = [row for bit, row in enumerate(self.rows) if joins(name, bit)]
             vias = [row.place * db.Point(x, row.trunks[name].center().y) for row in joined]
             centre = um(vias[0].x)
             top = um(max(via.y for via in vias) + dbu(VIA_HALF + tech.VIA_ENDCAP))
@@ -183,7 +186,7 @@ class Bank:
             drawing.text("Metal2.text", name, centre, round(PIN_LENGTH / 2, 3))
 
         # SUPPLY STRAPS
-        for net, (left, right) in straps(self.row_width).items():
+        for net, (left, right) in straps(self.row_width, self.decap_width).items():
             left, right = round(left + margin_x, 3), round(right + margin_x, 3)
             drawing.rect("Metal2", left, 0, right, self.height)
             drawing.rect("Metal2.pin", left, 0, right, self.height)

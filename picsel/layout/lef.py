@@ -160,12 +160,12 @@ def format_lef(name, size, pins, obstructions, ports, source, block=False):
 
 
 def write_file(gds_path, output, ports=None, block=None):
-    from . import cells
-    layout, cell = read(gds_path)
-    if ports is None:
-        ports = cells.ports(cell.name)
-    if block is None:
-        block = cell.name in cells.GENERATORS and cells.is_block(cell.name)
+    if ports is None or block is None:
+        from . import cells
+        layout, cell = read(gds_path)
+        name = cell.name
+        ports = cells.ports(name) if ports is None else ports
+        block = (name in cells.GENERATORS and cells.is_block(name)) if block is None else block
     name, size, pins, obstructions = abstract(gds_path, ports, block)
     text = format_lef(name, size, pins, obstructions, ports, Path(gds_path).name, block)
     Path(output).write_text(text)

@@ -202,29 +202,21 @@ def report(chosen, corner, found, seconds):
     return "\n".join(lines)
 
 
-def kit_lef():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        return None
-    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m picsel.measure.decap")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--kit-netlist", default=f"build/extracted/{KIT}.spice")
     parser.add_argument("--lef", default=f"lef/{CELL}.lef")
-    parser.add_argument("--kit-lef", default=kit_lef())
+    parser.add_argument("--kit-lef", help="the kit's LEF (default: the one under PDK_ROOT)")
     parser.add_argument("--corner", help="a corner of signoff/picsel.limits.toml, in place of the sign-off's")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     try:
         if not args.netlist:
             raise BenchError("no netlist of picsel_decap_4 (SIGNOFF_NETLIST or --netlist)")
-        if not args.kit_lef:
-            raise BenchError("PDK_ROOT is not set, so the kit's LEF cannot be read")
+        kit_lef = args.kit_lef or sim.kit_library() / "lef" / "sg13g2_stdcell.lef"
         corner = sim.load_corners()[args.corner] if args.corner else corner_from_environment()
-        chosen = members(args.netlist, args.kit_netlist, args.lef, args.kit_lef)
+        chosen = members(args.netlist, args.kit_netlist, args.lef, kit_lef)
         started = time.monotonic()
         found = run(chosen, corner, Path(args.folder or f"build/decap/{corner.name}"))
         print(report(chosen, corner, found, time.monotonic() - started))

@@ -1,9 +1,9 @@
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
+from .. import sim
 from ..layout.area import lef_size
 from ..layout.draw import LayoutError
 from .study import EDGES, MEMBERS, StudyError
@@ -36,10 +36,10 @@ def load(path):
 
 def area(cell):
     if cell.startswith("sg13g2_"):
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise StudyError("PDK_ROOT is not set")
-        path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+        try:
+            path = sim.kit_library() / "lef" / "sg13g2_stdcell.lef"
+        except sim.CornerError as error:
+            raise StudyError(str(error)) from None
     else:
         path = Path("lef") / f"{cell}.lef"
     try:

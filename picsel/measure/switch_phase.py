@@ -158,10 +158,10 @@ def switch_ports(netlist):
 
 
 def driver_subckt():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    try:
+        path = sim.kit_library() / "spice" / "sg13g2_stdcell.spice"
+    except sim.CornerError as error:
+        raise BenchError(str(error)) from None
     if not path.is_file():
         raise BenchError(f"no kit netlist {path}")
     match = re.search(rf"(?ims)^\.subckt\s+{DRIVER}\s.*?^\.ends", path.read_text(errors="replace"))

@@ -67,7 +67,7 @@ The platform reads Liberty from TYP_LIB_FILES, which takes ADDITIONAL_TYP_LIBS, 
 
 ### Placing the bank
 
-picsel_bank4 is a block (LEF CLASS BLOCK) and goes in as a macro, with lef/picsel_bank4.lef in ADDITIONAL_LEFS and build/gds/picsel_bank4.gds in ADDITIONAL_GDS, instanced by name and placed by hand or by MACRO_PLACEMENT_TCL. Its wells are tied inside, and its boundary takes in its NWell and its outer half rails, so rows of standard cells may run up to it. Bit k of S, EN, RESET_B and GCLK belongs to channel k, which is row k counted from the bottom edge. The LEF obstructs Metal1 to Metal3 over the whole block except a space around each pin, so the power grid reaches VDD and VSS on Metal2 at the bottom or top end of their straps, and the signal pins only from outside the block. The bank has no Liberty, so static timing treats it as a black box, and its timing comes from its bench. RESET_B[3:0] must all be held low at power-up, and S[k] must stay put for at least four cycles of the slower clock plus 1 ns. The bank has not yet been placed in a routed design here.
+picsel_bank4 is a block (LEF CLASS BLOCK) and goes in as a macro, with lef/picsel_bank4.lef in ADDITIONAL_LEFS and build/gds/picsel_bank4.gds in ADDITIONAL_GDS, instanced by name and placed by hand or by MACRO_PLACEMENT_TCL. Its wells are tied inside, and its boundary takes in its NWell and its outer half rails. Bit k of S, EN, RESET_B and GCLK belongs to channel k, which is row k counted from the bottom edge. The LEF obstructs Metal1 to Metal3 over the whole block except a space around each pin, so a power grid can meet VDD and VSS only on Metal2 at the bottom or top end of their straps, and a router can reach the signal pins only from outside the block. The bank has no Liberty, so static timing treats it as a black box, and no bench measures its timing yet (bank_phase is not written). RESET_B[3:0] must all be held low at power-up, and S[k] must stay put for at least four cycles of the slower clock plus 1 ns. The bank has not yet been placed in a routed design here.
 
 ## Sign-off
 
