@@ -1,0 +1,214 @@
+import argparse
+import sys
+import time
+from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import libread, sim
+from ..characterise.bench import Bench, pwl, ramp
+from ..characterise.cells import CellError, cell as cell_model
+from ..characterise.tables import MeasureError, SETTLED, edge_times, grid, settle_time
+
+LEAD = 0.2e-9                 # from the start of a transient to the start of its ramp
+RELATIVE, ABSOLUTE = 0.05, 2e-12  # the Liberty must re-simulate within 5% or 2 ps
+FIGURES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
+
+
+class InterpolationError(Exception):
+    pass
+
+
+# POINTS
+def middles(slews, loads):
+    """The middle of every cell of a table grid."""
+    return [((slews[row] + slews[row + 1]) / 2, (loads[column] + loads[column + 1]) / 2)
+            for row in range(len(slews) - 1) for column in range(len(loads) - 1)]
+
+
+def copies(cell, related, chosen):
+    """(arc, state key, output edge, slew, load) of a copy for every event of every arc from the related pins at each
+    chosen point."""
+    found = []
+    for pin in related:
+        arcs = [arc for arc in cell.arcs if arc.related == pin]
+        if not arcs:
+            raise InterpolationError(f"{cell.name} has no arc from {pin}")
+        for arc in arcs:
+            for key, edge in cell.events(arc):
+                found += [(arc, key, edge, slew, load) for slew, load in chosen]
+    return found
+
+
+# BENCH
+def bench_for(cell, corner, netlist, members, load):
+    """A bench of one point: each member starts at its state, with .ic on its storage nodes, and its related pin
+    toggles once along a straight ramp."""
+    bench = Bench(cell, netlist, corner)
+    end = LEAD + ramp(max(member[3] for member in members)) + settle_time([load])
+    waves = []
+    for at, (arc, key, edge, slew, _) in enumerate(members):
+        bench.add({output: load for output in cell.outputs})
+        levels, state = cell.unpack(key)
+        if state:
+            bench.preset(at, state, ".ic")
+        middle = LEAD + ramp(slew) / 2
+        waves.append({pin: pwl(levels_of[pin], [(middle, slew)] if pin == arc.related else [], corner.vdd, end)
+                      for levels_of in [cell.levels_of_pins(levels)] for pin in cell.pins})
+    bench.run(end, waves)
+    return bench, end
+
+
+def whole_edge(start, stop, rising, vdd):
+    """True where the output starts and ends within SETTLED of the rails that its edge joins."""
+    return abs(start - (0 if rising else vdd)) <= SETTLED * vdd and abs(stop - (vdd if rising else 0)) <= SETTLED * vdd
+
+
+def slowest(found):
+    """{point: {figure: the greatest of its values over side states}}."""
+    return {point: {figure: max(values) for figure, values in figures.items()} for point, figures in found.items()}
+
+
+def simulate(cell, corner, netlist, group, load, folder, stem):
+    """[(arc, edge, slew, load, delay, output slew)] of one bench of members that share a load."""
+    bench, end = bench_for(cell, corner, netlist, group, load)
+    probes = [f"v({bench.node(arc.output, at)})" for at, (arc, *_) in enumerate(group)]
+    control = [".control", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata {stem}.txt {' '.join(probes)}", ".endc"]
+    work = (1, len(group) * bench.devices * end * 1e9)
+    sim.run(folder, stem, corner, "\n".join(bench.circuit() + [sim.OPTIONS] + control), work, cell.name, "interpolation")
+    waves = sim.read(Path(folder) / f"{stem}.txt", probes, end, keep=False)
+    found = []
+    for probe, (arc, key, edge, slew, _) in zip(probes, group):
+        rising = edge == "rise"
+        start, stop = waves.at(probe, LEAD), waves.at(probe, end)
+        if not whole_edge(start, stop, rising, corner.vdd):
+            raise MeasureError(f"{cell.name} from {arc.related} at {slew * 1e12:.1f} ps and {load * 1e15:.1f} fF: "
+                               f"{arc.output} goes from {start:.3f} V to {stop:.3f} V, not a whole {edge}")
+        middle, output_slew = edge_times(waves, probe, LEAD, end, rising, corner.vdd)
+        found.append((arc, edge, slew, load, middle - LEAD - ramp(slew) / 2, output_slew))
+    return found
+
+
+def measure(cell, corners, netlist, members, folder, workers=1):
+    """{corner name: {(arc, edge, slew, load): {"delay": s, "slew": s}}}, the slowest of each over the arc's side
+    states. Each corner and point is a deck of its own, and workers decks run at once, each on one thread."""
+    by_point = defaultdict(list)
+    for member in members:
+        by_point[member[3:]].append(member)
+    jobs = [(corner, group, load, Path(folder) / corner.name, f"point{number}")
+            for corner in corners for number, ((_, load), group) in enumerate(sorted(by_point.items()))]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda job: simulate(cell, job[0], netlist, *job[1:]), jobs))
+    found = {corner.name: defaultdict(lambda: defaultdict(list)) for corner in corners}
+    for (corner, *_), rows in zip(jobs, results):
+        for arc, edge, slew, load, delay, output_slew in rows:
+            entry = found[corner.name][arc, edge, slew, load]
+            entry["delay"].append(delay)
+            entry["slew"].append(output_slew)
+    return {name: slowest(points) for name, points in found.items()}
+
+
+# LIBERTY
+def timing_group(library, cell, arc):
+    """The timing group of an arc: its output pin's group from the related pin, under the arc's when, of its type."""
+    group = library.find("cell", cell.name)
+    if group is None:
+        raise InterpolationError(f"the Liberty has no cell {cell.name}")
+    pin = group.find("pin", arc.output)
+    if pin is None:
+        raise InterpolationError(f"{cell.name} has no pin {arc.output} in the Liberty")
+    kind = "clear" if arc.kind == "clear" else "combinational"
+    chosen = [timing for timing in pin.all("timing") if timing.get("related_pin") == arc.related
+              and (timing.get("when") or "") == arc.when and (timing.get("timing_type") or "combinational") == kind]
+    if len(chosen) != 1:
+        raise InterpolationError(f"{cell.name} has {len(chosen)} {kind} timing groups of {arc.output} from {arc.related}"
+                                 + (f" when {arc.when}" if arc.when else "") + ", not one")
+    return chosen[0]
+
+
+def expected(library, cell, arc, edge, figure, slew, load):
+    """A table's value in seconds at a slew and load, interpolated as a timer reads it."""
+    name = FIGURES[figure][0 if edge == "rise" else 1]
+    table = timing_group(library, cell, arc).first(name)
+    if table is None:
+        raise InterpolationError(f"{cell.name} from {arc.related} has no {name}")
+    time_unit = library.get("time_unit", "1ns")
+    if time_unit != "1ns" or library.get("capacitive_load_unit") not in (["1", "pf"], ["1", "pF"], None):
+        raise InterpolationError(f"the Liberty's units are {time_unit} and {library.get('capacitive_load_unit')}, not 1ns and 1pF")
+    return libread.value_at(table, slew * 1e9, load * 1e12) * 1e-9
+
+
+# JUDGING
+def allowed(value):
+    return max(RELATIVE * abs(value), ABSOLUTE)
+
+
+def judge(library, cell, found):
+    """[(arc, edge, figure, slew, load, simulated, interpolated, passes)] for every figure found."""
+    rows = []
+    for (arc, edge, slew, load), figures in sorted(found.items(), key=lambda item: (item[0][0].related, item[0][1], item[0][2], item[0][3])):
+        for figure in FIGURES:
+            simulated = figures[figure]
+            interpolated = expected(library, cell, arc, edge, figure, slew, load)
+            rows.append((arc, edge, figure, slew, load, simulated, interpolated, abs(simulated - interpolated) <= allowed(interpolated)))
+    return rows
+
+
+def report(found, work, seconds=None):
+    lines = [f"* {'corner':16} {'pin':8} {'edge':5} {'figure':6} {'slew ps':>8} {'load fF':>8} {'sim ps':>8} {'lib ps':>8} {'error':>7}"]
+    for name, rows in found.items():
+        for arc, edge, figure, slew, load, simulated, interpolated, passes in rows:
+            error = (simulated - interpolated) / interpolated if interpolated else float("inf")
+            lines.append(f"{'' if passes else 'FAIL':4} {name:16} {arc.related:8} {edge:5} {figure:6} {slew * 1e12:8.1f} "
+                         f"{load * 1e15:8.1f} {simulated * 1e12:8.1f} {interpolated * 1e12:8.1f} {error:+7.1%}")
+    transients, device_ns = work
+    lines.append(f"* {transients} transients, {device_ns / 1e3:.2f} device-us" + (f", {seconds:.1f} s" if seconds is not None else ""))
+    return "\n".join(lines)
+
+
+def run(cell, corners, netlist, libraries, related, chosen, folder, workers=1):
+    """({corner name: rows of judge}, (transients, device-ns)); libraries: {corner name: parsed Liberty}."""
+    members = copies(cell, related, chosen)
+    before = sim.LEDGER.totals(cell.name, "interpolation")
+    found = measure(cell, corners, netlist, members, folder, workers)
+    after = sim.LEDGER.totals(cell.name, "interpolation")
+    return {name: judge(libraries[name], cell, points) for name, points in found.items()}, (after[1] - before[1], after[2] - before[2])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m picsel.measure.interpolation",
+                                     description="re-simulate a cell's arcs between its table points against the Liberty")
+    parser.add_argument("cell")
+    parser.add_argument("--corner", nargs=2, action="append", required=True, metavar=("CORNER", "LIBERTY"),
+                        help="a corner of signoff/picsel.limits.toml and its Liberty")
+    parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
+    parser.add_argument("--related", nargs="+", required=True, help="related pins of the arcs")
+    parser.add_argument("--point", nargs=2, type=float, action="append", default=[], metavar=("SLEW_PS", "LOAD_FF"))
+    parser.add_argument("--middles", action="store_true", help="the middle of every cell of the related pins' grid")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    try:
+        cell = cell_model(args.cell)
+        known = sim.load_corners()
+        corners = [known[name] for name, _ in args.corner]
+        libraries = {name: libread.read(path) for name, path in args.corner}
+        chosen = [(slew * 1e-12, load * 1e-15) for slew, load in args.point]
+        if args.middles:
+            grids = {grid(cell, pin) for pin in args.related}
+            chosen += [point for slews, loads in grids for point in middles(slews, loads)]
+        if not chosen:
+            raise InterpolationError("no point given (--point or --middles)")
+        started = time.monotonic()
+        found, work = run(cell, corners, args.netlist or f"build/extracted/{cell.name}.spice", libraries, args.related,
+                          chosen, Path(args.folder or f"build/interpolation/{cell.name}"), args.workers)
+        print(report(found, work, time.monotonic() - started))
+    except (InterpolationError, CellError, MeasureError, libread.LibertyError, sim.SimulationError, sim.CornerError,
+            KeyError, OSError) as error:
+        print(f"interpolation: {error}", file=sys.stderr)
+        return 1
+    return 0 if all(row[-1] for rows in found.values() for row in rows) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
