@@ -251,6 +251,13 @@ Found while drawing
      - The sign-off's lvs of picsel_latp_1 against its schematic, and its
        logic check at both corners (Q follows D while GATE = 1, holds while
        GATE = 0 and is 0 while RESET_B = 0).
+   * - D2
+     - The switch's tables of two slews and two loads read delays 9% short
+       between points (typ).
+     - medium
+     - Four slews and three loads.
+     - tests/test_switch_interpolation.py, at every grid middle at both
+       corners.
 
 Second review
 -------------

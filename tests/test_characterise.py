@@ -333,7 +333,8 @@ def test_switch_clear_toggles_each_take_a_copy_of_their_own(corner):
     if not netlist.is_file():
         pytest.fail(f"no extracted netlist {netlist}; run make extract first")
     benches = tables.row_benches(cells.CLKSW, corner, "RESET_B", netlist)
-    assert [len(bench.copies) for bench, _, _ in benches] == [4, 4]
+    _, loads = tables.grid(cells.CLKSW, "RESET_B")
+    assert [len(bench.copies) for bench, _, _ in benches] == [4] * len(loads)
     for bench, _, schedules in benches:
         for run in schedules:
             assert all(len([step for step in schedule.steps if step.event]) == 1 for schedule in run)

@@ -100,6 +100,15 @@ def test_an_edge_must_join_the_rails(start, stop, rising, whole):
     assert interpolation.whole_edge(start, stop, rising, 1.2) is whole
 
 
+def test_every_deck_has_a_folder_of_its_own(tmp_path):
+    known = sim.load_corners()
+    corners = [known[name] for name in CORNERS]
+    members = interpolation.copies(CLKSW, RELATED, [DATASHEET, (SLEWS[0], LOADS[0]), (SLEWS[1], LOADS[0])])
+    jobs = interpolation.decks(corners, members, tmp_path)
+    assert len(jobs) == 6 and len({job[3] for job in jobs}) == 6
+    assert all(len(job[1]) == 12 and {member[3:] for member in job[1]} == {member[3:] for member in job[1][:1]} for job in jobs)
+
+
 # MISSING AND GARBLED INPUT
 def test_a_point_outside_the_table_fails(case):
     with pytest.raises(libread.LibertyError, match="does not reach"):

@@ -59,9 +59,9 @@ module picsel_clksw_1 (Y, CLK0, CLK1, S, RESET_B);
   assign Y = (clock0 & slave0) | (clock1 & slave1);
 
   specify
-    if (!S) (CLK0 +=> Y) = (0.1835, 0.2085);
-    if (S) (CLK1 +=> Y) = (0.1747, 0.2009);
-    (negedge RESET_B => (Y +: 1'b0)) = (0.3563, 0.3563);
+    if (!S) (CLK0 +=> Y) = (0.1978, 0.2256);
+    if (S) (CLK1 +=> Y) = (0.1901, 0.2181);
+    (negedge RESET_B => (Y +: 1'b0)) = (0.3699, 0.3699);
   endspecify
 
 endmodule

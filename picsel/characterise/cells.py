@@ -349,9 +349,11 @@ ICG = Cell(
 
 # The switch is characterised only with its selection settled: path 0 passing CLK0 with S low, or path 1 passing
 # CLK1 with S high. A handover takes cycles of both clocks, which the phase bench judges instead.
-# The switch's tables take the ends of a shortened kit index, to fit the characterisation budget: its clocks come
-# from clock drivers, and Y drives the first buffer of a tree.
-SWITCH_GRID = ((SLEWS[0], SLEWS[4]), (LOADS[0], LOADS[4]))
+# The switch's tables stop at 640.8 ps and 108 fF, since its clocks come from clock drivers and Y drives the first
+# buffer of a tree. Its delay bends sharply with input slew below about 250 ps, so the slew axis takes four points
+# and the load axis three, two of them midpoints of the kit's index (251.7 ps, 12.2 fF), to hold 5% or 2 ps between
+# the points.
+SWITCH_GRID = ((SLEWS[0], SLEWS[1], 0.2517e-9, SLEWS[4]), (LOADS[0], 0.0122e-12, LOADS[4]))
 SELECTED = ({"M0": 1, "Q0": 1, "Q0S": 1, "M1": 0, "Q1": 0, "Q1S": 0}, {"M0": 0, "Q0": 0, "Q0S": 0, "M1": 1, "Q1": 1, "Q1S": 1})
 
 CLKSW = Cell(

@@ -89,14 +89,19 @@ def simulate(cell, corner, netlist, group, load, folder, stem):
     return found
 
 
-def measure(cell, corners, netlist, members, folder, workers=1):
-    """{corner name: {(arc, edge, slew, load): {"delay": s, "slew": s}}}, the slowest of each over the arc's side
-    states. Each corner and point is a deck of its own, and workers decks run at once, each on one thread."""
+def decks(corners, members, folder):
+    """[(corner, members, load, run folder, stem)]: a deck for each corner and point, each in a folder of its own."""
     by_point = defaultdict(list)
     for member in members:
         by_point[member[3:]].append(member)
-    jobs = [(corner, group, load, Path(folder) / corner.name, f"point{number}")
+    return [(corner, group, load, Path(folder) / corner.name / f"point{number}", "point")
             for corner in corners for number, ((_, load), group) in enumerate(sorted(by_point.items()))]
+
+
+def measure(cell, corners, netlist, members, folder, workers=1):
+    """{corner name: {(arc, edge, slew, load): {"delay": s, "slew": s}}}, the slowest of each over the arc's side
+    states, from the decks of decks(), workers of them at once, each on one thread."""
+    jobs = decks(corners, members, folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: simulate(cell, job[0], netlist, *job[1:]), jobs))
     found = {corner.name: defaultdict(lambda: defaultdict(list)) for corner in corners}

@@ -17,7 +17,7 @@ Schematics are xschem files, layouts are drawn by Python over klayout.db, and LE
 | picsel_decap_4 | decoupling capacitance between VDD and VSS | 2 | 4 sites, 1.92 um |
 | picsel_bank4 | four channels of clock switch, enable synchroniser and clock gate (a block) | 696 | 70.56 um by 15.56 um |
 
-Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of two slews and two loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit, its phase bench and its settled-turn-off bench switch_held, which pulls the turning-off path's Q low across a fall of the other clock and holds each master at its balance point across its closing edge. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. picsel_decap_4 is an NMOS and a PMOS gate capacitor whose gates are held through each other's channels, and its bench decap measures its capacitance and leakage beside sg13g2_decap_4's. picsel_bank4 is tiled from these cells by picsel/layout/bank.py, four channel rows that each hold a switch, the enable synchroniser (picsel_latn_1 then picsel_latp_1 on the switched clock), a clock gate and two decaps. doc/bank.rst gives its floorplan and checks. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage and the X2 drives) are not drawn yet and stand on signoff/pending.
+Widths are read from lef/, and doc/cells.rst holds a datasheet for each cell. picsel_clksw_1 is composed of the latch cells and its own gates, wired on Metal2 and Metal3, with its pins on Metal3. Its Liberty describes its six latches as a statetable, and its tables are measured with the selection settled, on a grid of four slews and three loads (max_transition 640.8 ps, max_capacitance 108 fF). doc/bank.rst describes its circuit, its phase bench and its settled-turn-off bench switch_held, which pulls the turning-off path's Q low across a fall of the other clock and holds each master at its balance point across its closing edge. picsel_cplmux2_1 takes every input with its complement (A0 and A0_N, A1 and A1_N, S and S_N), which must always be driven inverted and switch together. Its restoring PMOS pair is sized at the sf corner, where our own bench cpl_sf holds each internal node at least 200 mV below its output inverter's threshold. The study bench sets picsel_mux2i_1, picsel_cplmux2_1, picsel_icg_1 and picsel_clksw_1 beside the kit's sg13g2_mux2_1 and sg13g2_lgcp_1 and measures the peak, slope and charge of the supply current on each clock edge. doc/study.rst gives its set-up and figures. picsel_decap_4 is an NMOS and a PMOS gate capacitor whose gates are held through each other's channels, and its bench decap measures its capacitance and leakage beside sg13g2_decap_4's. picsel_bank4 is tiled from these cells by picsel/layout/bank.py, four channel rows that each hold a switch, the enable synchroniser (picsel_latn_1 then picsel_latp_1 on the switched clock), a clock gate and two decaps. doc/bank.rst gives its floorplan and checks. The other cells of the library (the clock gate with a double output stage, the switch with a double output stage and the X2 drives) are not drawn yet and stand on signoff/pending.
 
 | Pin | Cell | Direction |
 |---|---|---|
