@@ -134,8 +134,11 @@ def test_a_missing_table_fails(tmp_path):
         interpolation.expected(library, CLKSW, arc("CLK0"), "rise", "slew", 18.6e-12, 1e-15)
 
 
-def test_other_units_fail(tmp_path):
-    library = variant(tmp_path, 'time_unit : "1ns";', 'time_unit : "1ps";')
+@pytest.mark.parametrize("old, new", [('time_unit : "1ns";', 'time_unit : "1ps";'), ('time_unit : "1ns";', ''),
+                                      ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"),
+                                      ("capacitive_load_unit (1, pf);", "")])
+def test_other_or_missing_units_fail(tmp_path, old, new):
+    library = variant(tmp_path, old, new)
     with pytest.raises(interpolation.InterpolationError, match="units"):
         interpolation.expected(library, CLKSW, arc("CLK0"), "rise", "delay", 18.6e-12, 1e-15)
 

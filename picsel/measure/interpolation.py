@@ -53,8 +53,9 @@ def bench_for(cell, corner, netlist, members, load):
         if state:
             bench.preset(at, state, ".ic")
         middle = LEAD + ramp(slew) / 2
-        waves.append({pin: pwl(levels_of[pin], [(middle, slew)] if pin == arc.related else [], corner.vdd, end)
-                      for levels_of in [cell.levels_of_pins(levels)] for pin in cell.pins})
+        starts = cell.levels_of_pins(levels)
+        waves.append({pin: pwl(starts[pin], [(middle, slew)] if pin == arc.related else [], corner.vdd, end)
+                      for pin in cell.pins})
     bench.run(end, waves)
     return bench, end
 
@@ -70,7 +71,7 @@ def slowest(found):
 
 
 def simulate(cell, corner, netlist, group, load, folder, stem):
-    """[(arc, edge, slew, load, delay, output slew)] of one bench of members that share a load."""
+    """[(arc, edge, slew, load, delay, output slew)] of one bench of members that share a point."""
     bench, end = bench_for(cell, corner, netlist, group, load)
     probes = [f"v({bench.node(arc.output, at)})" for at, (arc, *_) in enumerate(group)]
     control = [".control", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata {stem}.txt {' '.join(probes)}", ".endc"]
@@ -137,9 +138,9 @@ def expected(library, cell, arc, edge, figure, slew, load):
     table = timing_group(library, cell, arc).first(name)
     if table is None:
         raise InterpolationError(f"{cell.name} from {arc.related} has no {name}")
-    time_unit = library.get("time_unit", "1ns")
-    if time_unit != "1ns" or library.get("capacitive_load_unit") not in (["1", "pf"], ["1", "pF"], None):
-        raise InterpolationError(f"the Liberty's units are {time_unit} and {library.get('capacitive_load_unit')}, not 1ns and 1pF")
+    units = library.get("time_unit"), library.get("capacitive_load_unit")
+    if units[0] != "1ns" or units[1] not in (["1", "pf"], ["1", "pF"]):
+        raise InterpolationError(f"the Liberty's units are {units[0]} and {units[1]}, not 1ns and 1pF")
     return libread.value_at(table, slew * 1e9, load * 1e12) * 1e-9
 
 
