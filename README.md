@@ -84,7 +84,7 @@ picsel_bank4 is a block (LEF CLASS BLOCK) and goes in as a macro, with lef/picse
 | picsel/libcompare.py | the comparison of one cell's tables and figures in two Liberty files, entry by entry |
 | picsel/stages.py | the printer of CI's stage times and of the sign-off's check times |
 | picsel/characterise/ | ngspice characterisation, Liberty writer and Verilog model writer |
-| picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the CPL MUX2's bench at sf, the decap's bench, and the study's bench and table writer |
+| picsel/measure/ | the clock switch's phase and settled-turn-off benches and their pulse judge, the bench that re-simulates the switch's arcs between its table points, the CPL MUX2's bench at sf, the decap's bench, and the study's bench and table writer |
 | lef/ | LEF abstracts, generated |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, generated |
 | verilog/ | Verilog models with specify delays, and the bank's structural model, which takes its delays from the cells it instances, generated from verilog/behaviour/ |
