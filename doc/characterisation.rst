@@ -366,9 +366,9 @@ and slew within 3.9% (711 device-us, run of 21 December 2026 with the Liberty
 of commit 32debc9). make lib of that commit on eight workers took 159.7
 device-us for the switch at both corners: 147.2 for the rows and 12.6 for the
 capacitance. That is more than the 155 device-us that the budget left the two
-switches together, and with picsel_clksw_2 on the same grid the ten cells
-project to about 1,010 of the 1,100 device-us that the plan gives
-characterisation.
+switches together. Scaled by device count from today's cells, with
+picsel_clksw_2 on the same grid, the ten cells project to about 1,030 of the
+1,100 device-us that the plan gives characterisation.
 
 Budgets
 -------
@@ -445,3 +445,15 @@ over the three runs above. In it logic took 714 s, against 489 to 552 s, since
 the bank's 54 vectors of 1 ns on 696 devices (37.6 device-us a corner) take
 180 s of wall time on two cores alone. The decap's bench simulates 0.04
 device-us a corner.
+
+The clean-clone .ci/run of commit 8069fac, in which the switch's tables take
+four slews and three loads, took 1,286 s (2,363 CPU seconds) under taskset on
+two cores with an empty HOME on 21 December 2026, with the rest of the machine
+nearly idle. Characterisation took 423 s (837 CPU, 826 s of ngspice for 621.7
+device-us), the tests and the block side by side 245 s, of which
+tests/test_switch_interpolation.py simulates 55.0 device-us, and the sign-off
+590 s (1,045 CPU), with arcs 443 s and logic 387 s. ngspice spent 1.33 s a
+device-us in characterisation, against 2.2 to 2.3 s in the three runs of
+4dc619d, so these wall times are not comparable with theirs. At the two rates,
+the ten cells' 1,030 device-us would take about 1,370 s and 2,350 s of ngspice,
+11 and 20 minutes on two workers.
