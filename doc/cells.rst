@@ -435,16 +435,14 @@ its level with ``.ic``, and no handover is simulated. A toggle of the clock that
 is not selected moves no output, and its energy is the clock pin's
 ``internal_power`` under the opposite condition.
 
-The tables take input slews of 18.6, 96.6, 251.7 and 640.8 ps and loads of
-1, 12.2 and 108 fF. Each input's max_transition is therefore 640.8 ps and Y's
+The tables take input slews of 18.6, 96.6, 251.7 and 640.8 ps and loads of 1,
+12.2 and 108 fF. Each input's max_transition is therefore 640.8 ps and Y's
 max_capacitance 108 fF, which suits a clock switch that drives the first buffer
-of a tree. The delay bends sharply with input slew below about 250 ps, which
-the four slews follow. At the middle of every grid cell, each delay and slew
-table, read as a timer interpolates it, is within 5% or 2 ps of a
-re-simulation at both corners (tests/test_switch_interpolation.py). The
-figures below and the Verilog specify delays are the tables' values at 96.6 ps
-and 23.4 fF, found that way. No min_pulse_width is characterised yet
-(signoff/pending).
+of a tree. At the middle of every grid cell, each delay and slew table, read as
+a timer interpolates it, is within 5% or 2 ps of a re-simulation at both
+corners (tests/test_switch_interpolation.py). The figures below and the Verilog
+specify delays are the tables' values at 96.6 ps and 23.4 fF, found that way.
+No min_pulse_width is characterised yet (signoff/pending).
 
 The cell is 99 sites wide (47.52 um) and has 122 devices. It has no
 counterpart in the kit.

@@ -129,11 +129,8 @@ The tables take four input slews (18.6, 96.6, 251.7 and 640.8 ps) and three
 loads (1, 12.2 and 108 fF). The delay bends sharply with input slew below about
 250 ps, and at the slowest input slews the output slew bends with load below
 about 25 fF, so the inner points sit there, two of them midpoints of the kit's
-index. Each input's max_transition is 640.8 ps and Y's max_capacitance 108 fF.
-tests/test_switch_interpolation.py re-simulates the arcs from CLK0, CLK1 and
-RESET_B at 96.6 ps and 23.4 fF and at the middle of every grid cell at both
-corners, each the slowest of its side states, and holds every delay and slew to
-5% or 2 ps of the tables as a timer interpolates them.
+index. tests/test_switch_interpolation.py holds the tables between their points
+(*Cells*, section "picsel_clksw_1").
 
 Constraints
 -----------
@@ -354,16 +351,15 @@ and lists its six. A run seeded from its own output writes the same Liberty byte
 for byte.
 
 The switch's grid was chosen from a study with the interpolation bench
-(picsel/measure/interpolation.py) at nine slews and
-nine loads at both corners: the kit's index points up to 640.8 ps and 108 fF and
-the midpoints between them. For each grid drawn from these points with both
-ends kept, tables were taken from the study's own values and read at every
-point of it. The grid taken has the fewest slot lengths in the characteriser's
-rows among those whose worst reading stayed within 70% of the allowance of 5% or
-2 ps. The grid of fewest slot lengths overall reached 88% for 0.6% less. With
-its Liberty, the study's 81 points at both corners gave every delay
-and slew within 3.9% (711 device-us, run of 21 December 2026 with the Liberty
-of commit 32debc9). make lib of that commit on eight workers took 159.7
+(picsel/measure/interpolation.py) at nine slews and nine loads at both corners:
+the kit's index points up to 640.8 ps and 108 fF and the midpoints between
+them. For each grid drawn from these points with both ends kept, tables were
+taken from the study's own values and read at every point of it. The grid taken
+has the fewest slot lengths in the characteriser's rows among those whose worst
+reading stayed within 70% of the allowance of 5% or 2 ps. The grid of fewest
+slot lengths overall reached 88% for 0.6% less. With its Liberty, the study's
+81 points at both corners gave every delay and slew within 3.9% (711 device-us,
+run of 21 December 2026 with the Liberty of commit 32debc9). make lib of that commit on eight workers took 159.7
 device-us for the switch at both corners: 147.2 for the rows and 12.6 for the
 capacitance. That is more than the 155 device-us that the budget left the two
 switches together. Scaled by device count from today's cells, with

@@ -105,7 +105,7 @@ def test_every_deck_has_a_folder_of_its_own(tmp_path):
     corners = [known[name] for name in CORNERS]
     members = interpolation.copies(CLKSW, RELATED, [DATASHEET, (SLEWS[0], LOADS[0]), (SLEWS[1], LOADS[0])])
     jobs = interpolation.decks(corners, members, tmp_path)
-    assert len(jobs) == 6 and len({job[3] for job in jobs}) == 6
+    assert len(jobs) == 6 and len({job[2] for job in jobs}) == 6
     assert all(len(job[1]) == 12 and {member[3:] for member in job[1]} == {member[3:] for member in job[1][:1]} for job in jobs)
 
 
@@ -115,23 +115,17 @@ def test_a_point_outside_the_table_fails(case):
         interpolation.expected(case, CLKSW, arc("CLK0"), "rise", "delay", 700e-12, 23.4e-15)
 
 
-def test_an_arc_with_no_timing_group_fails(tmp_path):
-    library = variant(tmp_path, 'related_pin : "CLK1";', 'related_pin : "S";')
-    with pytest.raises(interpolation.InterpolationError, match="0 combinational timing groups of Y from CLK1"):
-        interpolation.expected(library, CLKSW, arc("CLK1"), "rise", "delay", 18.6e-12, 1e-15)
-
-
-def test_an_arc_with_two_timing_groups_fails(tmp_path):
-    library = variant(tmp_path, 'related_pin : "CLK1";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        when : "S";',
-                      'related_pin : "CLK0";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        when : "!S";')
-    with pytest.raises(interpolation.InterpolationError, match="2 combinational timing groups"):
-        interpolation.expected(library, CLKSW, arc("CLK0"), "rise", "delay", 18.6e-12, 1e-15)
-
-
-def test_a_missing_table_fails(tmp_path):
-    library = variant(tmp_path, "rise_transition (delay_2x2)", "rise_power (delay_2x2)")
-    with pytest.raises(interpolation.InterpolationError, match="no rise_transition"):
-        interpolation.expected(library, CLKSW, arc("CLK0"), "rise", "slew", 18.6e-12, 1e-15)
+@pytest.mark.parametrize("old, new, related, figure, message", [
+    ('related_pin : "CLK1";', 'related_pin : "S";', "CLK1", "delay", "0 combinational timing groups of Y from CLK1"),
+    ('related_pin : "CLK1";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        when : "S";',
+     'related_pin : "CLK0";\n        timing_sense : positive_unate;\n        timing_type : combinational;\n        when : "!S";',
+     "CLK0", "delay", "2 combinational timing groups"),
+    ("rise_transition (delay_2x2)", "rise_power (delay_2x2)", "CLK0", "slew", "no rise_transition"),
+], ids=["no timing group", "two timing groups", "no table"])
+def test_a_missing_or_doubled_group_fails(tmp_path, old, new, related, figure, message):
+    library = variant(tmp_path, old, new)
+    with pytest.raises(interpolation.InterpolationError, match=message):
+        interpolation.expected(library, CLKSW, arc(related), "rise", figure, 18.6e-12, 1e-15)
 
 
 @pytest.mark.parametrize("old, new", [('time_unit : "1ns";', 'time_unit : "1ps";'), ('time_unit : "1ns";', ''),

@@ -41,20 +41,20 @@ def copies(cell, related, chosen):
 
 
 # BENCH
-def bench_for(cell, corner, netlist, members, load):
-    """A bench of one point: each member starts at its state, with .ic on its storage nodes, and its related pin
-    toggles once along a straight ramp."""
+def bench_for(cell, corner, netlist, members):
+    """A bench of members that share a point: each starts at its state, with .ic on its storage nodes, and its related
+    pin toggles once along a straight ramp."""
+    slew, load = members[0][3:]
     bench = Bench(cell, netlist, corner)
-    end = LEAD + ramp(max(member[3] for member in members)) + settle_time([load])
+    end = LEAD + ramp(slew) + settle_time([load])
     waves = []
-    for at, (arc, key, edge, slew, _) in enumerate(members):
+    for at, (arc, key, *_) in enumerate(members):
         bench.add({output: load for output in cell.outputs})
         levels, state = cell.unpack(key)
         if state:
             bench.preset(at, state, ".ic")
-        middle = LEAD + ramp(slew) / 2
         starts = cell.levels_of_pins(levels)
-        waves.append({pin: pwl(starts[pin], [(middle, slew)] if pin == arc.related else [], corner.vdd, end)
+        waves.append({pin: pwl(starts[pin], [(LEAD + ramp(slew) / 2, slew)] if pin == arc.related else [], corner.vdd, end)
                       for pin in cell.pins})
     bench.run(end, waves)
     return bench, end
@@ -70,16 +70,16 @@ def slowest(found):
     return {point: {figure: max(values) for figure, values in figures.items()} for point, figures in found.items()}
 
 
-def simulate(cell, corner, netlist, group, load, folder, stem):
+def simulate(cell, corner, netlist, members, folder):
     """[(arc, edge, slew, load, delay, output slew)] of one bench of members that share a point."""
-    bench, end = bench_for(cell, corner, netlist, group, load)
-    probes = [f"v({bench.node(arc.output, at)})" for at, (arc, *_) in enumerate(group)]
-    control = [".control", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata {stem}.txt {' '.join(probes)}", ".endc"]
-    work = (1, len(group) * bench.devices * end * 1e9)
-    sim.run(folder, stem, corner, "\n".join(bench.circuit() + [sim.OPTIONS] + control), work, cell.name, "interpolation")
-    waves = sim.read(Path(folder) / f"{stem}.txt", probes, end, keep=False)
+    bench, end = bench_for(cell, corner, netlist, members)
+    probes = [f"v({bench.node(arc.output, at)})" for at, (arc, *_) in enumerate(members)]
+    control = [".control", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata point.txt {' '.join(probes)}", ".endc"]
+    work = (1, len(members) * bench.devices * end * 1e9)
+    sim.run(folder, "point", corner, "\n".join(bench.circuit() + [sim.OPTIONS] + control), work, cell.name, "interpolation")
+    waves = sim.read(Path(folder) / "point.txt", probes, end, keep=False)
     found = []
-    for probe, (arc, key, edge, slew, _) in zip(probes, group):
+    for probe, (arc, key, edge, slew, load) in zip(probes, members):
         rising = edge == "rise"
         start, stop = waves.at(probe, LEAD), waves.at(probe, end)
         if not whole_edge(start, stop, rising, corner.vdd):
@@ -91,12 +91,13 @@ def simulate(cell, corner, netlist, group, load, folder, stem):
 
 
 def decks(corners, members, folder):
-    """[(corner, members, load, run folder, stem)]: a deck for each corner and point, each in a folder of its own."""
+    """[(corner, members that share a point, run folder)]: a deck for each corner and point, each in a folder of its
+    own."""
     by_point = defaultdict(list)
     for member in members:
         by_point[member[3:]].append(member)
-    return [(corner, group, load, Path(folder) / corner.name / f"point{number}", "point")
-            for corner in corners for number, ((_, load), group) in enumerate(sorted(by_point.items()))]
+    return [(corner, group, Path(folder) / corner.name / f"point{number}")
+            for corner in corners for number, group in enumerate(by_point[point] for point in sorted(by_point))]
 
 
 def measure(cell, corners, netlist, members, folder, workers=1):
@@ -104,7 +105,7 @@ def measure(cell, corners, netlist, members, folder, workers=1):
     states, from the decks of decks(), workers of them at once, each on one thread."""
     jobs = decks(corners, members, folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda job: simulate(cell, job[0], netlist, *job[1:]), jobs))
+        results = list(pool.map(lambda job: simulate(cell, job[0], netlist, job[1], job[2]), jobs))
     found = {corner.name: defaultdict(lambda: defaultdict(list)) for corner in corners}
     for (corner, *_), rows in zip(jobs, results):
         for arc, edge, slew, load, delay, output_slew in rows:
