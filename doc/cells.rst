@@ -406,7 +406,10 @@ S must stay put for at least three cycles of the slower clock. A shorter S
 pulse can leave both synchronisers set for a cycle. The Liberty holds no setup
 or hold on S, because S is never sampled against one edge: a late S change
 costs a cycle of latency, and a master caught undecided has half a period of
-its clock to resolve before its path's gate opens.
+its clock to resolve before its path's gate opens. At slow_1p08V_125C that
+leaves path 0 a chance of 10^-7.6 per S change of clipping a pulse of CLK0
+(switch_held, *Clock switch and bank*), which fails the specification's
+switch_failure (at most -12).
 
 Power-up and reset
 ~~~~~~~~~~~~~~~~~~

@@ -258,6 +258,13 @@ Found while drawing
      - Four slews and three loads.
      - tests/test_switch_interpolation.py, at every grid middle at both
        corners.
+   * - D3
+     - switch_held gives path 0 a chance of 10^-7.6 per S change at
+       slow_1p08V_125C, which misses switch_failure (at most -12).
+     - high
+     - A first latch before each path's master (*PICSEL architecture*), not
+       built yet.
+     - ``unbuilt:spec:switch_failure``
 
 Second review
 -------------
