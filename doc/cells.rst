@@ -444,7 +444,7 @@ max_capacitance 108 fF, which suits a clock switch that drives the first buffer
 of a tree. At the middle of every grid cell, each delay and slew table, read as
 a timer interpolates it, is within 5% or 2 ps of a re-simulation at both
 corners (tests/test_switch_interpolation.py). The figures below and the Verilog
-specify delays are the tables' values at 96.6 ps and 23.4 fF, found that way.
+specify delays are the tables' values at 96.6 ps and 23.4 fF, read the same way.
 No min_pulse_width is characterised yet (signoff/pending).
 
 The cell is 99 sites wide (47.52 um) and has 122 devices. It has no

@@ -130,7 +130,11 @@ loads (1, 12.2 and 108 fF). The delay bends sharply with input slew below about
 250 ps, and at the slowest input slews the output slew bends with load below
 about 25 fF, so the inner points sit there, two of them midpoints of the kit's
 index. tests/test_switch_interpolation.py holds the tables between their points
-(*Cells*, section "picsel_clksw_1").
+(*Cells*, section "picsel_clksw_1"). Its bench (picsel/measure/interpolation.py)
+builds the rows' own benches at each point it is given, so that every toggle
+starts from a state reached as the rows reach it and is measured as they
+measure it. At the first grid point it gave every entry of both corners to
+0.05% (test run of 22 December 2026).
 
 Constraints
 -----------
@@ -338,8 +342,12 @@ rows' device-us but moved delays at the 2.5074 ns slew by up to 3.7 ps
 (picsel_latp_1's RESET_B rise at 1 fF). A 2.5 ns ramp takes 3.5 ps to cross a
 millivolt, so a start that differs from a state reached by toggles by a
 millivolt on a node that sets the threshold moves the delay that much; which
-node differs was not traced. The same copies side by side in
-one transient cost 2.8 s of ngspice a device-us against 2.2 for one copy.
+node differs was not traced. The switch shows it at the fastest slew too
+(runs of 22 December 2026): CLK0's fall to Y at 18.6 ps and 1 fF took 83.54 to
+84.02 ps (typ) over its side states from ``.ic`` in its state, with the edge
+0.2 or 1.05 ns after the start, and 82.25 to 82.69 ps where CLK0 had risen
+1.1 ns before, as in the rows. The same copies side by side in one transient
+cost 2.8 s of ngspice a device-us against 2.2 for one copy.
 
 The delay, slew, energy, capacitance and leakage of every cell are within 0.5%
 or 0.5 ps of those of 8c2217d. Of the 336 constraint entries of picsel_latp_1,
@@ -350,17 +358,17 @@ deck differ. tests/test_same_liberty.py compares picsel_latp_1 at both corners
 and lists its six. A run seeded from its own output writes the same Liberty byte
 for byte.
 
-The switch's grid was chosen from a study with the interpolation bench
-(picsel/measure/interpolation.py) at nine slews and nine loads at both corners:
-the kit's index points up to 640.8 ps and 108 fF and the midpoints between
-them. For each grid drawn from these points with both ends kept, tables were
+The switch's grid was chosen from a study at nine slews and nine loads at both
+corners, the kit's index points up to 640.8 ps and 108 fF and the midpoints
+between them, with the interpolation bench in its first form (commits 011a5c1
+to 1b9817b), which started every toggle from ``.ic`` in its state. For each grid drawn from these points with both ends kept, tables were
 taken from the study's own values and read at every point of it. The grid taken
 has the fewest slot lengths in the characteriser's rows among those whose worst
 reading stayed within 70% of the allowance of 5% or 2 ps. The grid of fewest
 slot lengths overall reached 88% for 0.6% less. With its Liberty, the study's
 81 points at both corners gave every delay and slew within 3.9% (711 device-us,
-run of 21 December 2026 with the Liberty of commit 32debc9). make lib of that commit on eight workers took 159.7
-device-us for the switch at both corners: 147.2 for the rows and 12.6 for the
+run of 21 December 2026 with the Liberty of commit 32debc9). make lib of that
+commit on eight workers took 159.7 device-us for the switch at both corners: 147.2 for the rows and 12.6 for the
 capacitance. That is more than the 155 device-us that the budget left the two
 switches together. Scaled by device count from today's cells, with
 picsel_clksw_2 on the same grid, the ten cells project to about 1,030 of the

@@ -280,6 +280,19 @@ def test_slot_energy_takes_leakage_from_the_operating_points_of_its_two_states()
         tables.supply_energy(waves, 0, step, {step.before: 2e-9})
 
 
+@pytest.mark.parametrize("level, volts, settled", [(1, 1.141, True), (1, 1.139, False), (0, 0.059, True),
+                                                   (0, 0.061, False), (0, -0.061, False)])
+def test_a_slot_must_end_within_five_percent_of_its_level(level, volts, settled):
+    step = SimpleNamespace(pin="D", end=2e-9)
+    schedule = SimpleNamespace(steps=[step], expected=lambda _: {"Q": level})
+    waves = SimpleNamespace(at=lambda name, time: volts if (name, time) == ("v(q_0)", 2e-9) else None)
+    if settled:
+        tables.check_settled(waves, schedule, cells.LATP, [0], 1.2)
+    else:
+        with pytest.raises(tables.MeasureError, match="not"):
+            tables.check_settled(waves, schedule, cells.LATP, [0], 1.2)
+
+
 # LEDGER
 def test_ledger_totals_by_cell_and_in_all():
     ledger = sim.Ledger()

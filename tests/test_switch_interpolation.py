@@ -5,7 +5,8 @@ import pytest
 
 from picsel import libread, sim
 from picsel.characterise.cells import CLKSW
-from picsel.characterise.tables import LOADS, SLEWS, MeasureError, grid
+from picsel.characterise import tables
+from picsel.characterise.tables import LOADS, SLEWS, grid
 from picsel.measure import interpolation
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,21 +93,22 @@ def test_slowest_side_state_is_kept_in_either_order(values):
     assert found == {"point": {"delay": 2.0, "slew": 2.0}}
 
 
-@pytest.mark.parametrize("start, stop, rising, whole", [
-    (0.059, 1.141, True, True), (0.061, 1.2, True, False), (0.0, 1.139, True, False),
-    (1.141, 0.059, False, True), (1.139, 0.0, False, False), (1.2, 0.061, False, False),
-])
-def test_an_edge_must_join_the_rails(start, stop, rising, whole):
-    assert interpolation.whole_edge(start, stop, rising, 1.2) is whole
-
-
-def test_every_deck_has_a_folder_of_its_own(tmp_path):
+def test_every_bench_has_a_folder_of_its_own_and_the_rows_copies(tmp_path):
+    if not NETLIST.is_file():
+        pytest.fail(f"no extracted netlist {NETLIST}; run make extract first")
     known = sim.load_corners()
     corners = [known[name] for name in CORNERS]
-    members = interpolation.copies(CLKSW, RELATED, [DATASHEET, (SLEWS[0], LOADS[0]), (SLEWS[1], LOADS[0])])
-    jobs = interpolation.decks(corners, members, tmp_path)
-    assert len(jobs) == 6 and len({job[2] for job in jobs}) == 6
-    assert all(len(job[1]) == 12 and {member[3:] for member in job[1]} == {member[3:] for member in job[1][:1]} for job in jobs)
+    points = [DATASHEET, (SLEWS[0], LOADS[0]), (SLEWS[1], LOADS[0]), DATASHEET]
+    jobs = interpolation.decks(CLKSW, corners, NETLIST, RELATED, points, tmp_path)
+    # the rows' benches of the first load, without the quiet toggles' bench
+    benches = [bench for pin in RELATED for bench, number, _ in tables.row_benches(CLKSW, corners[0], pin, NETLIST)
+               if number == 0]
+    assert len(jobs) == len(corners) * 3 * len(benches)
+    assert len({job[3] for job in jobs}) == len(jobs)
+    assert sorted(len(job[0].copies) for job in jobs) == sorted(len(bench.copies) for bench in benches * len(corners) * 3)
+    for bench, schedules, (slew, load), _ in jobs:
+        assert all(copy.loads == {"Y": load} for copy in bench.copies)
+        assert {step.slew for schedule in schedules for step in schedule.steps if step.event} == {slew}
 
 
 # MISSING AND GARBLED INPUT
@@ -197,8 +199,6 @@ def test_clock_arcs_at_the_datasheet_point(switch, corner):
     assert not failures(rows_at(switch, corner, DATASHEET, ("CLK0", "CLK1")))
 
 
-# Listed miss (signoff/pending): CLK0's fall delay at the first grid point comes out 1.6% over its entry at both corners.
-@pytest.mark.xfail(strict=True, reason="listed miss: tests:switch_interpolation:first_grid_point_to_a_percent")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_bench_reproduces_the_first_grid_point_to_a_percent(switch, corner):
     slews, loads = grid(CLKSW, "CLK0")

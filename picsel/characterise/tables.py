@@ -158,13 +158,19 @@ def build(cell, corner, netlist, load, lists, slews, settle):
     return bench, schedules
 
 
+def arc_events(cell, related):
+    """together's events of every arc from the related pin in every side state."""
+    return together([(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related
+                     for key, edge in cell.events(arc)])
+
+
 def row_benches(cell, corner, related, netlist):
     """[(bench, copy number, schedules of each run)], one run for each slew of the related pin's grid. Each load has a
     bench, whose slots settle that load, and it takes every arc from the related pin in every side state. A lightly
     loaded bench takes the related pin's quiet toggles, as copy number len(loads). A bench holds one copy, but
     toggles that leave the characterised states for good take a bench of their own with a copy for each."""
     slews, loads = grid(cell, related)
-    events = together([(key, related, ("arc", arc, edge)) for arc in cell.arcs if arc.related == related for key, edge in cell.events(arc)])
+    events = arc_events(cell, related)
     parts = [(number, load, events) for number, load in enumerate(loads)] if events else []
     quiet = quiet_events(cell, related)
     if quiet:

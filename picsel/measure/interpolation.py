@@ -6,11 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import libread, sim
-from ..characterise.bench import Bench, pwl, ramp
 from ..characterise.cells import CellError, cell as cell_model
-from ..characterise.tables import MeasureError, SETTLED, edge_times, grid, settle_time
+from ..characterise.tables import (MeasureError, arc_events, build, check_settled, copy_lists, edge_times, grid, labels,
+                                   settle_time)
 
-LEAD = 0.2e-9                 # from the start of a transient to the start of its ramp
 RELATIVE, ABSOLUTE = 0.05, 2e-12  # the Liberty must re-simulate within 5% or 2 ps
 FIGURES = {"delay": ("cell_rise", "cell_fall"), "slew": ("rise_transition", "fall_transition")}
 
@@ -26,43 +25,38 @@ def middles(slews, loads):
             for row in range(len(slews) - 1) for column in range(len(loads) - 1)]
 
 
-def copies(cell, related, chosen):
-    """(arc, state key, output edge, slew, load) of a copy for every event of every arc from the related pins at each
-    chosen point."""
+# BENCHES
+def decks(cell, corners, netlist, related, chosen, folder):
+    """[(bench, schedules of its copies, (slew, load), run folder)]: for each corner, point and related pin, the benches
+    that the characteriser's rows build for the pin's arcs (tables.copy_lists), at that slew and load, each in a
+    folder of its own. Each copy reaches the states of its toggles as the rows reach them."""
     found = []
     for pin in related:
-        arcs = [arc for arc in cell.arcs if arc.related == pin]
-        if not arcs:
+        events = arc_events(cell, pin)
+        if not events:
             raise InterpolationError(f"{cell.name} has no arc from {pin}")
-        for arc in arcs:
-            for key, edge in cell.events(arc):
-                found += [(arc, key, edge, slew, load) for slew, load in chosen]
+        for corner in corners:
+            for number, (slew, load) in enumerate(sorted(set(chosen))):
+                for part, lists in enumerate(copy_lists(cell, events)):
+                    bench, (schedules,) = build(cell, corner, netlist, load, lists, [slew], settle_time([load]))
+                    found.append((bench, schedules, (slew, load),
+                                  Path(folder) / corner.name / f"point{number}_{pin.lower()}{part}"))
     return found
 
 
-# BENCH
-def bench_for(cell, corner, netlist, members):
-    """A bench of members that share a point: each starts at its state, with .ic on its storage nodes, and its related
-    pin toggles once along a straight ramp."""
-    slew, load = members[0][3:]
-    bench = Bench(cell, netlist, corner)
-    end = LEAD + ramp(slew) + settle_time([load])
-    waves = []
-    for at, (arc, key, *_) in enumerate(members):
-        bench.add({output: load for output in cell.outputs})
-        levels, state = cell.unpack(key)
-        if state:
-            bench.preset(at, state, ".ic")
-        starts = cell.levels_of_pins(levels)
-        waves.append({pin: pwl(starts[pin], [(LEAD + ramp(slew) / 2, slew)] if pin == arc.related else [], corner.vdd, end)
-                      for pin in cell.pins})
-    bench.run(end, waves)
-    return bench, end
-
-
-def whole_edge(start, stop, rising, vdd):
-    """True where the output starts and ends within SETTLED of the rails that its edge joins."""
-    return abs(start - (0 if rising else vdd)) <= SETTLED * vdd and abs(stop - (vdd if rising else 0)) <= SETTLED * vdd
+def simulate(cell, bench, schedules, point, folder):
+    """[(arc, edge, slew, load, delay, output slew)] of every measured toggle of a bench, measured as the rows measure
+    them, after every slot is checked to end settled."""
+    waves, = bench.simulate(folder, "point", "interpolation")
+    found = []
+    for at, schedule in enumerate(schedules):
+        check_settled(waves, schedule, cell, [at], bench.corner.vdd)
+        for step in schedule.steps:
+            for _, arc, edge in labels(step.event) if step.event else ():
+                middle, output_slew = edge_times(waves, f"v({bench.node(arc.output, at)})", step.start, step.end,
+                                                 edge == "rise", bench.corner.vdd)
+                found.append((arc, edge, *point, middle - step.middle, output_slew))
+    return found
 
 
 def slowest(found):
@@ -70,46 +64,16 @@ def slowest(found):
     return {point: {figure: max(values) for figure, values in figures.items()} for point, figures in found.items()}
 
 
-def simulate(cell, corner, netlist, members, folder):
-    """[(arc, edge, slew, load, delay, output slew)] of one bench of members that share a point."""
-    bench, end = bench_for(cell, corner, netlist, members)
-    probes = [f"v({bench.node(arc.output, at)})" for at, (arc, *_) in enumerate(members)]
-    control = [".control", f"tran {sim.STEP:.3g} {end:.12g} 0 {sim.STEP:.3g}", f"wrdata point.txt {' '.join(probes)}", ".endc"]
-    work = (1, len(members) * bench.devices * end * 1e9)
-    sim.run(folder, "point", corner, "\n".join(bench.circuit() + [sim.OPTIONS] + control), work, cell.name, "interpolation")
-    waves = sim.read(Path(folder) / "point.txt", probes, end, keep=False)
-    found = []
-    for probe, (arc, key, edge, slew, load) in zip(probes, members):
-        rising = edge == "rise"
-        start, stop = waves.at(probe, LEAD), waves.at(probe, end)
-        if not whole_edge(start, stop, rising, corner.vdd):
-            raise MeasureError(f"{cell.name} from {arc.related} at {slew * 1e12:.1f} ps and {load * 1e15:.1f} fF: "
-                               f"{arc.output} goes from {start:.3f} V to {stop:.3f} V, not a whole {edge}")
-        middle, output_slew = edge_times(waves, probe, LEAD, end, rising, corner.vdd)
-        found.append((arc, edge, slew, load, middle - LEAD - ramp(slew) / 2, output_slew))
-    return found
-
-
-def decks(corners, members, folder):
-    """[(corner, members that share a point, run folder)]: a deck for each corner and point, each in a folder of its
-    own."""
-    by_point = defaultdict(list)
-    for member in members:
-        by_point[member[3:]].append(member)
-    return [(corner, group, Path(folder) / corner.name / f"point{number}")
-            for corner in corners for number, group in enumerate(by_point[point] for point in sorted(by_point))]
-
-
-def measure(cell, corners, netlist, members, folder, workers=1):
+def measure(cell, corners, netlist, related, chosen, folder, workers=1):
     """{corner name: {(arc, edge, slew, load): {"delay": s, "slew": s}}}, the slowest of each over the arc's side
     states, from the decks of decks(), workers of them at once, each on one thread."""
-    jobs = decks(corners, members, folder)
+    jobs = decks(cell, corners, netlist, related, chosen, folder)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda job: simulate(cell, job[0], netlist, job[1], job[2]), jobs))
+        results = list(pool.map(lambda job: simulate(cell, *job), jobs))
     found = {corner.name: defaultdict(lambda: defaultdict(list)) for corner in corners}
-    for (corner, *_), rows in zip(jobs, results):
+    for (bench, *_), rows in zip(jobs, results):
         for arc, edge, slew, load, delay, output_slew in rows:
-            entry = found[corner.name][arc, edge, slew, load]
+            entry = found[bench.corner.name][arc, edge, slew, load]
             entry["delay"].append(delay)
             entry["slew"].append(output_slew)
     return {name: slowest(points) for name, points in found.items()}
@@ -175,9 +139,8 @@ def report(found, work, seconds=None):
 
 def run(cell, corners, netlist, libraries, related, chosen, folder, workers=1):
     """({corner name: rows of judge}, (transients, device-ns)); libraries: {corner name: parsed Liberty}."""
-    members = copies(cell, related, chosen)
     before = sim.LEDGER.totals(cell.name, "interpolation")
-    found = measure(cell, corners, netlist, members, folder, workers)
+    found = measure(cell, corners, netlist, related, chosen, folder, workers)
     after = sim.LEDGER.totals(cell.name, "interpolation")
     return {name: judge(libraries[name], cell, points) for name, points in found.items()}, (after[1] - before[1], after[2] - before[2])
 
